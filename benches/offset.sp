@@ -1,0 +1,48 @@
+Sense amplifier input offset, one mismatch sample
+.param vd=0 drop=0.05
+vdd vdd 0 {vdd}
+
+* bitlines near VDD, fed through 1 kohm into their own load
+vbl bl_source 0 {vdd - drop + vd/2}
+vblb blb_source 0 {vdd - drop - vd/2}
+rbl bl_source bl 1k
+rblb blb_source blb 1k
+cbl bl 0 25f
+cblb blb 0 25f
+
+* SAE buffer, loaded by the seven other amplifiers and the wire
+vstart start 0 pwl(0 0 0.3n 0 0.38n {vdd})
+xm1 sae_n start 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2 sae_n start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 sae sae_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+csae sae 0 45f
+
+xsense bl blb sae out outb vdd 0 sense_amp
+xlatch out outb dout vdd 0 output_latch
+cdout dout 0 10f
+
+* Bisect the differential input (BL minus BLB) over +-150 mV in ten steps (0.3 mV).
+* The mismatch draw is kept across alterparam and reset, so every step sees one die.
+.control
+save out outb
+set low = -0.15
+set high = 0.15
+repeat 10
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alterparam vd = $middle
+  reset
+  tran 5p 1.2n
+  let last = length(time) - 1
+  if v(out)[last] > v(outb)[last]
+    set high = $middle
+  else
+    set low = $middle
+  end
+  destroy all
+end
+let offset = 1000 * ($low + $high) / 2
+echo "offset_mv = $&offset"
+.endc
+.end

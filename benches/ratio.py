@@ -1,0 +1,35 @@
+"""Ratio bench: split at one fixed trim code at the corner, over its value at tt, 1.8 V and 27 C."""
+
+import os
+import pathlib
+import sys
+
+from readcycle import deck, measure, simulate
+
+FIXED_CODE = 3
+TYPICAL_HEADER = """.lib "{root}/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.option seed=1
+.temp 27
+.param vdd=1.8
+"""
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # The reference loads the kit's typical section itself, since the header is the corner's.
+    typical = TYPICAL_HEADER.format(root=os.environ["PDK_ROOT"])
+    simulate(folder, "typical", deck(typical, netlist, FIXED_CODE, 1, folder / "typical.txt"))
+    reference, _ = measure(folder / "typical.txt", 1.8, 1)
+    simulate(folder, "corner", deck(header, netlist, FIXED_CODE, 1, folder / "corner.txt"))
+    split, _ = measure(folder / "corner.txt", vdd, 1)
+    print(f"split_typical_mv = {reference:.2f}")
+    print(f"split_fixed_code_mv = {split:.2f}")
+    print(f"split_ratio = {split / reference:.4f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

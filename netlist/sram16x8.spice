@@ -1,0 +1,97 @@
+* sram16x8 top level
+.include array.spice
+.include column.spice
+
+.subckt sram16x8 CLK RST_N CS WE A3 A2 A1 A0 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0
++ TRIM2 TRIM1 TRIM0 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VDD VSS
+
+* input latches
+Xctrl CLK HOLD RST_N CS WE A3 A2 A1 A0 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0
++ CS_Q WE_Q A_Q3 A_Q2 A_Q1 A_Q0 DIN_Q7 DIN_Q6 DIN_Q5 DIN_Q4 DIN_Q3 DIN_Q2 DIN_Q1 DIN_Q0 VDD VSS sram_ctrl
+
+* control
+Xtiming CLK RST_N CS_Q WE_Q SAE DWL WLEN RWLEN WDEN PRE_N HOLD VDD VSS timing_control
+
+* address decode, A ungated and B gated by WLEN
+Xpredecode_a A_Q1 A_Q0 VDD PA3 PA2 PA1 PA0 VDD VSS predecoder
+Xpredecode_b A_Q3 A_Q2 WLEN PB3 PB2 PB1 PB0 VDD VSS predecoder
+Cwire_pa0 PA0 VSS 10f
+Cwire_pa1 PA1 VSS 10f
+Cwire_pa2 PA2 VSS 10f
+Cwire_pa3 PA3 VSS 10f
+Cwire_pb0 PB0 VSS 10f
+Cwire_pb1 PB1 VSS 10f
+Cwire_pb2 PB2 VSS 10f
+Cwire_pb3 PB3 VSS 10f
+
+* row drivers, row r = 4 * (A3 A2) + (A1 A0)
+Xrow0 PA0 PB0 WL0 VDD VSS wordline_driver
+Xrow1 PA1 PB0 WL1 VDD VSS wordline_driver
+Xrow2 PA2 PB0 WL2 VDD VSS wordline_driver
+Xrow3 PA3 PB0 WL3 VDD VSS wordline_driver
+Xrow4 PA0 PB1 WL4 VDD VSS wordline_driver
+Xrow5 PA1 PB1 WL5 VDD VSS wordline_driver
+Xrow6 PA2 PB1 WL6 VDD VSS wordline_driver
+Xrow7 PA3 PB1 WL7 VDD VSS wordline_driver
+Xrow8 PA0 PB2 WL8 VDD VSS wordline_driver
+Xrow9 PA1 PB2 WL9 VDD VSS wordline_driver
+Xrow10 PA2 PB2 WL10 VDD VSS wordline_driver
+Xrow11 PA3 PB2 WL11 VDD VSS wordline_driver
+Xrow12 PA0 PB3 WL12 VDD VSS wordline_driver
+Xrow13 PA1 PB3 WL13 VDD VSS wordline_driver
+Xrow14 PA2 PB3 WL14 VDD VSS wordline_driver
+Xrow15 PA3 PB3 WL15 VDD VSS wordline_driver
+
+* array
+Xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS array
+
+* columns
+Xcolumn0 BL0 BLB0 PRE_N DIN_Q0 WDEN SAE DOUT0 VDD VSS column
+Xcolumn1 BL1 BLB1 PRE_N DIN_Q1 WDEN SAE DOUT1 VDD VSS column
+Xcolumn2 BL2 BLB2 PRE_N DIN_Q2 WDEN SAE DOUT2 VDD VSS column
+Xcolumn3 BL3 BLB3 PRE_N DIN_Q3 WDEN SAE DOUT3 VDD VSS column
+Xcolumn4 BL4 BLB4 PRE_N DIN_Q4 WDEN SAE DOUT4 VDD VSS column
+Xcolumn5 BL5 BLB5 PRE_N DIN_Q5 WDEN SAE DOUT5 VDD VSS column
+Xcolumn6 BL6 BLB6 PRE_N DIN_Q6 WDEN SAE DOUT6 VDD VSS column
+Xcolumn7 BL7 BLB7 PRE_N DIN_Q7 WDEN SAE DOUT7 VDD VSS column
+Cwire_pre PRE_N VSS 4f
+Cwire_wden WDEN VSS 4f
+Cwire_sae SAE VSS 6f
+
+* replica wordline: a copy of the gated predecoder B stage and a row driver with a row's load
+Xpredecode_replica VSS VSS RWLEN PR3 PR2 PR1 PR0 VDD VSS predecoder
+Cwire_pr0 PR0 VSS 10f
+Xreplica_row VDD PR0 RWL VDD VSS wordline_driver
+Xreplica_load1 VSS PR0 RWL_SPARE1 VDD VSS wordline_driver
+Xreplica_load2 VSS PR0 RWL_SPARE2 VDD VSS wordline_driver
+Xreplica_load3 VSS PR0 RWL_SPARE3 VDD VSS wordline_driver
+Cwire_rwl RWL VSS 3.6f
+* four more cells so RWL carries the 16 access gates of a row, storage tied to its bitlines so none sits metastable or draws current
+Xrwl_load4 VSS VDD RWL VSS VDD VDD VSS bitcell
+Xrwl_load5 VSS VDD RWL VSS VDD VDD VSS bitcell
+Xrwl_load6 VSS VDD RWL VSS VDD VDD VSS bitcell
+Xrwl_load7 VSS VDD RWL VSS VDD VDD VSS bitcell
+
+* replica column and sense-enable timing
+Xreplica RWL PRE_N TRIM2 TRIM1 TRIM0 SAE RBL VDD VSS replica_core
+Cwire_rbl RBL VSS 6f
+
+* dummy wordline, driven on every access and loaded like a row
+Xpredecode_dummy VSS VSS WLEN PD3 PD2 PD1 PD0 VDD VSS predecoder
+Cwire_pd0 PD0 VSS 10f
+Xdummy_row VDD PD0 DWL VDD VSS wordline_driver
+Xdummy_load1 VSS PD0 DWL_SPARE1 VDD VSS wordline_driver
+Xdummy_load2 VSS PD0 DWL_SPARE2 VDD VSS wordline_driver
+Xdummy_load3 VSS PD0 DWL_SPARE3 VDD VSS wordline_driver
+Cwire_dwl DWL VSS 3.6f
+* storage tied to its bitlines as above
+Xdwl_load0 VSS VDD DWL VSS VDD VDD VSS bitcell
+Xdwl_load1 VSS VDD DWL VSS VDD VDD VSS bitcell
+Xdwl_load2 VSS VDD DWL VSS VDD VDD VSS bitcell
+Xdwl_load3 VSS VDD DWL VSS VDD VDD VSS bitcell
+Xdwl_load4 VSS VDD DWL VSS VDD VDD VSS bitcell
+Xdwl_load5 VSS VDD DWL VSS VDD VDD VSS bitcell
+Xdwl_load6 VSS VDD DWL VSS VDD VDD VSS bitcell
+Xdwl_load7 VSS VDD DWL VSS VDD VDD VSS bitcell
+.ends sram16x8

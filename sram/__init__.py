@@ -1,0 +1,1 @@
+"""Measurement, waveform reading and trim procedure for sram16x8."""
