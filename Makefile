@@ -8,16 +8,18 @@ BUILD := build/rtl
 # Yosys's abc hangs under a long TMPDIR.
 YOSYS := TMPDIR=/tmp yosys
 
-.PHONY: netlist clean-netlist
+.PHONY: all netlist generated pattern test clean-netlist
+
+all: netlist generated
 
 netlist: $(BUILD)/sram_ctrl.spice
 
 # Read with read_verilog -sv, since read_slang infers no $$adlatch and folds
-# the reset of CS and WE into the latch enable. Map to the transparent-high
-# latches, so that one NOR2 closes all 14 on the CLK edge through its NMOS
-# (the OR2 that the GATE_N latches take adds about 0.26 ns at tt, which eats
-# the input hold time at ss_cold). Keep the lpflow isolation cells out,
-# because dfflibmap otherwise takes one for a plain latch.
+# the reset of CS and WE into the latch enable. Keep out the transparent-low
+# latches, because their OR2 gate took 0.26 ns at tt to close them against an
+# input hold time of 0.5 ns. One NOR2 closes the transparent-high latches in
+# 0.08 ns. Keep out the lpflow isolation cells, which dfflibmap otherwise
+# takes for a plain latch.
 $(BUILD)/sram_ctrl.json: rtl/sram_ctrl.sv
 	@test -f $(LIBERTY) || { echo "no Liberty at $(LIBERTY)"; exit 1; }
 	mkdir -p $(BUILD)
@@ -38,3 +40,29 @@ $(BUILD)/sram_ctrl.spice: $(BUILD)/sram_ctrl.json rtl/write_spice.py
 
 clean-netlist:
 	rm -f $(BUILD)/sram_ctrl.json $(BUILD)/sram_ctrl.spice $(BUILD)/sram_ctrl.stat $(BUILD)/yosys.log
+
+# Typed-out netlist and decks, rebuilt here so that signoff can hold the
+# committed copies equal to them.
+GENERATED := build/generated
+DECKS := pattern reset write energy
+
+generated: $(GENERATED)/array.spice $(DECKS:%=$(GENERATED)/%.sp)
+
+$(GENERATED)/array.spice: netlist/make_array.py
+	mkdir -p $(GENERATED)
+	python3 netlist/make_array.py $@
+
+$(DECKS:%=$(GENERATED)/%.sp) &: benches/make_decks.py
+	mkdir -p $(GENERATED)
+	python3 benches/make_decks.py $(GENERATED)
+
+# The checkerboard on the whole macro at tt
+pattern: all
+	signoff sim signoff/sram16x8.toml pattern --corner tt
+
+# Unit tests, then every configuration in signoff/ whole
+test: all
+	python3 -m pytest -q tests
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config || exit 1; \
+	done

@@ -9,7 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sram.measure import access_time, sense_split  # noqa: E402
+from sram.measure import MeasureError, access_time, sense_split  # noqa: E402
 from sram.waveform import read_wrdata  # noqa: E402
 
 ROWS, BITS = 16, 8
@@ -92,8 +92,19 @@ def simulate(folder, name, text):
         raise RuntimeError(f"ngspice failed on {path}: {failed[:2] or done.returncode}")
 
 
+class ReadFailed(Exception):
+    """The circuit did not complete a read: sense enable never fired, or a DOUT bit never settled."""
+
+
 def measure(waveforms, vdd, cycles):
     """(least split in mV, greatest access in ns) over the cycles read."""
+    try:
+        return _measure(waveforms, vdd, cycles)
+    except MeasureError as error:
+        raise ReadFailed(str(error)) from None
+
+
+def _measure(waveforms, vdd, cycles):
     names = ["v(clk)", "v(xmem.sae)"] + [f"v(xmem.{side}{c})" for c in range(BITS) for side in ("bl", "blb")]
     names += [f"v(dout{c})" for c in range(BITS)]
     time, columns = read_wrdata(waveforms, names)

@@ -4,9 +4,9 @@ import os
 import pathlib
 import sys
 
-from readcycle import deck, header_at, measure, simulate
+from readcycle import ReadFailed, deck, header_at, measure, simulate
 
-from sram.trim import TARGET_MV, search_code
+from sram.trim import CODES, TARGET_MV, Trim, search_code
 
 SEARCH_VDD, SEARCH_TEMP = 1.8, 27
 
@@ -28,15 +28,30 @@ def main():
         print(f"search_split_code{code}_mv = {split:.2f}")
         return split
 
-    result = search_code(split_at)
-    waves = folder / "corner_read.txt"
-    simulate(folder, "corner_read", deck(header, netlist, result.code, 2, waves))
-    split, access = measure(waves, vdd, 2)
     print(f"target_mv = {TARGET_MV:.2f}")
+    try:
+        result = search_code(split_at)
+    except ReadFailed as error:
+        # A die that cannot be read at 1.8 V and 27 C is flagged and read at the top code.
+        print(f"search read failed: {error}")
+        print("search_read_failed = 1")
+        result = Trim(CODES[-1], 1, ())
     print(f"code = {result.code}")
     print(f"trim_failed = {result.trim_failed}")
+
+    waves = folder / "corner_read.txt"
+    simulate(folder, "corner_read", deck(header, netlist, result.code, 2, waves))
+    try:
+        split, access = measure(waves, vdd, 2)
+    except ReadFailed as error:
+        # No split or access is printed, so signoff reports both rows as not measured.
+        print(f"corner read failed: {error}")
+        print("read_failed = 1")
+        return 0
+    print("read_failed = 0")
     print(f"split_mv = {split:.2f}")
     print(f"access_ns = {access:.4f}")
+    return 0
 
 
 if __name__ == "__main__":

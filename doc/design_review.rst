@@ -1,0 +1,139 @@
+Design review of sram16x8
+=========================
+
+The plan was reviewed by reading it against the specification, and each finding below was
+worked through a concrete case. The table keeps the failing case, its severity, what the
+design does about it, and the test or run that covers it. Where a run showed that a fix
+does not hold in this design, the row says so.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - 1
+     - A read right after a write. WDEN rose from the clock while the registered WE and DIN
+       still held the previous write, so the drivers pulled a bitline low under the read row.
+     - serious
+     - The inputs are latches, transparent while CLK is low, so WE and DIN have settled at
+       the edge. WDEN rises from the delayed clock, gated by the latched CS and WE.
+     - pattern bench (every write is followed by reads of unequal data, and every write
+       flips every bit), write bench
+   * - 2
+     - Trim code 4. A load behind an NMOS switch charged only to about VDD minus a body-affected
+       threshold and joined RBL after the inverter had tripped, so every code gave one split.
+     - serious
+     - Each trim load is a MIM capacitor with its top plate on RBL at all times. An NMOS
+       switches its bottom plate to VSS. The procedure rejects a search in which a higher
+       code did not give a larger split.
+     - trim bench (search splits per code are printed), tests of the procedure with flat
+       and falling curves
+   * - 3
+     - The split budget at tt. The sense-enable buffer alone gave far more split than the
+       window, so the trim always returned code 0.
+     - serious
+     - Still open in this design. The kit's cell reads at about 90 uA, so a bitline falls at
+       about 6 mV/ps, 2.5 times the plan's estimate. Sense enable follows the wordline by
+       about 220 ps at code 0, which gives about 1.2 V of split at tt. The trim target is
+       203 mV, so every die picks code 0 and the trim has no work to do. The remedy (a
+       sense-enable path of fewer stages, or a replica wordline that leads the row) is
+       listed in signoff/pending.
+     - trim bench (codes and search splits printed for each die), see the datasheet's
+       results
+   * - 4
+     - Read at ss_cold. The wordline-enable budget was shorter than a register's clock to
+       output time, and the access ended at 50% instead of 10% of the rail.
+     - moderate
+     - Latches move decoding into the low phase. Access is measured to 10% of the rail.
+     - trim bench (access at every corner), pattern bench (WLEN margin printed)
+   * - 5
+     - RWL and the dummy wordline skipped the gated predecoder B stage, so sense enable fired
+       early, and precharge could start while a row wordline was still high.
+     - moderate
+     - RWL and the dummy wordline each pass a predecoder copy loaded like predecoder B and a
+       row driver loaded like a row. PRE_N falls a fixed delay after the dummy wordline
+       falls.
+     - write bench (precharge margin printed), pattern bench
+   * - 6
+     - CI time. The trim search and the plan's cost per timepoint were optimistic.
+     - serious
+     - Storage nodes are preset with .ic, the search is a bisection of three reads, and the
+       cost of a whole-macro cycle was measured (README).
+     - the CI run's time and the measured cost per cycle, both in the README
+   * - 7
+     - Offset at ff_hot. A minimum cross-coupled NMOS pair alone referred about 90 mV to the
+       input.
+     - serious
+     - Every pair is sized for offset. The input pair is 6/0.25 and the cross-coupled NMOS
+       5/0.25, which refer to the input about 1:1.
+     - offset bench, 30 samples at every corner
+   * - 8
+     - The planted replica fault. Losing two of four active cells raised the split, which has
+       only a lower bound, so no row failed.
+     - serious
+     - The plan's two slips were worked out on this design and neither fails a row. With
+       the active cells cut to one, access at ss_cold went from 1.43 to 1.79 ns, well inside
+       4.0 ns. A wordline tied to the dummy wordline changes nothing on a read. The planted
+       fault is therefore the active cells' storage tied to the wrong rails, so RBL never
+       falls, sense enable never fires and no read completes.
+     - the fault replica_storage_wrong_rail, caught by the access row
+   * - 9
+     - Reset in mid-write. An asynchronous reset cleared the address registers under an open
+       wordline, so other rows opened with the drivers on.
+     - serious
+     - Only the latched CS and WE are reset. RST_N forces WLEN, WDEN and RWLEN low in
+       timing_control. Address and data latches are never reset.
+     - reset bench at tt and its row reset_write_disturb (disturbed words other than the one
+       written)
+   * - 10
+     - The kit's process letters. Its sf is fast NMOS with slow PMOS, so the plan's corners
+       were the easy cases.
+     - moderate
+     - The corners are fs_cold and sf_hot with the kit's letters.
+     - every row that runs at every corner
+   * - 11
+     - The trim bench's die. ngspice draws mismatch again at every parse, so the search and
+       the corner read could be two dies.
+     - moderate
+     - The search and the corner read use one netlist and the seed that the header sets for
+       every parse. Only supply and temperature differ.
+     - the recorded repeat of the search read after the corner read is not built yet and is
+       listed in signoff/pending
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - S1
+     - The input latches reopened directly from CLK falling while WLEN and WDEN were still
+       shutting down, so a new address or data could reach an open row, and CS could pulse
+       WLEN while the delayed clock was high.
+     - serious
+     - The latches are transparent only while CLK and HOLD are both low. HOLD is the OR of
+       the delayed clock, WLEN, WDEN and the dummy wordline, so the latches open only after
+       the row wordline and the write drivers are off.
+     - pattern bench, whose inputs change 0.5 ns after each rising edge and which prints the
+       falling-edge margin (HOLD falling against the row wordline at 10% and WDEN at 10%)
+   * - S2
+     - The production trim needs a split at sense enable that no pin of the die shows, so no
+       tester can run the procedure.
+     - serious
+     - Not built yet. The intended fix is a test column whose sense amplifier carries a
+       built-in offset equal to the trim target, with its result on a pin, and a procedure
+       that searches on that pass or fail. Listed in signoff/pending.
+     - none yet

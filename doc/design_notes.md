@@ -1,0 +1,39 @@
+# Design notes
+
+Each note records a design failure met while bringing up the first cut, with its cause and the fix.
+
+## Metastable load cells drew static current
+
+The first energy run at tt gave 6.8 pJ a read. The extra bitcells that give RWL and the dummy wordline the gate load of a row had free storage nodes, and the operating point left them (and every array row that the bench did not preset) at about 0.79 V on both sides, where each cell conducts from VDD to VSS. A noise-free transient never leaves that point. The load cells now have their storage tied to their own bitlines (Q and BL to VSS, QB and BLB to VDD), so no access transistor conducts, and every whole-macro deck presets all 256 storage nodes with `.ic`.
+
+## The pattern bench counted no correct bits
+
+The first pattern run printed `correct_bits = 0` although every read was right. In an ngspice control block `<` and `>` are taken as redirection, and `linearize` makes a new plot that lacks `v(vdd)` unless it is named. The comparison now uses `lt`, and `v(vdd)` is linearized with the outputs.
+
+## The bitline split is far above the plan's window
+
+The kit's 6T cell with a 0.42/0.15 access device reads at about 90 uA, so a bitline falls at about 6 mV/ps at tt, against the plan's 2.4 mV/ps. Sense enable follows the row wordline by about 220 ps at trim code 0 (replica trip 107 ps, then two buffer stages), which gives about 1.2 V of split. Longer access devices slow the replica column in the same proportion, so they do not help. The trim therefore always picks code 0. A sense-enable path of fewer stages or a replica wordline that leads the row is needed, and the item is open in signoff/pending.
+
+## The plan's replica fault does not fail a row
+
+Cutting the active replica cells from four to one made sense enable later and the split larger. At ss_cold the access time went from 1.43 ns to 1.79 ns at code 0, far inside 4.0 ns (two corner reads in a scratch folder, one with the cut). Tying the replica cells' wordline to the dummy wordline changes nothing on a read, since both wordlines rise from the same edge through equal paths. The planted fault is instead the active cells' storage tied to the wrong rails, which stops RBL from falling, so no read completes at any corner.
+
+## Sense amplifier latch stalled with long PMOS
+
+Cross-coupled PMOS at L = 0.5 or 1 um left the latch near 0.65 V for more than 0.5 ns, because the kit's pfet_01v8 threshold rises to about 0.9 to 1 V at those lengths. The PMOS stay at L = 0.15 and the offset area went into the NMOS.
+
+## Sense amplifier offset far above budget
+
+With a minimum input pair and a strong tail the offset sigma was 40 to 98 mV. The internal nodes collapsed to 0 V, the input pair went into triode, and the cross-coupled NMOS referred about twice their mismatch to the input. A 6/0.25 input pair and short, wide cross-coupled NMOS (5/0.25) brought the sigma to about 7 mV.
+
+## Data-dependent offset from the output latch
+
+A NAND SR latch with its input NMOS at the top of each stack loaded OUT and OUTB differently with the stored bit, which gave about 30 mV of systematic offset. Each input NMOS now sits at the bottom of its stack, and the systematic offset is below 1 mV.
+
+## Wrong read after a short precharge
+
+With 0.42 um output precharge devices OUT reached only 1.39 V after 1 ns at ss_cold, and the next read came out wrong. They are 0.84 um wide now.
+
+## Latch synthesis
+
+Reading the RTL with read_slang gave no reset latch. It folded the reset of CS and WE into the latch enable, so the result was an isolation latch and an AND gate. The build reads it with `read_verilog -sv`. dfflibmap then chose `lpflow_inputisolatch_1` for a plain latch, so the lpflow cells are excluded. Transparent-low latches needed an OR2 on their gate that took 0.26 ns at tt to close 14 latches against a 0.5 ns input hold time, so the latches are the transparent-high kind behind one NOR2, which closes them in 77 ps. Without `opt` after dfflibmap every latch had its own gate, and without the Liberty read first `check -assert` reported the latch outputs as undriven.
