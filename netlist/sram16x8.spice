@@ -12,17 +12,17 @@ Xctrl CLK HOLD RST_N CS WE A3 A2 A1 A0 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0
 * control
 Xtiming CLK RST_N CS_Q WE_Q SAE DWL WLEN RWLEN WDEN PRE_N HOLD VDD VSS timing_control
 
-* address decode, A ungated and B gated by WLEN
+* address decode, A ungated and B gated by WLEN; each output runs 40 um past the 16 rows
 Xpredecode_a A_Q1 A_Q0 VDD PA3 PA2 PA1 PA0 VDD VSS predecoder
 Xpredecode_b A_Q3 A_Q2 WLEN PB3 PB2 PB1 PB0 VDD VSS predecoder
-Cwire_pa0 PA0 VSS 10f
-Cwire_pa1 PA1 VSS 10f
-Cwire_pa2 PA2 VSS 10f
-Cwire_pa3 PA3 VSS 10f
-Cwire_pb0 PB0 VSS 10f
-Cwire_pb1 PB1 VSS 10f
-Cwire_pb2 PB2 VSS 10f
-Cwire_pb3 PB3 VSS 10f
+Cwire_pa0 PA0 VSS 6f
+Cwire_pa1 PA1 VSS 6f
+Cwire_pa2 PA2 VSS 6f
+Cwire_pa3 PA3 VSS 6f
+Cwire_pb0 PB0 VSS 6f
+Cwire_pb1 PB1 VSS 6f
+Cwire_pb2 PB2 VSS 6f
+Cwire_pb3 PB3 VSS 6f
 
 * row drivers, row r = 4 * (A3 A2) + (A1 A0)
 Xrow0 PA0 PB0 WL0 VDD VSS wordline_driver
@@ -55,13 +55,22 @@ Xcolumn4 BL4 BLB4 PRE_N DIN_Q4 WDEN SAE DOUT4 VDD VSS column
 Xcolumn5 BL5 BLB5 PRE_N DIN_Q5 WDEN SAE DOUT5 VDD VSS column
 Xcolumn6 BL6 BLB6 PRE_N DIN_Q6 WDEN SAE DOUT6 VDD VSS column
 Xcolumn7 BL7 BLB7 PRE_N DIN_Q7 WDEN SAE DOUT7 VDD VSS column
+* control and output wires, 24 um across the columns and 10 um to each pin
 Cwire_pre PRE_N VSS 4f
+Cwire_dout0 DOUT0 VSS 1.5f
+Cwire_dout1 DOUT1 VSS 1.5f
+Cwire_dout2 DOUT2 VSS 1.5f
+Cwire_dout3 DOUT3 VSS 1.5f
+Cwire_dout4 DOUT4 VSS 1.5f
+Cwire_dout5 DOUT5 VSS 1.5f
+Cwire_dout6 DOUT6 VSS 1.5f
+Cwire_dout7 DOUT7 VSS 1.5f
 Cwire_wden WDEN VSS 4f
 Cwire_sae SAE VSS 6f
 
 * replica wordline: a copy of the gated predecoder B stage and a row driver with a row's load
 Xpredecode_replica VSS VSS RWLEN PR3 PR2 PR1 PR0 VDD VSS predecoder
-Cwire_pr0 PR0 VSS 10f
+Cwire_pr0 PR0 VSS 6f
 Xreplica_row VDD PR0 RWL VDD VSS wordline_driver
 Xreplica_load1 VSS PR0 RWL_SPARE1 VDD VSS wordline_driver
 Xreplica_load2 VSS PR0 RWL_SPARE2 VDD VSS wordline_driver
@@ -79,7 +88,7 @@ Cwire_rbl RBL VSS 6f
 
 * dummy wordline, driven on every access and loaded like a row
 Xpredecode_dummy VSS VSS WLEN PD3 PD2 PD1 PD0 VDD VSS predecoder
-Cwire_pd0 PD0 VSS 10f
+Cwire_pd0 PD0 VSS 6f
 Xdummy_row VDD PD0 DWL VDD VSS wordline_driver
 Xdummy_load1 VSS PD0 DWL_SPARE1 VDD VSS wordline_driver
 Xdummy_load2 VSS PD0 DWL_SPARE2 VDD VSS wordline_driver

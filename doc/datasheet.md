@@ -1,0 +1,43 @@
+# sram16x8 datasheet
+
+## Design
+
+sram16x8 stores 16 words of 8 bits. The array is 16 rows by 8 columns of a 6T cell with a 0.42/0.15 access device, a 0.84/0.15 pull-down and a 0.42/0.15 pull-up. Each column has a PMOS precharge with an equaliser, a cross-coupled write driver, a latch-type sense amplifier with an NMOS input pair on the bitlines, and a NAND SR latch that holds DOUT from one read to the next.
+
+The address is decoded by two 2-to-4 predecoders into 16 NAND2 row drivers. Predecoder A decodes A[1:0] and is static. Predecoder B decodes A[3:2] and is gated by the wordline enable WLEN, so exactly one wordline opens per access.
+
+Sense enable comes from a replica column of 16 cells, 4 of them active, whose bitline RBL falls with the selected row. A skewed inverter trips early on the falling RBL and a two-stage buffer drives SAE. The trim code TRIM[2:0] switches 1, 2 and 4 units of MIM capacitance onto RBL, which delays SAE and widens the split. The replica wordline RWL and a dummy wordline DWL pass copies of the gated predecoder stage and of a row driver with the load of a row, so they rise with the selected row. DWL also tells timing_control when the wordlines are off.
+
+The input latches in sram_ctrl are transparent while CLK and HOLD are both low. HOLD stays high from the delayed clock through the end of an access until the dummy wordline and the write enable are down, so the latches can never change the address or data under an open row.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | in | Clock. Inputs are captured at the rising edge. The access runs while CLK is high and the bitlines precharge while it is low |
+| RST_N | in | Reset, active low. Clears the latched CS and WE and forces WLEN, WDEN and RWLEN low. A word being written when reset falls is left undefined |
+| CS | in | Chip select, active high |
+| WE | in | Write enable, active high. Low reads |
+| A[3:0] | in | Word address |
+| DIN[7:0] | in | Write data |
+| DOUT[7:0] | out | Read data, held through precharge and writes. Each output drives 10 fF |
+| TRIM[2:0] | in | Static trim code, set once per die |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+## Timing
+
+The macro runs a 10 ns cycle with a 50% duty cycle. Inputs must be stable from 1.0 ns before to 0.5 ns after the rising edge of CLK. The benches drive CLK through 100 ohm and every other input through 1 kohm, with 100 ps edges, and change the inputs 0.5 ns after each rising edge.
+
+## Operation
+
+While CLK is low, PRE_N is low and the bitlines, RBL and the sense-amplifier outputs are precharged to VDD, and the latched address is decoded. The rising edge closes the latches and releases precharge. A few gates later WLEN rises and opens one row. On a read RWLEN rises with it, RWL discharges RBL, and SAE fires the sense amplifiers and the output latches. SAE also clears WLEN and RWLEN, so the row closes and the bitlines stop falling. On a write WDEN rises with WLEN, RWLEN stays low and the output latches hold. The write ends when CLK falls. PRE_N falls a fixed delay after the dummy wordline is off, so precharge never meets an open row.
+
+## Results
+
+RESULTS_TABLE
+
+## Trim
+
+The trim is set once per die at 1.8 V and 27 C. The procedure in sram/trim.py reads the split at chosen codes by bisection and picks the smallest code whose split meets a target of 120 mV divided by the worst ratio of the split over supply and temperature to its value at 1.8 V and 27 C, plus four sigma of the sense-amplifier offset. With the first-cut figures (ratio 0.7, sigma 8 mV) the target is 203 mV. In this first cut the split at code 0 is already about 1.2 V at tt, so every die picks code 0. The trim bench prints the code, the search splits and the corner's split and access for each die.
+
+SWEEP_TEXT
