@@ -8,7 +8,7 @@ BUILD := build/rtl
 # Yosys's abc hangs under a long TMPDIR.
 YOSYS := TMPDIR=/tmp yosys
 
-.PHONY: all netlist generated pattern test clean-netlist
+.PHONY: all netlist generated pattern test plots clean-netlist
 
 all: netlist generated
 
@@ -66,3 +66,8 @@ test: all
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || exit 1; \
 	done
+
+# Datasheet plots from a sweep of the trim code at tt; needs matplotlib
+plots: all
+	signoff sim signoff/sram16x8.toml sweep --corner tt --out build/sweep
+	python3 doc/make_plots.py build/sweep/spec/sweep/tt

@@ -6,9 +6,12 @@ from typing import NamedTuple
 CODES = tuple(range(8))
 SPLIT_MIN_MV = 120.0
 
-# First-cut figures, awaiting their measured runs
-SPLIT_RATIO_WORST = 0.7
-OFFSET_SIGMA_MV = 8.0
+# Worst split over supply and temperature against its tt value at code 3, from
+# "signoff sim signoff/sram16x8.toml ratio --corner ff_hot,fs_cold,sf_hot" (fs_cold)
+SPLIT_RATIO_WORST = 0.878
+# Worst offset sigma of 30 samples, from
+# "signoff sim signoff/sram16x8.toml offset --samples 30" (ff_hot)
+OFFSET_SIGMA_MV = 10.9
 
 # The split at the chosen code must still reach SPLIT_MIN_MV at the worst supply and
 # temperature, less four sigma of sense-amplifier offset.

@@ -31,7 +31,7 @@ def linear_die(code0_mv, step_mv=25.0):
 
 def test_target_formula():
     assert TARGET_MV == pytest.approx(SPLIT_MIN_MV / SPLIT_RATIO_WORST + 4 * OFFSET_SIGMA_MV)
-    assert TARGET_MV == pytest.approx(120 / 0.7 + 32)
+    assert TARGET_MV == pytest.approx(120 / 0.878 + 4 * 10.9)
 
 
 @pytest.mark.parametrize("smallest", range(7))
@@ -54,7 +54,7 @@ def test_exact_target_meets():
 
 def test_uneven_steps():
     die = Die([90, 91, 92, 150, 203, 204, 205, 400])
-    result = search_code(die)
+    result = search_code(die, target_mv=203.0)
     assert (result.code, result.trim_failed) == (5, 0)
     assert die.codes == [3, 5, 4]
 
