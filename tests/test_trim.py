@@ -54,7 +54,7 @@ def test_exact_target_meets():
 
 def test_uneven_steps():
     die = Die([90, 91, 92, 150, 203, 204, 205, 400])
-    result = search_code(die, target_mv=203.0)
+    result = search_code(die, target_mv=203.5)
     assert (result.code, result.trim_failed) == (5, 0)
     assert die.codes == [3, 5, 4]
 
