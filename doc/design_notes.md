@@ -18,6 +18,19 @@ The kit's 6T cell with a 0.42/0.15 access device reads at about 90 uA, so a bitl
 
 Cutting the active replica cells from four to one made sense enable later and the split larger. At ss_cold the access time went from 1.43 ns to 1.79 ns at code 0, far inside 4.0 ns (two corner reads in a scratch folder, one with the cut). Tying the replica cells' wordline to the dummy wordline changes nothing on a read, since both wordlines rise from the same edge through equal paths. The planted fault is instead the active cells' storage tied to the wrong rails, which stops RBL from falling, so no read completes at any corner.
 
+## Read energy above the limit
+
+The first energy run with every row preset gave 4.23 pJ a read at tt, against 3.0 pJ. A split of the supply by block showed the sense amplifiers taking 0.84 pC of the 2.35 pC, then timing control 0.35 pC, bitline precharge 0.28 pC, the replica 0.34 pC and the decoders 0.21 pC. Each bitline falls to 0 V within about 300 ps of the wordline, long before the row closes, so closing the row sooner does not save bitline charge. The attempts, each an energy run at tt (`signoff sim signoff/sram16x8.toml energy --corner tt`):
+
+| Attempt | Change | Energy (pJ) |
+|---|---|---|
+| 1 | Sense amplifier redrawn for charge (input pair 3/0.5, cross-coupled NMOS 3.5/0.15, PMOS 1/0.15), output latch gates at minimum width, trim code 0 (the code the trim picks for a typical die) | 3.37 |
+| 2 | Smaller NAND4 stacks and precharge driver in timing_control, precharge pull-ups 0.7 um, predecoder wire 6 fF (40 um at 0.15 fF/um) and 1.5 fF of DOUT wire | 3.14 |
+| 3 | A strong SAEB pull-up in the wordline-enable NAND4, to close the row sooner | 3.18, undone |
+| 4 | Input pair 2.4/0.5, cross-coupled NMOS 3/0.15, smaller CLKD, WLEN, RWLEN and SAE drivers | 2.99 |
+
+The fourth attempt meets the limit with 0.3% to spare, and the input-offset sigma rose to 10.9 mV at ff_hot and sf_hot against 12 mV. Any block that grows will move the row past its limit again.
+
 ## Sense amplifier latch stalled with long PMOS
 
 Cross-coupled PMOS at L = 0.5 or 1 um left the latch near 0.65 V for more than 0.5 ns, because the kit's pfet_01v8 threshold rises to about 0.9 to 1 V at those lengths. The PMOS stay at L = 0.15 and the offset area went into the NMOS.
