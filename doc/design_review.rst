@@ -44,9 +44,9 @@ Findings on the plan
        about 220 ps at code 0, which gives about 1.2 V of split at tt. The trim target is
        203 mV, so every die picks code 0 and the trim has no work to do. The remedy (a
        sense-enable path of fewer stages, or a replica wordline that leads the row) is
-       listed in signoff/pending.
-     - trim bench (codes and search splits printed for each die), see the datasheet's
-       results
+       listed in signoff/pending. The bitlines swing fully, and the read energy was brought
+       to 2.99 pJ against 3.0 pJ by cutting the sense amplifiers and drivers (design notes).
+     - trim bench (codes and search splits printed for each die), energy bench
    * - 4
      - Read at ss_cold. The wordline-enable budget was shorter than a register's clock to
        output time, and the access ended at 50% instead of 10% of the rail.
@@ -71,8 +71,9 @@ Findings on the plan
      - Offset at ff_hot. A minimum cross-coupled NMOS pair alone referred about 90 mV to the
        input.
      - serious
-     - Every pair is sized for offset. The input pair is 6/0.25 and the cross-coupled NMOS
-       5/0.25, which refer to the input about 1:1.
+     - Every pair is sized for offset against the read energy. The input pair is 2.4/0.5
+       (1.2 um2), the cross-coupled NMOS 3/0.15 and the PMOS 1/0.15. The sigma of 30 samples
+       is at most 10.9 mV, at ff_hot and sf_hot.
      - offset bench, 30 samples at every corner
    * - 8
      - The planted replica fault. Losing two of four active cells raised the split, which has
