@@ -8,9 +8,18 @@ BUILD := build/rtl
 # Yosys's abc hangs under a long TMPDIR.
 YOSYS := TMPDIR=/tmp yosys
 
-.PHONY: all netlist generated pattern test plots clean-netlist
+.PHONY: all deps netlist generated pattern test plots clean-netlist
 
 all: netlist generated
+
+# What the build and tests use beyond the machine's EDA tools, once a machine
+deps: build/deps.stamp
+
+build/deps.stamp:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch coreutils >/dev/null
+	python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	mkdir -p build && touch $@
 
 netlist: $(BUILD)/sram_ctrl.spice
 
@@ -57,17 +66,18 @@ $(DECKS:%=$(GENERATED)/%.sp) &: benches/make_decks.py
 	python3 benches/make_decks.py $(GENERATED)
 
 # The checkerboard on the whole macro at tt
-pattern: all
+pattern: deps all
 	signoff sim signoff/sram16x8.toml pattern --corner tt
 
 # Unit tests, then every configuration in signoff/ whole
-test: all
+test: deps all
 	python3 -m pytest -q tests
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || exit 1; \
 	done
 
 # Datasheet plots from a sweep of the trim code at tt; needs matplotlib
-plots: all
+plots: deps all
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/sram16x8.toml sweep --corner tt --out build/sweep
 	python3 doc/make_plots.py build/sweep/spec/sweep/tt
