@@ -42,7 +42,7 @@ Findings on the plan
      - Still open in this design. The kit's cell reads at about 90 uA, so a bitline falls at
        about 6 mV/ps, 2.5 times the plan's estimate. Sense enable follows the wordline by
        about 220 ps at code 0, which gives about 1.2 V of split at tt. The trim target is
-       203 mV, so every die picks code 0 and the trim has no work to do. The remedy (a
+       180 mV, so every die picks code 0 and the trim has no work to do. The remedy (a
        sense-enable path of fewer stages, or a replica wordline that leads the row) is
        listed in signoff/pending. The bitlines swing fully, and the read energy was brought
        to 2.99 pJ against 3.0 pJ by cutting the sense amplifiers and drivers (design notes).

@@ -43,7 +43,7 @@ The tests, which .ci/run calls after installing what they need:
 
     make test
 
-`make test` synthesises the input latches, writes the generated netlist and decks, runs the Python tests and then `signoff run` on each configuration in signoff/. Both commands install nothing themselves beyond what `.ci/run` installs (`apt-get install make patch`, `pip install numpy scipy pytest`), and need the machine's ngspice, Yosys, the sky130A kit under $PDK_ROOT and the `signoff` command.
+`make test` synthesises the input latches, writes the generated netlist and decks, runs the Python tests and then `signoff run` on each configuration in signoff/. Both commands install what they need on a fresh machine through `make deps` (`patch` from apt, and numpy, scipy and pytest from pip), and need the machine's ngspice, Yosys, the sky130A kit under $PDK_ROOT and the `signoff` command. `.ci/run` installs make itself first.
 
 ## Sign-off
 

@@ -38,6 +38,6 @@ RESULTS_TABLE
 
 ## Trim
 
-The trim is set once per die at 1.8 V and 27 C. The procedure in sram/trim.py reads the split at chosen codes by bisection and picks the smallest code whose split meets a target of 120 mV divided by the worst ratio of the split over supply and temperature to its value at 1.8 V and 27 C, plus four sigma of the sense-amplifier offset. With the first-cut figures (ratio 0.7, sigma 8 mV) the target is 203 mV. In this first cut the split at code 0 is already about 1.2 V at tt, so every die picks code 0. The trim bench prints the code, the search splits and the corner's split and access for each die.
+The trim is set once per die at 1.8 V and 27 C. The procedure in sram/trim.py reads the split at chosen codes by bisection and picks the smallest code whose split meets a target of 120 mV divided by the worst ratio of the split over supply and temperature to its value at 1.8 V and 27 C, plus four sigma of the sense-amplifier offset. With the measured figures of this design (ratio 0.878 from the ratio bench, sigma 10.9 mV from the offset bench) the target is 180 mV. In this first cut the split at code 0 is already about 1.2 V at tt, so every die picks code 0. The trim bench prints the code, the search splits and the corner's split and access for each die.
 
 SWEEP_TEXT
