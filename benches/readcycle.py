@@ -13,7 +13,8 @@ from sram.measure import MeasureError, access_time, sense_split  # noqa: E402
 from sram.waveform import read_wrdata  # noqa: E402
 
 ROWS, BITS = 16, 8
-FIRST_EDGE_NS = 2.0
+FIRST_EDGE_NS = 4.0
+RESET_NS = 1.0
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
 STEP_NS = 0.05
@@ -56,7 +57,7 @@ def deck(header_text, netlist, code, cycles, waveforms, extra=""):
              f"Vclk CLK_SRC 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - EDGE_NS / 2:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
              f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)",
              "Rclk CLK_SRC CLK 100",
-             "Vrst RST_SRC 0 {vdd}", "Rrst RST_SRC RST_N 1k",
+             f"Vrst RST_SRC 0 pwl(0 0 {RESET_NS:g}n 0 {RESET_NS + EDGE_NS:g}n {{vdd}})", "Rrst RST_SRC RST_N 1k",
              "Vcs CS_SRC 0 {vdd}", "Rcs CS_SRC CS 1k",
              "Vwe WE_SRC 0 0", "Rwe WE_SRC WE 1k"]
     change = FIRST_EDGE_NS + 0.5
@@ -76,7 +77,10 @@ def deck(header_text, netlist, code, cycles, waveforms, extra=""):
                 f"v(xmem.xcolumn{c}.xlatch.reset)={{{stored(READ_ROWS[0], c)}*vdd}}" for c in range(BITS)]
     lines += [".ic " + line for line in presets]
     probes = ["v(clk)", "v(xmem.sae)"] + [f"v(xmem.bl{c}) v(xmem.blb{c})" for c in range(BITS)] + [f"v(dout{c})" for c in range(BITS)]
-    lines += [extra, ".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP_NS:g}n {stop:g}n",
+    # Start from the presets with every other node at 0 V (uic) and settle under reset
+    # before the first edge. The operating point with the presets took from 1.5 to over
+    # 25 minutes a die.
+    lines += [extra, ".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP_NS:g}n {stop:g}n uic",
               f"wrdata {waveforms} {' '.join(probes)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

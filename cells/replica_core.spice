@@ -35,6 +35,15 @@ XC2d RBL TRIM_B2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XM2 TRIM_B0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM3 TRIM_B1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XM4 TRIM_B2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* An off load's bottom plate floats. Lift it to VDD in precharge, because at VSS a
+* falling RBL would drive it below ground and the switch's junction would clamp it.
+* Minimum devices, since a plate takes only a few fC back.
+XM11 TRIM_P0 PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM12 TRIM_B0 TRIM0 TRIM_P0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM13 TRIM_P1 PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM14 TRIM_B1 TRIM1 TRIM_P1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM15 TRIM_P2 PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM16 TRIM_B2 TRIM2 TRIM_P2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * skewed inverter, trips high on the falling RBL so the replica term stays small
 XM5 RBL_TRIP RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -18,7 +18,10 @@ from sram.waveform import read_wrdata  # noqa: E402
 
 def read_cycle(folder, target):
     time, columns = read_wrdata(folder / "code0.txt")
-    nanoseconds = time * 1e9
+    # Leave out the settling under reset before the first edge
+    shown = time >= 3e-9
+    nanoseconds = time[shown] * 1e9
+    columns = {name: values[shown] for name, values in columns.items()}
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6, 5))
     axes[0].plot(nanoseconds, columns["v(clk)"], label="CLK")
     axes[0].plot(nanoseconds, columns["v(xmem.sae)"], label="SAE")

@@ -31,7 +31,7 @@ def linear_die(code0_mv, step_mv=25.0):
 
 def test_target_formula():
     assert TARGET_MV == pytest.approx(SPLIT_MIN_MV / SPLIT_RATIO_WORST + 4 * OFFSET_SIGMA_MV)
-    assert TARGET_MV == pytest.approx(120 / 0.878 + 4 * 10.9)
+    assert TARGET_MV == pytest.approx(120 / 0.951 + 4 * 10.9)
 
 
 @pytest.mark.parametrize("smallest", range(7))
@@ -48,7 +48,7 @@ def test_ordinary_die_three_reads(smallest):
 
 
 def test_exact_target_meets():
-    die = Die([100, 150, 180, TARGET_MV, 250, 260, 270, 280])
+    die = Die([100, 150, TARGET_MV - 10.0, TARGET_MV, 250, 260, 270, 280])
     assert search_code(die).code == 3
 
 
@@ -68,7 +68,7 @@ def test_die_needing_code_seven():
 
 def test_die_missing_at_every_code():
     die = linear_die(40.0, 20.0)
-    result = search_code(die)
+    result = search_code(die, target_mv=200.0)
     assert (result.code, result.trim_failed) == (7, 1)
     assert die.codes == [3, 5, 6, 7]
     assert dict(result.reads)[7] == pytest.approx(180.0)
@@ -91,7 +91,7 @@ def test_flat_between_codes_read_rejected():
     # Codes 3 and 5 read alike, as when the trim loads never reach the replica bitline
     die = Die([120, 140, 160, 180, 180, 180, 190, 200])
     with pytest.raises(TrimError, match="code 5"):
-        search_code(die)
+        search_code(die, target_mv=185.0)
 
 
 def test_falling_curve_rejected():
