@@ -18,6 +18,8 @@ RESET_NS = 1.0
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
 STEP_NS = 0.05
+GRID_PS = 10
+GRID_WINDOW_NS = 2.0
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Row 15 is the slowest address. Row 14 holds the other value in every column, so
@@ -41,6 +43,17 @@ def header_at(header_text, vdd=None, temp=None):
         if count != 1:
             raise RuntimeError("the header has no single .param vdd line")
     return text
+
+
+def timepoint_grid(cycles):
+    """A source whose corners force a timepoint every GRID_PS through each read."""
+    corners = []
+    for n in range(cycles):
+        edge_ps = round((FIRST_EDGE_NS + n * PERIOD_NS) * 1000)
+        for k in range(round(GRID_WINDOW_NS * 1000 / GRID_PS) + 1):
+            corners.append(f"{edge_ps + k * GRID_PS}p {k % 2}m")
+    rows = [" ".join(corners[k:k + 16]) for k in range(0, len(corners), 16)]
+    return "Vgrid GRID 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
 def deck(header_text, netlist, code, cycles, waveforms, extra=""):
@@ -76,6 +89,9 @@ def deck(header_text, netlist, code, cycles, waveforms, extra=""):
     presets += [f"v(xmem.xcolumn{c}.xlatch.set)={{{1 - stored(READ_ROWS[0], c)}*vdd}} "
                 f"v(xmem.xcolumn{c}.xlatch.reset)={{{stored(READ_ROWS[0], c)}*vdd}}" for c in range(BITS)]
     lines += [".ic " + line for line in presets]
+    # With the .tran step alone the solver crossed a bitline edge in one 47 ps step,
+    # and the split read between the points came out 40 to 150 mV off.
+    lines.append(timepoint_grid(cycles))
     probes = ["v(clk)", "v(xmem.sae)"] + [f"v(xmem.bl{c}) v(xmem.blb{c})" for c in range(BITS)] + [f"v(dout{c})" for c in range(BITS)]
     # Start from the presets with every other node at 0 V (uic) and settle under reset
     # before the first edge. The operating point with the presets took from 1.5 to over

@@ -41,8 +41,8 @@ Findings on the plan
      - serious
      - Still open in this design. The kit's cell reads at about 90 uA, so a bitline falls at
        about 6 mV/ps, 2.5 times the plan's estimate. Sense enable follows the wordline by a
-       replica trip and two buffer stages, which gives about 1.0 V of split at tt at code 0.
-       The trim target is 170 mV, so every die picks code 0 and the trim has no work to do.
+       replica trip and two buffer stages, which gives about 1.1 V of split at tt at code 0.
+       The trim target is 180 mV, so every die picks code 0 and the trim has no work to do.
        The remedy (a sense-enable path of fewer stages, or a replica wordline that leads the
        row) is listed in signoff/pending. The bitlines swing fully, and the read energy was
        brought to 2.999 pJ against the specification's 3.0 pJ by cutting the sense

@@ -8,7 +8,7 @@ SPLIT_MIN_MV = 120.0
 
 # Worst split over supply and temperature against its tt value at code 3, from
 # "signoff sim signoff/sram16x8.toml ratio" at the five corners (fs_cold)
-SPLIT_RATIO_WORST = 0.951
+SPLIT_RATIO_WORST = 0.879
 # Worst offset sigma of 30 samples, from
 # "signoff sim signoff/sram16x8.toml offset --samples 30" (ff_hot)
 OFFSET_SIGMA_MV = 10.9

@@ -31,7 +31,7 @@ def linear_die(code0_mv, step_mv=25.0):
 
 def test_target_formula():
     assert TARGET_MV == pytest.approx(SPLIT_MIN_MV / SPLIT_RATIO_WORST + 4 * OFFSET_SIGMA_MV)
-    assert TARGET_MV == pytest.approx(120 / 0.951 + 4 * 10.9)
+    assert TARGET_MV == pytest.approx(120 / 0.879 + 4 * 10.9)
 
 
 @pytest.mark.parametrize("smallest", range(7))

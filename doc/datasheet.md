@@ -38,7 +38,7 @@ RESULTS_TABLE
 
 ## Trim
 
-The trim is set once per die at 1.8 V and 27 C. The procedure in sram/trim.py reads the split at chosen codes by bisection and picks the smallest code whose split meets a target of 120 mV divided by the worst ratio of the split over supply and temperature to its value at 1.8 V and 27 C, plus four sigma of the sense-amplifier offset. With the measured figures of this design (ratio 0.951 from the ratio bench, sigma 10.9 mV from the offset bench) the target is 170 mV. In this first cut the split at code 0 is already about 1.0 V at tt, so every die picks code 0. The trim bench prints the code, the search splits and the corner's split and access for each die.
+The trim is set once per die at 1.8 V and 27 C. The procedure in sram/trim.py reads the split at chosen codes by bisection and picks the smallest code whose split meets a target of 120 mV divided by the worst ratio of the split over supply and temperature to its value at 1.8 V and 27 C, plus four sigma of the sense-amplifier offset. With the measured figures of this design (ratio 0.879 from the ratio bench, sigma 10.9 mV from the offset bench) the target is 180 mV. In this first cut the split at code 0 is already about 1.1 V at tt, so every die picks code 0. The trim bench prints the code, the search splits and the corner's split and access for each die.
 
 The procedure reads the split on simulator nodes, and a die has no pin that shows it. A production trim needs a test column whose sense amplifier carries a built-in offset equal to the target, with its pass or fail result on a pin, so that a tester can search the codes on that result. The test column is not built yet and is listed in signoff/pending.
 
@@ -46,14 +46,14 @@ The sweep of the trim code at tt (`make plots`, which runs `signoff sim signoff/
 
 | Code | Split at SAE (mV) | Access (ns) |
 |---|---|---|
-| 0 | 1030 | 0.972 |
-| 1 | 1087 | 0.991 |
-| 2 | 1177 | 0.992 |
-| 3 | 1236 | 1.013 |
-| 4 | 1301 | 1.030 |
-| 5 | 1359 | 1.046 |
-| 6 | 1388 | 1.055 |
-| 7 | 1425 | 1.064 |
+| 0 | 1071 | 0.938 |
+| 1 | 1140 | 0.951 |
+| 2 | 1215 | 0.966 |
+| 3 | 1273 | 0.979 |
+| 4 | 1344 | 0.995 |
+| 5 | 1392 | 1.008 |
+| 6 | 1440 | 1.021 |
+| 7 | 1475 | 1.033 |
 
 ![Split and access against trim code at tt](trim_curve.png)
 

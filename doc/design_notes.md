@@ -12,7 +12,7 @@ The first pattern run printed `correct_bits = 0` although every read was right. 
 
 ## The bitline split is far above the plan's window
 
-The kit's 6T cell with a 0.42/0.15 access device reads at about 90 uA, so a bitline falls at about 6 mV/ps at tt, against the plan's 2.4 mV/ps. When first measured, sense enable followed the row wordline by about 220 ps at trim code 0 (replica trip 107 ps, then two buffer stages), which gave about 1.2 V of split. Since the trim-plate fix below, the split at code 0 is about 1.0 V (trim bench at tt). Longer access devices slow the replica column in the same proportion, so they do not help. The trim therefore always picks code 0. A sense-enable path of fewer stages or a replica wordline that leads the row is needed, and the item is open in signoff/pending.
+The kit's 6T cell with a 0.42/0.15 access device reads at about 90 uA, so a bitline falls at about 6 mV/ps at tt, against the plan's 2.4 mV/ps. When first measured, sense enable followed the row wordline by about 220 ps at trim code 0 (replica trip 107 ps, then two buffer stages), which gave about 1.2 V of split. Since the trim-plate and timepoint fixes below, the split at code 0 is 1071 mV (trim bench at tt). Longer access devices slow the replica column in the same proportion, so they do not help. The trim therefore always picks code 0. A sense-enable path of fewer stages or a replica wordline that leads the row is needed, and the item is open in signoff/pending.
 
 ## The plan's replica fault does not fail a row
 
@@ -29,15 +29,19 @@ The first energy run with every row preset gave 4.23 pJ a read at tt, against 3.
 | 3 | A strong SAEB pull-up in the wordline-enable NAND4, to close the row sooner | 3.18, undone |
 | 4 | Input pair 2.4/0.5, cross-coupled NMOS 3/0.15, smaller CLKD, WLEN, RWLEN and SAE drivers | 2.99 |
 
-The fourth attempt met the limit with 0.3% to spare, and the input-offset sigma rose to 10.9 mV at ff_hot and sf_hot against 12 mV. The ties that hold an off trim plate at VDD (below) then added 6.5 fJ, and the same energy run gives 2.9989 pJ. Any block that grows will move the row past its limit again.
+The fourth attempt met the limit with 0.3% to spare, and the input-offset sigma rose to 10.9 mV at ff_hot and sf_hot against 12 mV. The ties that hold an off trim plate at VDD (below) then added 6.5 fJ, to 2.9989 pJ. With the energy deck's largest step cut from 50 ps to 10 ps (below) the same run gives 2.962 pJ. Any block that grows will move the row past its limit again.
 
 ## An off trim load still loaded the replica bitline
 
-The bottom plate of a trim load whose switch is off floated. The operating point left it at VSS, and a falling RBL then pulled it below ground until the switch's drain junction clamped it, so part of an off load still slowed RBL. At tt and code 3 the split was 1380 mV when the deck began from its operating point and 1231 mV when it began with every unpreset node at 0 V, where RBL's precharge had lifted the plate to about 1.7 V (two runs of one deck in a scratch folder). Each plate now has two minimum PMOS in series to VDD, gated by PRE_N and its trim bit, so an off plate sits at VDD after every precharge and follows RBL down without reaching ground. After the fix the split at code 3 is 1236 mV at tt (`signoff sim signoff/sram16x8.toml trim --corner tt`).
+The bottom plate of a trim load whose switch is off floated. The operating point left it at VSS, and a falling RBL then pulled it below ground until the switch's drain junction clamped it, so part of an off load still slowed RBL. At tt and code 3 the split was 1380 mV when the deck began from its operating point and 1231 mV when it began with every unpreset node at 0 V, where RBL's precharge had lifted the plate to about 1.7 V (two runs of one deck in a scratch folder). Each plate now has two minimum PMOS in series to VDD, gated by PRE_N and its trim bit, so an off plate sits at VDD after every precharge and follows RBL down without reaching ground. Both figures and the 1236 mV that the fix gave at tt (`signoff sim signoff/sram16x8.toml trim --corner tt`) were read with the coarse step described under 'The split was read between timepoints'.
 
 ## Trim runs timed out in CI
 
-The trim bench's decks began with an operating point that held the 256 preset storage nodes by `.ic`. It took about 90 s at tt, and for some mismatch samples ngspice stayed in gmin stepping for more than 25 minutes. In the CI run the trim run at tt, sample 2, hit signoff's 30-minute limit, so the split row went unmeasured and the run failed. The read decks now start with `uic` from the presets, every other node at 0 V and reset held for the first nanosecond, and the first clock edge comes at 4 ns. A trim run of four reads now takes about 100 s at tt (`signoff sim signoff/sram16x8.toml trim --corner tt`).
+The trim bench's decks began with an operating point that held the 256 preset storage nodes by `.ic`. It took about 90 s at tt, and for some mismatch samples ngspice stayed in gmin stepping for more than 25 minutes. In the CI run the trim run at tt, sample 2, hit signoff's 30-minute limit, so the split row went unmeasured and the run failed. The read decks now start with `uic` from the presets, every other node at 0 V and reset held for the first nanosecond, and the first clock edge comes at 4 ns. A trim run of four reads then took about 100 s at tt (`signoff sim signoff/sram16x8.toml trim --corner tt`), and about 230 s with the timepoints of the next note and seven runs sharing the machine (the same at ff_hot).
+
+## The split was read between timepoints
+
+The read decks ran with a 50 ps step, which is also ngspice's largest step. Across the bitline edge the solver took single steps of 40 to 50 ps while a bitline moved up to 450 mV, and the split was interpolated between them. At tt and code 0 the split read 1030 mV with that step, 1070 mV with a timepoint every 10 ps and 1070 mV with one every 2 ps (one deck each in a scratch folder). At ff_hot the error hid the first trim unit. Codes 0 and 1 read 1259 and 1258 mV, so the procedure rejected the die as flat and the CI run failed on access and split. The read decks now force a timepoint every 10 ps for 2 ns after each rising clock edge, and codes 0 and 1 read 1112 and 1165 mV at ff_hot. The energy and write decks take 10 ps as their largest step. The read energy at tt moved from 2.999 pJ to 2.962 pJ with it, and to 2.960 pJ at 5 ps (one deck each in a scratch folder). The pattern and reset decks keep a 100 ps step, since their rows count bits and words.
 
 ## Sense amplifier latch stalled with long PMOS
 
