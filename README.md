@@ -31,7 +31,32 @@ The datasheet in doc/datasheet.md describes the ports, the operation and the res
 
 ## Results
 
-RESULTS_TABLE
+The figures come from one CI run of `.ci/run` on a clean clone, which ran `signoff run signoff/sram16x8.toml` at every corner of the specification. All are on the schematic, since no block is drawn yet. The verdict was SIGNOFF OPEN, since the only rows that failed are the six in signoff/pending whose parts are not built yet.
+
+| Row of the specification | Limit | Worst | Where |
+|---|---|---|---|
+| Checkerboard and inverse read back, typical corner | at least 256 bits | 256 bits | tt |
+| Checkerboard and inverse read back, every corner | at least 256 bits | 256 bits | all five corners |
+| Read access, clock to valid DOUT, per-die trim code | at most 4 ns | 1.387 ns | ss_cold |
+| Bitline split at sense enable, every die | at least 120 mV | 516 mV | fs_cold, sample 4 |
+| Split at one fixed code over its typical value | 0.6 to 1.8 | 0.879 | fs_cold |
+| Sense-amplifier offset sigma | at most 12 mV | 10.9 mV | ff_hot, 30 samples |
+| Read static noise margin at 1.98 V | at least 150 mV | 378 mV | ff_hot, 105 C |
+| Write time after the wordline's 50% point | at most 1 ns | 0.077 ns | ss_cold |
+| Energy per read cycle at 1.8 V, 27 C | at most 3 pJ | 2.962 pJ | tt |
+| Read access at most 3 ns (stretch) | at most 3 ns | 1.387 ns | ss_cold |
+| Split at 1.62 V and -40 C (stretch) | at least 150 mV | 903 mV | fs_cold |
+| Words disturbed by a reset in mid-write (the project's own row) | 0 words | 0 words | tt |
+
+The real-number model, the logic benches and the flow of sram_ctrl are those six rows. The benches also print the timing margins below, from the same run.
+
+| Margin | Worst | Where |
+|---|---|---|
+| Address decoded before WLEN rises (pattern bench) | 2.70 ns | ss_cold |
+| Latches held closed after the wordline and write enable fall (pattern bench) | 0.103 ns | ff_hot |
+| Wordline off before precharge turns on (write bench) | 0.307 ns | ff_hot |
+
+The pattern bench runs with a 100 ps largest step, so the second margin is resolved more coarsely than the write bench's, which runs with 10 ps.
 
 ## Commands
 
@@ -51,4 +76,6 @@ The project needs the `signoff` command installed on the machine. Only a last li
 
 ## Cost
 
-COST_TEXT
+A whole-macro cycle costs about 7.3 s of one thread at tt. The pattern bench ran its 65 cycles in 475 s with `signoff sim signoff/sram16x8.toml pattern --corner tt`, the command of `make pattern`, while four other runs shared the machine.
+
+The CI run above took 39 min 19 s on 8 cores, against a budget of about 30 minutes. Most of it went to the 35 trim runs (181 CPU-minutes) and the five pattern runs (59 CPU-minutes).

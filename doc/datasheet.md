@@ -34,7 +34,19 @@ While CLK is low, PRE_N is low and the bitlines, RBL and the sense-amplifier out
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the CI run that the README's results name, on the schematic. Typical is tt at 1.8 V and 27 C. Worst is over the five corners of the specification, and over five mismatch samples a corner where the row draws them.
+
+| Parameter | Typical | Worst | Where | Limit |
+|---|---|---|---|---|
+| Read access, CLK to valid DOUT | 0.938 ns | 1.387 ns | ss_cold | at most 4 ns |
+| Bitline split at sense enable | 1071 mV | 516 mV | fs_cold, sample 4 | at least 120 mV |
+| Write, storage nodes cross after the wordline's 50% point | 0.054 ns | 0.077 ns | ss_cold | at most 1 ns |
+| Energy per read cycle | 2.962 pJ | | tt only | at most 3 pJ |
+| Sense-amplifier offset sigma | 10.2 mV | 10.9 mV | ff_hot | at most 12 mV |
+| Read static noise margin at 1.98 V | | 378 mV | ff_hot, 105 C | at least 150 mV |
+| Checkerboard and inverse read back | 256 bits | 256 bits | every corner | 256 bits |
+
+Every die of the trim runs picked code 0.
 
 ## Trim
 
