@@ -132,7 +132,8 @@ Cases from a second reading
        the delayed clock, WLEN, WDEN and the dummy wordline, so the latches open only after
        the row wordline and the write drivers are off.
      - pattern bench, whose inputs change 0.5 ns after each rising edge and which prints the
-       falling-edge margin (HOLD falling against the row wordline at 10% and WDEN at 10%)
+       falling-edge margin (HOLD falling against the row wordline at 10% and WDEN at 10%).
+       The project's row latch_hold_margin holds it at 0 or more at every corner.
    * - S2
      - The production trim needs a split at sense enable that no pin of the die shows, so no
        tester can run the procedure.

@@ -33,7 +33,7 @@ The datasheet in doc/datasheet.md describes the ports, the operation and the res
 
 The figures come from one CI run of `.ci/run` on a clean clone, which ran `signoff run signoff/sram16x8.toml` at every corner of the specification. All are on the schematic, since no block is drawn yet. The verdict was SIGNOFF OPEN, since the only rows that failed are the six in signoff/pending whose parts are not built yet.
 
-| Row of the specification | Limit | Worst | Where |
+| Row | Limit | Worst | Where |
 |---|---|---|---|
 | Checkerboard and inverse read back, typical corner | at least 256 bits | 256 bits | tt |
 | Checkerboard and inverse read back, every corner | at least 256 bits | 256 bits | all five corners |
@@ -47,16 +47,14 @@ The figures come from one CI run of `.ci/run` on a clean clone, which ran `signo
 | Read access at most 3 ns (stretch) | at most 3 ns | 1.387 ns | ss_cold |
 | Split at 1.62 V and -40 C (stretch) | at least 150 mV | 903 mV | fs_cold |
 | Words disturbed by a reset in mid-write (the project's own row) | 0 words | 0 words | tt |
+| Latches closed until the wordline and write enable fall (the project's own row) | at least 0 ns | 0.103 ns | ff_hot |
 
-The real-number model, the logic benches and the flow of sram_ctrl are those six rows. The benches also print the timing margins below, from the same run.
+The pattern bench runs with a 100 ps largest step, so the latch margin is resolved more coarsely than the write time, which the write bench reads with 10 ps. The real-number model, the logic benches and the flow of sram_ctrl are the six open rows. The benches also print the timing margins below, from the same run.
 
 | Margin | Worst | Where |
 |---|---|---|
 | Address decoded before WLEN rises (pattern bench) | 2.70 ns | ss_cold |
-| Latches held closed after the wordline and write enable fall (pattern bench) | 0.103 ns | ff_hot |
 | Wordline off before precharge turns on (write bench) | 0.307 ns | ff_hot |
-
-The pattern bench runs with a 100 ps largest step, so the second margin is resolved more coarsely than the write bench's, which runs with 10 ps.
 
 ## Commands
 
