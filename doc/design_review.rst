@@ -67,8 +67,8 @@ Findings on the plan
      - serious
      - Storage nodes are preset with .ic and the read decks start from them without an
        operating point, the search is a bisection of three reads, and the cost of a
-       whole-macro cycle was measured (README). Still over budget. The CI run took 39
-       minutes on 8 cores against about 30, mostly in the 35 trim runs.
+       whole-macro cycle was measured (README). The last CI run took 31 minutes on 8 cores
+       against about 30, mostly in the 35 trim runs, and the one before it 39 minutes.
      - the CI run's time and the measured cost per cycle, both in the README
    * - 7
      - Offset at ff_hot. A minimum cross-coupled NMOS pair alone referred about 90 mV to the

@@ -76,4 +76,4 @@ The project needs the `signoff` command installed on the machine. Only a last li
 
 A whole-macro cycle costs about 7.3 s of one thread at tt. The pattern bench ran its 65 cycles in 475 s with `signoff sim signoff/sram16x8.toml pattern --corner tt`, the command of `make pattern`, while four other runs shared the machine.
 
-The CI run above took 39 min 19 s on 8 cores, against a budget of about 30 minutes. Most of it went to the 35 trim runs (181 CPU-minutes) and the five pattern runs (59 CPU-minutes).
+The CI run above took 30 min 51 s on 8 cores, against a budget of about 30 minutes. Most of it went to the 35 trim runs (144 CPU-minutes) and the five pattern runs (43 CPU-minutes). The run before it, with the same decks and one row fewer, took 39 min 19 s on the same machine.
