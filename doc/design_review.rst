@@ -39,14 +39,15 @@ Findings on the plan
      - The split budget at tt. The sense-enable buffer alone gave far more split than the
        window, so the trim always returned code 0.
      - serious
-     - Still open in this design. The kit's cell reads at about 90 uA, so a bitline falls at
-       about 6 mV/ps, 2.5 times the plan's estimate. Sense enable follows the wordline by a
-       replica trip and two buffer stages, which gives about 1.1 V of split at tt at code 0.
-       The trim target is 180 mV, so every die picks code 0 and the trim has no work to do.
-       The remedy (a sense-enable path of fewer stages, or a replica wordline that leads the
-       row) is listed in signoff/pending. The bitlines swing fully, and the read energy was
-       brought to 2.999 pJ against the specification's 3.0 pJ by cutting the sense
-       amplifiers and drivers (design notes).
+     - Still open in this design. The kit's cell pulls a bitline down at up to 8.2 mV/ps at
+       tt, 3.4 times the plan's estimate (the datasheet's sweep run). Sense enable follows
+       the wordline by a replica trip and two buffer stages, which gives 1071 mV of split at
+       tt at code 0 in the CI run's trim bench. The trim target is 180 mV, so every die
+       picks code 0 and the trim has no work to do. The remedy (a sense-enable path of fewer
+       stages, or a replica wordline that leads the row) is listed in signoff/pending. The
+       bitlines swing fully, and the read energy was brought under the specification's 3.0
+       pJ by cutting the sense amplifiers and drivers (design notes). The CI run gives 2.962
+       pJ.
      - trim bench (codes and search splits printed for each die), energy bench
    * - 4
      - Read at ss_cold. The wordline-enable budget was shorter than a register's clock to
@@ -76,17 +77,18 @@ Findings on the plan
      - serious
      - Every pair is sized for offset against the read energy. The input pair is 2.4/0.5
        (1.2 um2), the cross-coupled NMOS 3/0.15 and the PMOS 1/0.15. The sigma of 30 samples
-       is at most 10.9 mV, at ff_hot and sf_hot.
+       is at most 10.9 mV, at ff_hot and sf_hot, in the CI run.
      - offset bench, 30 samples at every corner
    * - 8
      - The planted replica fault. Losing two of four active cells raised the split, which has
        only a lower bound, so no row failed.
      - serious
-     - The plan's two slips were worked out on this design and neither fails a row. With
-       the active cells cut to one, access at ss_cold went from 1.43 to 1.79 ns, well inside
-       4.0 ns. A wordline tied to the dummy wordline changes nothing on a read. The planted
-       fault is therefore the active cells' storage tied to the wrong rails, so RBL never
-       falls, sense enable never fires and no read completes.
+     - The plan's two slips were worked out on this design and neither fails a row. With the
+       active cells cut to one, access at ss_cold went from 1.43 to 1.79 ns, well inside 4.0
+       ns (two corner reads in a scratch folder, before the fixes in the design notes). A
+       wordline tied to the dummy wordline changes nothing on a read. The planted fault is
+       therefore the active cells' storage tied to the wrong rails, so RBL never falls,
+       sense enable never fires and no read completes.
      - the fault replica_storage_wrong_rail, caught by the access row
    * - 9
      - Reset in mid-write. An asynchronous reset cleared the address registers under an open

@@ -50,7 +50,7 @@ Every die of the trim runs picked code 0.
 
 ## Trim
 
-The trim is set once per die at 1.8 V and 27 C. The procedure in sram/trim.py reads the split at chosen codes by bisection and picks the smallest code whose split meets a target of 120 mV divided by the worst ratio of the split over supply and temperature to its value at 1.8 V and 27 C, plus four sigma of the sense-amplifier offset. With the measured figures of this design (ratio 0.879 from the ratio bench, sigma 10.9 mV from the offset bench) the target is 180 mV. In this first cut the split at code 0 is already about 1.1 V at tt, so every die picks code 0. The trim bench prints the code, the search splits and the corner's split and access for each die.
+The trim is set once per die at 1.8 V and 27 C. The procedure in sram/trim.py reads the split at chosen codes by bisection and picks the smallest code whose split meets a target of 120 mV divided by the worst ratio of the split over supply and temperature to its value at 1.8 V and 27 C, plus four sigma of the sense-amplifier offset. With the measured figures of this design (ratio 0.879 from the ratio bench and sigma 10.9 mV from the offset bench, both in the CI run) the target is 180 mV. In this first cut the split at code 0 is already about 1.1 V at tt, so every die picks code 0. The trim bench prints the code, the search splits and the corner's split and access for each die.
 
 The procedure reads the split on simulator nodes, and a die has no pin that shows it. A production trim needs a test column whose sense amplifier carries a built-in offset equal to the target, with its pass or fail result on a pin, so that a tester can search the codes on that result. The test column is not built yet and is listed in signoff/pending.
 

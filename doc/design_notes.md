@@ -12,7 +12,7 @@ The first pattern run printed `correct_bits = 0` although every read was right. 
 
 ## The bitline split is far above the plan's window
 
-The kit's 6T cell with a 0.42/0.15 access device reads at about 90 uA, so a bitline falls at about 6 mV/ps at tt, against the plan's 2.4 mV/ps. When first measured, sense enable followed the row wordline by about 220 ps at trim code 0 (replica trip 107 ps, then two buffer stages), which gave about 1.2 V of split. Since the trim-plate and timepoint fixes below, the split at code 0 is 1071 mV (trim bench at tt). Longer access devices slow the replica column in the same proportion, so they do not help. The trim therefore always picks code 0. A sense-enable path of fewer stages or a replica wordline that leads the row is needed, and the item is open in signoff/pending.
+The kit's 6T cell with a 0.42/0.15 access device pulls a bitline down at up to 8.2 mV/ps at tt before sense enable, against the plan's 2.4 mV/ps (the sweep run of the datasheet, code 0). When first measured, sense enable followed the row wordline by about 220 ps at trim code 0 (replica trip 107 ps, then two buffer stages), which gave about 1.2 V of split (trim bench at tt, before the fixes below). Since the trim-plate and timepoint fixes below, the split at code 0 is 1071 mV (trim bench at tt in the CI run that the README names). Longer access devices slow the replica column in the same proportion, so they do not help. The trim therefore always picks code 0. A sense-enable path of fewer stages or a replica wordline that leads the row is needed, and the item is open in signoff/pending.
 
 ## The plan's replica fault does not fail a row
 
