@@ -8,9 +8,9 @@ BUILD := build/rtl
 # Yosys's abc hangs under a long TMPDIR.
 YOSYS := TMPDIR=/tmp yosys
 
-.PHONY: all deps netlist generated pattern test plots clean-netlist
+.PHONY: all deps netlist generated layout pattern test plots clean-netlist
 
-all: netlist generated
+all: netlist generated layout
 
 # What the build and tests use beyond the machine's EDA tools, once a machine
 deps: build/deps.stamp
@@ -65,6 +65,16 @@ $(DECKS:%=$(GENERATED)/%.sp) &: benches/make_decks.py
 	mkdir -p $(GENERATED)
 	python3 benches/make_decks.py $(GENERATED)
 
+# Drawn replica core, from its Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/replica_core.gds
+
+build/layout/replica_core.gds: layout/replica_core.tcl
+	mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -f $@ || { echo "Magic wrote no $@; see build/layout/magic.log"; exit 1; }
+
 # The checkerboard on the whole macro at tt
 pattern: deps all
 	signoff sim signoff/sram16x8.toml pattern --corner tt
@@ -81,3 +91,12 @@ plots: deps all
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/sram16x8.toml sweep --corner tt --out build/sweep
 	python3 doc/make_plots.py build/sweep/spec/sweep/tt
+
+# Shortest benches at the crossings of the specification's ranges, run once
+# outside CI before the corners count as closed. Writes doc/crossings.md.
+# The script takes at most 4 jobs, since a whole-macro run holds about 1.8 GB.
+CROSSINGS_JOBS ?= 4
+
+.PHONY: crossings
+crossings: deps all
+	python3 benches/crossings.py --jobs $(CROSSINGS_JOBS)

@@ -2,11 +2,15 @@ Sense amplifier input offset, one mismatch sample
 .param vd=0 drop=0.05
 vdd vdd 0 {vdd}
 
-* bitlines near VDD, fed through 1 kohm into their own load
+* bitlines near VDD, then left floating on their own load before SAE rises
+* Release them through the bench's own ideal switches, because a transistor switch
+* would add its charge injection and its mismatch to the figure.
 vbl bl_source 0 {vdd - drop + vd/2}
 vblb blb_source 0 {vdd - drop - vd/2}
-rbl bl_source bl 1k
-rblb blb_source blb 1k
+vhold hold 0 pwl(0 1 0.2n 1 0.22n 0)
+sbl bl_source bl hold 0 bitline_switch
+sblb blb_source blb hold 0 bitline_switch
+.model bitline_switch sw vt=0.5 vh=0 ron=100 roff=1e12
 cbl bl 0 25f
 cblb blb 0 25f
 
@@ -25,7 +29,7 @@ cdout dout 0 10f
 * Bisect the differential input (BL minus BLB) over +-150 mV in ten steps (0.3 mV).
 * The mismatch draw is kept across alterparam and reset, so every step sees one die.
 .control
-save out outb
+save out outb bl blb
 set low = -0.15
 set high = 0.15
 repeat 10
@@ -35,14 +39,23 @@ repeat 10
   reset
   tran 5p 1.2n
   let last = length(time) - 1
+  * larger bitline drop after SAE
+  let drop_bl = 1000 * (v(bl)[0] - vecmin(v(bl)))
+  let drop_blb = 1000 * (v(blb)[0] - vecmin(v(blb)))
+  let kick = drop_bl
+  if drop_blb > drop_bl
+    let kick = drop_blb
+  end
   if v(out)[last] > v(outb)[last]
     set high = $middle
   else
     set low = $middle
   end
+  set kick = "$&kick"
   destroy all
 end
 let offset = 1000 * ($low + $high) / 2
 echo "offset_mv = $&offset"
+echo "bitline_drop_mv = $kick"
 .endc
 .end

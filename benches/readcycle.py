@@ -1,10 +1,11 @@
-"""One or two read cycles of the whole macro from preset storage nodes, and their split and access."""
+"""Read cycles of the whole macro from preset storage nodes, and their split and access."""
 
 import os
 import pathlib
 import re
 import subprocess
 import sys
+from typing import NamedTuple
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -19,12 +20,22 @@ PERIOD_NS = 10.0
 EDGE_NS = 0.1
 STEP_NS = 0.05
 GRID_PS = 10
-GRID_WINDOW_NS = 2.0
+GRID_WINDOW_NS = 1.2
+# TRIM steps this long after CLK falls, once precharge is on, so RBL and the trim
+# plates settle for about 4 ns before the next edge.
+TRIM_STEP_NS = 1.0
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Row 15 is the slowest address. Row 14 holds the other value in every column, so
 # the two reads together take every DOUT bit to both rails.
 READ_ROWS = (15, 14)
+PROBES = ["v(clk)", "v(xmem.sae)"] + [f"v(xmem.{side}{c})" for c in range(BITS) for side in ("bl", "blb")]
+PROBES += [f"v(dout{c})" for c in range(BITS)]
+
+
+class Read(NamedTuple):
+    row: int
+    code: int
 
 
 def stored(row, column):
@@ -45,25 +56,45 @@ def header_at(header_text, vdd=None, temp=None):
     return text
 
 
+def edge_ns(cycle):
+    return FIRST_EDGE_NS + cycle * PERIOD_NS
+
+
 def timepoint_grid(cycles):
-    """A source whose corners force a timepoint every GRID_PS through each read."""
+    """A source whose corners force a timepoint every GRID_PS through the reads of the cycles given."""
     corners = []
-    for n in range(cycles):
-        edge_ps = round((FIRST_EDGE_NS + n * PERIOD_NS) * 1000)
+    for n in cycles:
+        edge_ps = round(edge_ns(n) * 1000)
         for k in range(round(GRID_WINDOW_NS * 1000 / GRID_PS) + 1):
             corners.append(f"{edge_ps + k * GRID_PS}p {k % 2}m")
     rows = [" ".join(corners[k:k + 16]) for k in range(0, len(corners), 16)]
     return "Vgrid GRID 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
-def deck(header_text, netlist, code, cycles, waveforms, extra=""):
-    stop = FIRST_EDGE_NS + (cycles - 1) * PERIOD_NS + PERIOD_NS * 0.5 if cycles == 1 else FIRST_EDGE_NS + cycles * PERIOD_NS - 1.0
+def stepped(levels, after_edge_ns):
+    """Source value holding levels[n] (0 or 1) in cycle n, changed after_edge_ns after the edge before."""
+    if len(set(levels)) == 1:
+        return f"{{{levels[0]}*vdd}}"
+    points = [f"0 {{{levels[0]}*vdd}}"]
+    for n in range(1, len(levels)):
+        change = edge_ns(n - 1) + after_edge_ns
+        points += [f"{change:g}n {{{levels[n - 1]}*vdd}}", f"{change + EDGE_NS:g}n {{{levels[n]}*vdd}}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def read_deck(header_text, netlist, reads, waveforms, access=True, warmup=0, extra=""):
+    """Deck reading one Read a cycle. Without access it stops once the last cycle has sensed.
+
+    The first warmup reads only bring the macro from its preset start to the state
+    of a running part, and get no timepoint grid, since nothing is measured in them.
+    """
+    last = edge_ns(len(reads) - 1)
+    stop = last + (PERIOD_NS - 1.0 if access else PERIOD_NS / 2)
     lines = ["* sram16x8 read cycle", header_text,
              f'.include "{netlist}"',
              f'.include "{ROOT}/netlist/sram16x8.spice"',
              f'.include "{ROOT}/build/rtl/sram_ctrl.spice"',
              f'.include "{os.path.expandvars(KIT_CELLS)}"',
-             f".param trim_code={code}",
              "Xmem CLK RST_N CS WE A3 A2 A1 A0 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0",
              "+ TRIM2 TRIM1 TRIM0 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VDD VSS sram16x8",
              "Vdd VDD 0 {vdd}", "Vss VSS 0 0",
@@ -73,25 +104,24 @@ def deck(header_text, netlist, code, cycles, waveforms, extra=""):
              f"Vrst RST_SRC 0 pwl(0 0 {RESET_NS:g}n 0 {RESET_NS + EDGE_NS:g}n {{vdd}})", "Rrst RST_SRC RST_N 1k",
              "Vcs CS_SRC 0 {vdd}", "Rcs CS_SRC CS 1k",
              "Vwe WE_SRC 0 0", "Rwe WE_SRC WE 1k"]
-    change = FIRST_EDGE_NS + 0.5
+    # the address changes while CLK is high and the input latches are closed
     for k in range(4):
-        first, second = (READ_ROWS[0] >> k) & 1, (READ_ROWS[1] >> k) & 1
-        lines.append(f"Va{k} A{k}_SRC 0 pwl(0 {{{first}*vdd}} {change:g}n {{{first}*vdd}} {change + EDGE_NS:g}n {{{second}*vdd}})")
+        lines.append(f"Va{k} A{k}_SRC 0 {stepped([(read.row >> k) & 1 for read in reads], 0.5)}")
         lines.append(f"Ra{k} A{k}_SRC A{k} 1k")
     for k in range(BITS):
         lines += [f"Vdin{k} DIN{k}_SRC 0 0", f"Rdin{k} DIN{k}_SRC DIN{k} 1k", f"Cload{k} DOUT{k} 0 10f"]
     for k in range(3):
-        bit = (code >> k) & 1
-        lines += [f"Vtrim{k} TRIM{k}_SRC 0 {{{bit}*vdd}}", f"Rtrim{k} TRIM{k}_SRC TRIM{k} 1k"]
+        levels = [(read.code >> k) & 1 for read in reads]
+        lines += [f"Vtrim{k} TRIM{k}_SRC 0 {stepped(levels, PERIOD_NS / 2 + TRIM_STEP_NS)}", f"Rtrim{k} TRIM{k}_SRC TRIM{k} 1k"]
     presets = [f"v(xmem.xarray.q_r{r}_c{c})={{{stored(r, c)}*vdd}} v(xmem.xarray.qb_r{r}_c{c})={{{1 - stored(r, c)}*vdd}}"
                for r in range(ROWS) for c in range(BITS)]
     # the output latches start opposite to the first row read
-    presets += [f"v(xmem.xcolumn{c}.xlatch.set)={{{1 - stored(READ_ROWS[0], c)}*vdd}} "
-                f"v(xmem.xcolumn{c}.xlatch.reset)={{{stored(READ_ROWS[0], c)}*vdd}}" for c in range(BITS)]
+    presets += [f"v(xmem.xcolumn{c}.xlatch.set)={{{1 - stored(reads[0].row, c)}*vdd}} "
+                f"v(xmem.xcolumn{c}.xlatch.reset)={{{stored(reads[0].row, c)}*vdd}}" for c in range(BITS)]
     lines += [".ic " + line for line in presets]
     # With the .tran step alone the solver crossed a bitline edge in one 47 ps step,
     # and the split read between the points came out 40 to 150 mV off.
-    lines.append(timepoint_grid(cycles))
+    lines.append(timepoint_grid(range(warmup, len(reads))))
     probes = ["v(clk)", "v(xmem.sae)"] + [f"v(xmem.bl{c}) v(xmem.blb{c})" for c in range(BITS)] + [f"v(dout{c})" for c in range(BITS)]
     # Start from the presets with every other node at 0 V (uic) and settle under reset
     # before the first edge. The operating point with the presets took from 1.5 to over
@@ -99,6 +129,12 @@ def deck(header_text, netlist, code, cycles, waveforms, extra=""):
     lines += [extra, ".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP_NS:g}n {stop:g}n uic",
               f"wrdata {waveforms} {' '.join(probes)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def deck(header_text, netlist, code, cycles, waveforms, extra=""):
+    """One read of row 15 at code, or two with row 14 after it and the access of both."""
+    reads = [Read(row, code) for row in READ_ROWS[:cycles]]
+    return read_deck(header_text, netlist, reads, waveforms, access=cycles > 1, extra=extra)
 
 
 def simulate(folder, name, text):
@@ -116,25 +152,46 @@ class ReadFailed(Exception):
     """The circuit did not complete a read: sense enable never fired, or a DOUT bit never settled."""
 
 
-def measure(waveforms, vdd, cycles):
-    """(least split in mV, greatest access in ns) over the cycles read."""
+def read_waves(waveforms):
+    return read_wrdata(waveforms, PROBES)
+
+
+def _window(waves, cycle):
+    """The waveforms and the cycle's bounds, 1 ns before its edge and 1 ns before the next."""
+    time, columns = waves
+    start, stop = (edge_ns(cycle) - 1.0) * 1e-9, (edge_ns(cycle + 1) - 1.0) * 1e-9
+    if time[-1] < start:
+        raise ReadFailed(f"cycle {cycle + 1}: the waveform ends at {time[-1]:g} s, before the cycle")
+    return time, columns, start, min(stop, time[-1])
+
+
+def cycle_split(waves, vdd, cycle, row):
+    """Least split in mV over the columns when SAE rises through vdd/2 in the cycle."""
+    time, columns, start, stop = _window(waves, cycle)
+    bitlines = {f"column {c}": (columns[f"v(xmem.bl{c})"], columns[f"v(xmem.blb{c})"], stored(row, c)) for c in range(BITS)}
     try:
-        return _measure(waveforms, vdd, cycles)
+        split = sense_split(time, columns["v(xmem.sae)"], bitlines, vdd, start=start)
     except MeasureError as error:
-        raise ReadFailed(str(error)) from None
+        raise ReadFailed(f"cycle {cycle + 1}: {error}") from None
+    # A later cycle's sense enable must not stand in for one that never fired.
+    if split.time > stop:
+        raise ReadFailed(f"cycle {cycle + 1}: sense enable did not rise before {stop:g} s")
+    return split.split * 1e3
 
 
-def _measure(waveforms, vdd, cycles):
-    names = ["v(clk)", "v(xmem.sae)"] + [f"v(xmem.{side}{c})" for c in range(BITS) for side in ("bl", "blb")]
-    names += [f"v(dout{c})" for c in range(BITS)]
-    time, columns = read_wrdata(waveforms, names)
-    splits, accesses = [], []
-    for n in range(cycles):
-        row, edge = READ_ROWS[n], (FIRST_EDGE_NS + n * PERIOD_NS - 1.0) * 1e-9
-        stop = (FIRST_EDGE_NS + (n + 1) * PERIOD_NS - 1.0) * 1e-9
-        bitlines = {f"column {c}": (columns[f"v(xmem.bl{c})"], columns[f"v(xmem.blb{c})"], stored(row, c)) for c in range(BITS)}
-        splits.append(sense_split(time, columns["v(xmem.sae)"], bitlines, vdd, start=edge).split * 1e3)
-        if n or cycles > 1:
-            bits = {f"DOUT{c}": (columns[f"v(dout{c})"], stored(row, c)) for c in range(BITS)}
-            accesses.append(access_time(time, columns["v(clk)"], bits, vdd, start=edge, stop=min(stop, time[-1])).access * 1e9)
+def cycle_access(waves, vdd, cycle, row):
+    """Access in ns from CLK rising to the last DOUT bit settled, within the cycle."""
+    time, columns, start, stop = _window(waves, cycle)
+    bits = {f"DOUT{c}": (columns[f"v(dout{c})"], stored(row, c)) for c in range(BITS)}
+    try:
+        return access_time(time, columns["v(clk)"], bits, vdd, start=start, stop=stop).access * 1e9
+    except MeasureError as error:
+        raise ReadFailed(f"cycle {cycle + 1}: {error}") from None
+
+
+def measure(waveforms, vdd, cycles):
+    """(least split in mV, greatest access in ns) over the cycles of deck()."""
+    waves = read_waves(waveforms)
+    splits = [cycle_split(waves, vdd, n, READ_ROWS[n]) for n in range(cycles)]
+    accesses = [cycle_access(waves, vdd, n, READ_ROWS[n]) for n in range(cycles)] if cycles > 1 else []
     return min(splits), max(accesses, default=float("nan"))

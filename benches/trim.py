@@ -1,14 +1,42 @@
-"""Trim bench: per-die code search at 1.8 V and 27 C, then a read of that die at the corner."""
+"""Trim bench: the die's split at every code at 1.8 V and 27 C, its code, then a read of that die at the corner."""
 
 import os
 import pathlib
 import sys
 
-from readcycle import ReadFailed, deck, header_at, measure, simulate
+from readcycle import Read, ReadFailed, cycle_split, deck, header_at, measure, read_deck, read_waves, simulate
 
-from sram.trim import CODES, TARGET_MV, Trim, search_code
+from sram.trim import CODES, TARGET_MV, Trim, TrimError, search_code
 
 SEARCH_VDD, SEARCH_TEMP = 1.8, 27
+SEARCH_ROW = 15
+# Read once at code 0 before the curve and leave that read out, because the first read
+# from the preset start gave about 30 mV less split than later reads at one code
+# (tt, code 3, scratch decks of the one-deck search).
+WARMUP = 1
+SEARCH_READS = (Read(SEARCH_ROW, CODES[0]),) * WARMUP + tuple(Read(SEARCH_ROW, code) for code in CODES)
+
+
+def search_deck(header, netlist, waves):
+    return read_deck(header, netlist, SEARCH_READS, waves, access=False, warmup=WARMUP)
+
+
+def search_curve(folder, header, netlist):
+    """Split in mV at each code from one deck, None where a cycle did not read."""
+    waves = folder / "search.txt"
+    simulate(folder, "search", search_deck(header, netlist, waves))
+    table = read_waves(waves)
+    curve = []
+    for cycle, read in enumerate(SEARCH_READS[WARMUP:], start=WARMUP):
+        try:
+            split = cycle_split(table, SEARCH_VDD, cycle, read.row)
+        except ReadFailed as error:
+            print(f"search read failed at code {read.code}: {error}")
+            curve.append(None)
+            continue
+        print(f"search_split_code{read.code}_mv = {split:.2f}")
+        curve.append(split)
+    return curve
 
 
 def main():
@@ -19,23 +47,19 @@ def main():
 
     # The search and the corner read share the netlist and the header's seed, so
     # they are one die. Only supply and temperature differ between them.
-    search_header = header_at(header, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
-
-    def split_at(code):
-        waves = folder / f"search_code{code}.txt"
-        simulate(folder, f"search_code{code}", deck(search_header, netlist, code, 1, waves))
-        split, _ = measure(waves, SEARCH_VDD, 1)
-        print(f"search_split_code{code}_mv = {split:.2f}")
-        return split
-
+    curve = search_curve(folder, header_at(header, vdd=SEARCH_VDD, temp=SEARCH_TEMP), netlist)
     print(f"target_mv = {TARGET_MV:.2f}")
-    try:
-        result = search_code(split_at)
-    except ReadFailed as error:
+    if None in curve:
         # A die that cannot be read at 1.8 V and 27 C is flagged and read at the top code.
-        print(f"search read failed: {error}")
         print("search_read_failed = 1")
         result = Trim(CODES[-1], 1, ())
+    else:
+        try:
+            result = search_code(curve)
+        except TrimError as error:
+            # A rejected die has no code, so nothing more is printed and the rows fail.
+            print(f"search rejected: {error}")
+            return 1
     print(f"code = {result.code}")
     print(f"trim_failed = {result.trim_failed}")
 

@@ -5,7 +5,8 @@ import pathlib
 import sys
 
 ROWS, COLUMNS = 16, 8
-CELL_WIDTH_UM, CELL_HEIGHT_UM = 3.0, 2.5
+# pitch of the drawn replica cell
+CELL_WIDTH_UM, CELL_HEIGHT_UM = 2.32, 4.83
 WIRE_FF_PER_UM = 0.15
 
 

@@ -68,23 +68,14 @@ Cwire_dout7 DOUT7 VSS 1.5f
 Cwire_wden WDEN VSS 4f
 Cwire_sae SAE VSS 6f
 
-* replica wordline: a copy of the gated predecoder B stage and a row driver with a row's load
-Xpredecode_replica VSS VSS RWLEN PR3 PR2 PR1 PR0 VDD VSS predecoder
-Cwire_pr0 PR0 VSS 6f
-Xreplica_row VDD PR0 RWL VDD VSS wordline_driver
-Xreplica_load1 VSS PR0 RWL_SPARE1 VDD VSS wordline_driver
-Xreplica_load2 VSS PR0 RWL_SPARE2 VDD VSS wordline_driver
-Xreplica_load3 VSS PR0 RWL_SPARE3 VDD VSS wordline_driver
-Cwire_rwl RWL VSS 3.6f
-* four more cells so RWL carries the 16 access gates of a row, storage tied to its bitlines so none sits metastable or draws current
-Xrwl_load4 VSS VDD RWL VSS VDD VDD VSS bitcell
-Xrwl_load5 VSS VDD RWL VSS VDD VDD VSS bitcell
-Xrwl_load6 VSS VDD RWL VSS VDD VDD VSS bitcell
-Xrwl_load7 VSS VDD RWL VSS VDD VDD VSS bitcell
+* replica wordline, two row drivers for the 32 access gates of the replica column
+* RWL skips the gated predecoder stage that the row wordline passes, so it leads
+* the row by about the fixed delay of the replica path after RWL.
+Xreplica_row VDD RWLEN RWL VDD VSS wordline_driver
+Xreplica_row2 VDD RWLEN RWL VDD VSS wordline_driver
 
 * replica column and sense-enable timing
 Xreplica RWL PRE_N TRIM2 TRIM1 TRIM0 SAE RBL VDD VSS replica_core
-Cwire_rbl RBL VSS 6f
 
 * dummy wordline, driven on every access and loaded like a row
 Xpredecode_dummy VSS VSS WLEN PD3 PD2 PD1 PD0 VDD VSS predecoder

@@ -7,11 +7,11 @@ CODES = tuple(range(8))
 SPLIT_MIN_MV = 120.0
 
 # Worst split over supply and temperature against its tt value at code 3, from
-# "signoff sim signoff/sram16x8.toml ratio" at the five corners (fs_cold)
-SPLIT_RATIO_WORST = 0.879
+# "signoff sim signoff/sram16x8.toml ratio" at the five corners (ff_hot)
+SPLIT_RATIO_WORST = 0.6943
 # Worst offset sigma of 30 samples, from
-# "signoff sim signoff/sram16x8.toml offset --samples 30" (ff_hot)
-OFFSET_SIGMA_MV = 10.9
+# "signoff sim signoff/sram16x8.toml offset --samples 30" (sf_hot)
+OFFSET_SIGMA_MV = 10.05
 
 # The split at the chosen code must still reach SPLIT_MIN_MV at the worst supply and
 # temperature, less four sigma of sense-amplifier offset.
@@ -28,27 +28,37 @@ class Trim(NamedTuple):
     reads: tuple
 
 
-def search_code(split_at, target_mv=TARGET_MV):
-    """Smallest code whose split meets target_mv, by bisection over the eight codes.
+def check_curve(curve):
+    """The die's splits in mV by code, checked to rise with the code at every step."""
+    splits = [float(split) for split in curve]
+    if len(splits) != len(CODES):
+        raise TrimError(f"{len(splits)} splits given, one for each of the {len(CODES)} codes needed")
+    for code, split in zip(CODES, splits):
+        if not math.isfinite(split):
+            raise TrimError(f"code {code}: split is {split}")
+    # Check every step, not only the codes the bisection reads, because a trim load
+    # that never reaches RBL may show only at a code this die's bisection skips.
+    for code in CODES[1:]:
+        if splits[code] <= splits[code - 1]:
+            raise TrimError(
+                f"split does not rise with the code: {splits[code]:.1f} mV at code {code}, "
+                f"{splits[code - 1]:.1f} mV at code {code - 1}")
+    return splits
 
-    split_at(code) returns the die's split in mV at 1.8 V and 27 C. The search
-    makes three reads. When it lands on code 7, which the bisection never
-    reads, code 7 is read as well, and a die that misses there is flagged.
+
+def search_code(curve, target_mv=TARGET_MV):
+    """Smallest code whose split meets target_mv, by bisection over the die's curve.
+
+    curve[code] is the die's split in mV at 1.8 V and 27 C, read at every code in
+    one deck. The bisection reads three codes, as a tester would, and reads code 7
+    as well when it lands there. A die that misses there is flagged and read at 7.
     """
+    splits = check_curve(curve)
     reads = []
 
     def read(code):
-        split = float(split_at(code))
-        if not math.isfinite(split):
-            raise TrimError(f"code {code}: split is {split}")
-        for other, value in reads:
-            (low_code, low_split), (high_code, high_split) = sorted([(code, split), (other, value)])
-            if high_split <= low_split:
-                raise TrimError(
-                    f"split does not rise with the code: {high_split:.1f} mV at code {high_code}, "
-                    f"{low_split:.1f} mV at code {low_code}")
-        reads.append((code, split))
-        return split
+        reads.append((code, splits[code]))
+        return splits[code]
 
     low, high = CODES[0], CODES[-1]
     while low < high:
@@ -58,10 +68,8 @@ def search_code(split_at, target_mv=TARGET_MV):
         else:
             low = middle + 1
 
-    splits = dict(reads)
-    if low not in splits:
+    if low not in dict(reads):
         read(low)
-        splits = dict(reads)
     if splits[low] < target_mv:
         return Trim(CODES[-1], 1, tuple(reads))
     return Trim(low, 0, tuple(reads))

@@ -1,5 +1,8 @@
 import math
+import sys
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sram.trim import (
@@ -12,26 +15,27 @@ from sram.trim import (
     search_code,
 )
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import readcycle  # noqa: E402
+import trim as trim_bench  # noqa: E402
+from readcycle import ReadFailed, cycle_split  # noqa: E402
 
-class Die:
-    """Split against code of one synthetic die, keeping the codes read."""
-
-    def __init__(self, splits):
-        self.splits = splits
-        self.codes = []
-
-    def __call__(self, code):
-        self.codes.append(code)
-        return self.splits[code]
+# codes the bisection reads for each smallest code that meets the target
+BISECTION = {0: [3, 1, 0], 1: [3, 1, 0], 2: [3, 1, 2], 3: [3, 1, 2], 4: [3, 5, 4], 5: [3, 5, 4], 6: [3, 5, 6]}
 
 
 def linear_die(code0_mv, step_mv=25.0):
-    return Die([code0_mv + step_mv * code for code in CODES])
+    """Split against code of one synthetic die."""
+    return [code0_mv + step_mv * code for code in CODES]
+
+
+def read_codes(result):
+    return [code for code, _ in result.reads]
 
 
 def test_target_formula():
     assert TARGET_MV == pytest.approx(SPLIT_MIN_MV / SPLIT_RATIO_WORST + 4 * OFFSET_SIGMA_MV)
-    assert TARGET_MV == pytest.approx(120 / 0.879 + 4 * 10.9)
+    assert TARGET_MV == pytest.approx(120 / 0.6943 + 4 * 10.05)
 
 
 @pytest.mark.parametrize("smallest", range(7))
@@ -40,37 +44,37 @@ def test_ordinary_die_three_reads(smallest):
     result = search_code(die)
     assert result.code == smallest
     assert result.trim_failed == 0
-    assert len(result.reads) == 3
-    assert [code for code, _ in result.reads] == die.codes
+    assert read_codes(result) == BISECTION[smallest]
+    assert all(split == die[code] for code, split in result.reads)
     assert dict(result.reads)[smallest] >= TARGET_MV
     if smallest > 0:
-        assert die.splits[smallest - 1] < TARGET_MV
+        assert die[smallest - 1] < TARGET_MV
 
 
 def test_exact_target_meets():
-    die = Die([100, 150, TARGET_MV - 10.0, TARGET_MV, 250, 260, 270, 280])
+    die = [100, 150, TARGET_MV - 10.0, TARGET_MV, 250, 260, 270, 280]
     assert search_code(die).code == 3
 
 
 def test_uneven_steps():
-    die = Die([90, 91, 92, 150, 203, 204, 205, 400])
+    die = [90, 91, 92, 150, 203, 204, 205, 400]
     result = search_code(die, target_mv=203.5)
     assert (result.code, result.trim_failed) == (5, 0)
-    assert die.codes == [3, 5, 4]
+    assert read_codes(result) == [3, 5, 4]
 
 
 def test_die_needing_code_seven():
     die = linear_die(TARGET_MV - 25.0 * 7 + 10.0)
     result = search_code(die)
     assert (result.code, result.trim_failed) == (7, 0)
-    assert die.codes == [3, 5, 6, 7]
+    assert read_codes(result) == [3, 5, 6, 7]
 
 
 def test_die_missing_at_every_code():
     die = linear_die(40.0, 20.0)
     result = search_code(die, target_mv=200.0)
     assert (result.code, result.trim_failed) == (7, 1)
-    assert die.codes == [3, 5, 6, 7]
+    assert read_codes(result) == [3, 5, 6, 7]
     assert dict(result.reads)[7] == pytest.approx(180.0)
 
 
@@ -78,32 +82,189 @@ def test_die_meeting_at_code_zero():
     die = linear_die(TARGET_MV + 1.0)
     result = search_code(die)
     assert (result.code, result.trim_failed) == (0, 0)
-    assert die.codes == [3, 1, 0]
+    assert read_codes(result) == [3, 1, 0]
+
+
+def test_curve_of_tuple_and_array():
+    die = linear_die(100.0)
+    assert search_code(tuple(die), target_mv=160.0) == search_code(np.array(die), target_mv=160.0)
 
 
 @pytest.mark.parametrize("level", [100.0, 300.0])
 def test_flat_curve_rejected(level):
     with pytest.raises(TrimError, match="does not rise"):
-        search_code(Die([level] * 8))
+        search_code([level] * 8)
 
 
 def test_flat_between_codes_read_rejected():
-    # Codes 3 and 5 read alike, as when the trim loads never reach the replica bitline
-    die = Die([120, 140, 160, 180, 180, 180, 190, 200])
-    with pytest.raises(TrimError, match="code 5"):
+    # Codes 3 to 5 read alike, as when the trim loads never reach the replica bitline
+    die = [120, 140, 160, 180, 180, 180, 190, 200]
+    with pytest.raises(TrimError, match="code 4"):
         search_code(die, target_mv=185.0)
+
+
+@pytest.mark.parametrize("code", range(1, 8))
+def test_step_missing_where_bisection_does_not_read(code):
+    # The die meets the target at code 0, so the bisection reads 3, 1 and 0 only
+    die = linear_die(TARGET_MV + 1.0)
+    die[code] = die[code - 1]
+    with pytest.raises(TrimError, match=f"at code {code},"):
+        search_code(die)
+
+
+def test_dip_at_unread_code_rejected():
+    die = linear_die(100.0)
+    die[6] = die[4] - 1.0
+    with pytest.raises(TrimError, match="code 6"):
+        search_code(die, target_mv=140.0)
 
 
 def test_falling_curve_rejected():
     with pytest.raises(TrimError, match="does not rise"):
-        search_code(Die([300 - 20 * code for code in CODES]))
+        search_code([300 - 20 * code for code in CODES])
 
 
 def test_non_finite_split_rejected():
     with pytest.raises(TrimError):
-        search_code(Die([math.nan] * 8))
+        search_code([math.nan] * 8)
+
+
+def test_non_finite_split_at_unread_code_rejected():
+    die = linear_die(TARGET_MV + 1.0)
+    die[6] = math.inf
+    with pytest.raises(TrimError, match="code 6"):
+        search_code(die)
+
+
+@pytest.mark.parametrize("count", [0, 3, 7, 9])
+def test_curve_of_wrong_length_rejected(count):
+    with pytest.raises(TrimError, match="8 codes"):
+        search_code([100.0 + 30 * code for code in range(count)])
 
 
 def test_other_target():
     die = linear_die(100.0)
     assert search_code(die, target_mv=160.0).code == 3
+
+
+# The search deck
+
+SEARCH_READS = trim_bench.SEARCH_READS
+WARMUP = trim_bench.WARMUP
+
+
+def source_lines(text, name):
+    """A source's line and its continuations."""
+    lines = text.splitlines()
+    first = next(k for k, line in enumerate(lines) if line.startswith(name + " "))
+    end = first + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    return " ".join(line.lstrip("+") for line in lines[first:end])
+
+
+def pwl_corners(text, name):
+    """(time in ns, level) at each corner of a PWL source."""
+    body = source_lines(text, name).split("pwl(", 1)[1].rstrip(")").split()
+    scale = {"n": 1.0, "p": 1e-3}
+    times = [0.0 if word == "0" else float(word[:-1]) * scale[word[-1]] for word in body[0::2]]
+    return list(zip(times, body[1::2]))
+
+
+@pytest.fixture(scope="module")
+def search_text(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("search")
+    return trim_bench.search_deck(".temp 27\n.param vdd=1.8\n", folder / "cells.spice", folder / "search.txt")
+
+
+def test_search_reads_every_code_after_warmup():
+    assert WARMUP >= 1
+    assert [read.code for read in SEARCH_READS[WARMUP:]] == list(CODES)
+    assert [read.code for read in SEARCH_READS[:WARMUP]] == [CODES[0]] * WARMUP
+    assert {read.row for read in SEARCH_READS} == {15}
+
+
+@pytest.mark.parametrize("bit", range(3))
+def test_trim_steps_while_clock_low(search_text, bit):
+    corners = pwl_corners(search_text, f"Vtrim{bit}")
+    # each change is a pair of corners, the old level and then the new one
+    levels = [corners[0][1]] + [level for _, level in corners[2::2]]
+    assert levels == [f"{{{(read.code >> bit) & 1}*vdd}}" for read in SEARCH_READS]
+    for time, _ in corners[1:]:
+        edge = readcycle.edge_ns(math.floor((time - readcycle.FIRST_EDGE_NS) / readcycle.PERIOD_NS))
+        # after CLK has fallen, and at least 3 ns before it rises again
+        assert edge + readcycle.PERIOD_NS / 2 + readcycle.EDGE_NS < time
+        assert time + readcycle.EDGE_NS <= edge + readcycle.PERIOD_NS - 3.0
+
+
+def test_search_reads_row_fifteen_throughout(search_text):
+    for bit in range(4):
+        assert source_lines(search_text, f"Va{bit}").split()[-1] == "{1*vdd}"
+
+
+def test_search_deck_stops_after_last_sense(search_text):
+    last = readcycle.edge_ns(len(SEARCH_READS) - 1)
+    assert f"tran {readcycle.STEP_NS:g}n {last + readcycle.PERIOD_NS / 2:g}n uic" in search_text
+
+
+def test_grid_through_every_measured_read(search_text):
+    times = [time for time, _ in pwl_corners(search_text, "Vgrid")]
+    per_read = round(readcycle.GRID_WINDOW_NS * 1000 / readcycle.GRID_PS) + 1
+    assert len(times) == len(CODES) * per_read
+    for cycle in range(WARMUP, len(SEARCH_READS)):
+        edge = readcycle.edge_ns(cycle)
+        window = [time for time in times if edge <= time <= edge + readcycle.GRID_WINDOW_NS + 1e-9]
+        assert len(window) == per_read
+        assert max(b - a for a, b in zip(window, window[1:])) == pytest.approx(readcycle.GRID_PS / 1000)
+
+
+def test_corner_deck_holds_one_code(tmp_path):
+    text = readcycle.deck(".temp 27\n.param vdd=1.8\n", tmp_path / "cells.spice", 5, 2, tmp_path / "read.txt")
+    assert [source_lines(text, f"Vtrim{bit}").split()[-1] for bit in range(3)] == ["{1*vdd}", "{0*vdd}", "{1*vdd}"]
+    assert "tran 0.05n 23n uic" in text
+
+
+# Splits of the search deck's cycles, on synthetic waveforms
+
+def synthetic_search(fired, vdd=1.8):
+    """Waveforms of the search deck in which SAE fires only in the cycles listed.
+
+    In cycle n the low bitline of every column falls 100 + 30 n mV below the high
+    one by the time SAE rises, 1.0 ns after the cycle's edge.
+    """
+    time = np.arange(0.0, readcycle.edge_ns(len(CODES) - 1) + 5.0, 0.01) * 1e-9
+    sae = np.zeros_like(time)
+    drop = np.zeros_like(time)
+    for n in range(len(CODES)):
+        edge = readcycle.edge_ns(n) * 1e-9
+        window = (time >= edge) & (time < edge + 5e-9)
+        drop[window] = np.clip((time[window] - edge - 0.5e-9) / 0.5e-9, 0, None) * (0.100 + 0.030 * n)
+        if n in fired:
+            sae[window] = np.clip((time[window] - edge - 0.95e-9) / 0.1e-9, 0, 1) * vdd
+    columns = {"v(clk)": np.zeros_like(time), "v(xmem.sae)": sae}
+    for c in range(readcycle.BITS):
+        low = vdd - drop
+        high = np.full_like(time, vdd)
+        bl, blb = (high, low) if readcycle.stored(15, c) else (low, high)
+        columns[f"v(xmem.bl{c})"], columns[f"v(xmem.blb{c})"] = bl, blb
+    return time, columns
+
+
+def test_each_cycle_gives_its_own_split():
+    waves = synthetic_search(set(CODES))
+    splits = [cycle_split(waves, 1.8, n, 15) for n in CODES]
+    assert splits == pytest.approx([100.0 + 30.0 * n for n in CODES], abs=0.5)
+
+
+def test_cycle_without_sense_enable_fails():
+    # SAE never fires at code 4, and code 5's edge must not stand in for it
+    waves = synthetic_search(set(CODES) - {4})
+    with pytest.raises(ReadFailed, match="cycle 5"):
+        cycle_split(waves, 1.8, 4, 15)
+    assert cycle_split(waves, 1.8, 5, 15) == pytest.approx(250.0, abs=0.5)
+
+
+def test_last_cycle_without_sense_enable_fails():
+    waves = synthetic_search(set(CODES) - {7})
+    with pytest.raises(ReadFailed, match="cycle 8"):
+        cycle_split(waves, 1.8, 7, 15)

@@ -1,6 +1,6 @@
 # sram16x8
 
-sram16x8 is a 16-word by 8-bit synchronous SRAM macro in SKY130 for the scratchpad of a small control core. It has a 6T bitcell of our own, a static decoder, latch-type sense amplifiers and a replica bitline that times sense enable, with a 3-bit trim of the replica's load that is set once per die. Every block is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, except the input latches, which are SystemVerilog synthesised to sky130_fd_sc_hd cells and simulated as their transistor netlists.
+sram16x8 is a 16-word by 8-bit synchronous SRAM macro in SKY130 for the scratchpad of a small control core. It has a 6T bitcell of our own, a static decoder, latch-type sense amplifiers and a replica bitline that times sense enable, with a 3-bit trim of the replica's load that is set once per die. Every block is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, except the input latches, which are SystemVerilog synthesised to sky130_fd_sc_hd cells and simulated as their transistor netlists. The replica wordline leads the row wordline by about the fixed delay of the replica path, so the split at sense enable is mostly the replica bitline's fall and follows the cell current. The replica core (replica column, trim loads, trip inverter and sense-enable buffer) is drawn in Magic from the kit's device generators, and every bench simulates it extracted while the rest stays schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -14,16 +14,17 @@ sram16x8 is a 16-word by 8-bit synchronous SRAM macro in SKY130 for the scratchp
    | CS_Q, WE_Q,   |   |     | WLEN        |                      +----------------+
    | A_Q, DIN_Q    |   v     +-------------+                      | array 16 x 8   |
    v             +----------------+  ^ WLEN                       +----------------+
-   +------------>| timing_control |--+--> predecoder copies,        BL/BLB | x8
-                 | (self-timed)   |       wordline_driver x2               v
-                 +----------------+       -> RWL, DWL          +--------------------+
-                   ^    ^    | PRE_N, WDEN                     | precharge,         |
-                   |    |    +-------------------------------->| write_driver,      |
-                   |    |  DWL          +-------------------+  | sense_amp,         |
-                   |    +---------------| replica_core:     |  | output_latch x8    |
-                   +------- SAE --------| replica column,   |->+--------------------+
-                 TRIM[2:0] ------------>| trim loads, SAE   |  SAE     | DOUT[7:0]
-                                        | inverter, buffer  |          v 10 fF each
+   +------------>| timing_control |--+--> predecoder copy,          BL/BLB | x8
+                 | (self-timed)   |       wordline_driver -> DWL           v
+                 |                |--RWLEN--> wordline_driver x2 -> RWL  +--------------------+
+                 +----------------+                                 |  | precharge,         |
+                   ^    ^    | PRE_N, WDEN                          |  | write_driver,      |
+                   |    |    +--------------------------------------+->| sense_amp,         |
+                   |    |  DWL          +-------------------+       |  | output_latch x8    |
+                   |    +---------------| replica_core      |<-RWL--+  +--------------------+
+                   +------- SAE --------| (drawn): 16 cells,|  SAE -->         | DOUT[7:0]
+                 TRIM[2:0] ------------>| trim loads, SAE   |                  v 10 fF each
+                                        | inverter, buffer  |
                                         +-------------------+
 ```
 

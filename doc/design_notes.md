@@ -1,6 +1,59 @@
 # Design notes
 
-Each note records a design failure met while bringing up the first cut, with its cause and the fix.
+Each note records a design failure met while bringing up the design, with its cause and the fix. The notes of the retimed sense path and the drawn replica core come first. Reads named 'in a scratch folder' were one read of row 15 at the corner, on the tree of that moment.
+
+## Sense enable fired before the row wordline
+
+The first lead took RWLEN straight from CLK and fed the replica wordline driver without the predecoder copy. RWL then led the row wordline by 240 ps at tt, and sense enable crossed 50% 66 ps before the row wordline did, so no bitline had split at any code (reads at codes 0 and 7 at tt in a scratch folder). The clock's two buffers take about 120 ps, because the delayed clock drives three NAND4 gates and the hold gate. RWLEN stays on the delayed clock, and RWL skips only the gated predecoder stage, which gives a lead of about 135 ps at tt.
+
+## Over-cancelling the replica path lost tracking
+
+With eight active cells on the schematic core and the lead above, the split at code 3 was 145 mV at tt, 72 mV at ff_hot and 234 mV at ss_cold, so split_tracking would have failed at ff_hot (0.50 against 0.6). The lead was longer than the gates after RWL by about 50 ps, so the split was the difference of a replica term and a gate term, and the gate term is long at ff_hot against a fast cell (reads at five corners in a scratch folder). All 16 replica cells are now active and the SAE buffer is sized up, so the lead cancels little more than the gates and most of the split is RBL's fall.
+
+## A lighter trip inverter into a four-stage buffer was slower
+
+To make the skewed inverter trip at a higher RBL, it was given a 1.68 um PMOS and a four-stage buffer. RBL's trip time moved by 3 ps, but the buffer took 114 ps against 71 ps for two stages, and the split at code 0 rose from 96 to 387 mV at tt (reads in a scratch folder). The two-stage buffer stays.
+
+## The drawn replica bitline carries twice the estimated wire
+
+The first extraction of replica_core gave RBL 21.9 fF of wiring against the 6 fF estimate, because the drawn cell is 4.83 um tall with its own tap rails and the column is 88 um long. The extracted RWL also rose about 30 ps later than on the schematic. With the schematic tuning the split at tt was 535 mV at code 0 and 736 mV at code 7 (reads in a scratch folder). RWL now has two row drivers for the 32 access gates of the 16 active cells, the lead is one inverter shorter, and the array's estimated wire loads follow the drawn pitch of 2.32 um by 4.83 um.
+
+## The trim units moved sense enable too little
+
+With 2 by 2 um MIM units, code 7 delayed sense enable by only 26 to 35 ps against code 0 at tt, so the curve ran from 80 to 236 mV and the target fell at code 5 or 6 (reads in a scratch folder). Switches four times wider did not widen it, since their junctions add to an off load's bottom plate and so to RBL at code 0 (a span of 35 ps with the first switches against 28 ps with the wide ones). The units are now 3 by 2 um with the first switches, and the curve at tt runs from 63 mV at code 0 to 318 mV at code 7 (trim bench at tt, `signoff sim signoff/sram16x8.toml trim --corner tt --samples 0`).
+
+## The one-deck trim search cost more than the bisection
+
+Reading all eight codes in one deck took 354 s for the search deck at tt on the first cut, against about 150 s for three one-read decks, so the trim run grew from 258 s to 453 s. The read decks start from `uic`, so start-up is only about 8 s a deck, and each read's 10 ps timepoint grid cost about 35 s, because ngspice cuts its step after every grid corner. The grid now covers 1.2 ns after each rising edge instead of 2 ns, which still holds sense enable at every corner (the latest, at ss_cold, fires about 0.7 ns after the edge). The trim run at tt on the retimed macro then took 252 s, 193 s of it in the search deck (`signoff sim signoff/sram16x8.toml trim --corner tt --samples 0` with four other runs on the machine).
+
+## The first read after the preset start reads less split
+
+On the first cut at tt the first read after the `uic` start gave 1273 mV at code 3 against 1302 to 1303 mV for later reads in the same deck, because the high bitline sits about 30 mV lower at sense enable. The search deck therefore reads once at code 0 before the curve and leaves that read out. The corner read and the ratio bench still judge first reads.
+
+## Floating bitlines in the offset bench
+
+With each bitline held through 1 kohm the offset bench restored the kick of the input gates within about 25 ps. The bench now releases the bitlines 80 ps before SAE starts to rise, and they float on 25 fF each. The input gates then pull both bitlines down about 0.3 V at tt as the latch resolves, which lowers the input pair's overdrive, and the sigma of 30 samples fell from 10.2 to 9.5 mV at tt and from 10.9 to 10.0 mV at ff_hot (`signoff sim signoff/sram16x8.toml offset --samples 30` at each corner). The same 30 dies with held bitlines 0.3 V lower gave 7.7 mV, which points at the common-mode drop as the cause.
+
+## Read energy with the drawn replica core
+
+The energy run at tt with the drawn core gave 3.40 pJ at code 0 and 3.55 pJ at code 4, the code that the typical die now picks, against 3.0 pJ (`signoff sim signoff/sram16x8.toml energy --corner tt`). A split of the supply by block at code 0 (the energy deck with a source in each block's supply, in a scratch folder) gave 1.89 pC, of which the sense amplifiers took 0.42 pC, the replica core with its two wordline drivers 0.40 pC, the bitline precharge 0.33 pC, timing control 0.25 pC, the output latches 0.17 pC, the input latches 0.13 pC and the dummy wordline 0.10 pC. The first cut's 1.65 pC grew with the bitlines' wire at the drawn cell pitch (11.6 fF against 6 fF, and every low bitline still swings fully before the row closes) and with RBL, which carries 21.9 fF of drawn wire and swings fully with the trim load of its code. The attempts, each an energy run at tt and code 4 in a copy of the tree:
+
+| Attempt | Change | Energy (pJ) |
+|---|---|---|
+| 1 | Trim switches back from four times to the first cut's widths, which takes the switch junctions off the off loads' plates | 3.55 |
+| 2 | As 1, with the sense amplifier's cross-coupled NMOS at 2 um and its tail at 1.5 um (offset sigma rose to 11.2 mV at ff_hot) | 3.45 |
+| 3 | As 2, with strong SAEB pull-ups in both enable NAND4 gates and a wider SAEB inverter, to close the rows sooner | 3.45 |
+
+None met the limit, and attempts 2 and 3 were not kept, since they spend offset margin for no pass. The row needs a change of structure, such as a bitline swing that ends with the row a short fixed time after sense enable, or a drawn cell of the array's first estimated pitch. The row stays in signoff/pending.
+
+## Layout of the replica core
+
+These traps of the kit's device generators were met while drawing replica_core.
+- When the MOS generator draws one gate contact, it centres the device's bounding box rather than the gate, so a device placed by its origin lands off position. The script measures the gate after drawing and places each device by the gate's centre.
+- Devices in separate generator cells share a diffusion contact only if the contacts coincide exactly, otherwise Magic reports that subcells overlap. A 0.42 um device beside a 0.84 um one also broke poly-to-diffusion spacing at its gate end, so the access devices sit below the pull-downs.
+- Metal4 of the parent laid partly over a MIM unit's top-plate contact gave contact errors. The generator joins the top plates of the nine units in one cell, and the parent touches only plain metal.
+- At l = 0.15 any nf above 1 makes the generator alternate the gate contacts between top and bottom, so the plate-lift pair is two single-finger devices.
+- The N and P gate pads of one gate came 0.075 um apart, a poly spacing error though they are one net. Poly across the gap joins them.
 
 ## Metastable load cells drew static current
 
