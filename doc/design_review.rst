@@ -39,15 +39,11 @@ Findings on the plan
      - The split budget at tt. The sense-enable buffer alone gave far more split than the
        window, so the trim always returned code 0.
      - serious
-     - Still open in this design. The kit's cell pulls a bitline down at up to 8.2 mV/ps at
-       tt, 3.4 times the plan's estimate (the datasheet's sweep run). Sense enable follows
-       the wordline by a replica trip and two buffer stages, which gives 1071 mV of split at
-       tt at code 0 in the CI run's trim bench. The trim target is 180 mV, so every die
-       picks code 0 and the trim has no work to do. The remedy (a sense-enable path of fewer
-       stages, or a replica wordline that leads the row) is listed in signoff/pending. The
-       bitlines swing fully, and the read energy was brought under the specification's 3.0
-       pJ by cutting the sense amplifiers and drivers (design notes). The CI run gives 2.962
-       pJ.
+     - The replica wordline now leads the row by about the fixed delay of the replica
+       path, so most of the split is the replica bitline's fall (R1 below). At tt the
+       typical die reads 87 mV at code 0 and 350 mV at code 7, and picks code 4 against a
+       213 mV target (trim bench at tt, extracted core). The bitlines still swing fully
+       before the row closes, and read energy is over its limit (R3 and the design notes).
      - trim bench (codes and search splits printed for each die), energy bench
    * - 4
      - Read at ss_cold. The wordline-enable budget was shorter than a register's clock to
@@ -67,9 +63,8 @@ Findings on the plan
      - CI time. The trim search and the plan's cost per timepoint were optimistic.
      - serious
      - Storage nodes are preset with .ic and the read decks start from them without an
-       operating point, the search is a bisection of three reads, and the cost of a
-       whole-macro cycle was measured (README). The last CI run took 31 minutes on 8 cores
-       against about 30, mostly in the 35 trim runs, and the one before it 39 minutes.
+       operating point, and the trim search reads its eight codes in one deck (R6). The
+       cost of a whole-macro cycle was measured (README).
      - the CI run's time and the measured cost per cycle, both in the README
    * - 7
      - Offset at ff_hot. A minimum cross-coupled NMOS pair alone referred about 90 mV to the
@@ -144,3 +139,76 @@ Cases from a second reading
        built-in offset equal to the trim target, with its result on a pin, and a procedure
        that searches on that pass or fail. Listed in signoff/pending.
      - none yet
+
+Second round: the revised sense timing and the test column
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - R1
+     - Trim at tt on the first cut. Sense enable came about 185 ps after the bitline began
+       to fall, so every die picked code 0 and split_tracking held only because the
+       bitline saturated.
+     - serious
+     - RWL skips the gated predecoder stage that the row passes and has two row drivers,
+       so it leads the row by about 130 ps at tt. All 16 replica cells are active and the
+       SAE buffer is sized up, so the lead cancels little more than the gates after RWL.
+       The typical die picks code 4, and the split at code 3 stays within 0.69 to 1.42 of
+       its typical value (ratio bench at five corners, extracted core).
+     - trim bench (the curve and code of every die), the project's rows trim_window,
+       trim_window_dies, trim_failed and trim_failed_dies, split_tracking
+   * - R2
+     - Replica read current. Active replica cells tied Q straight to VSS, so the access
+       device alone discharged RBL.
+     - serious
+     - Each active cell keeps Q as a node on its own pull-down, with QB tied to VDD. The
+       layout labels RBL and Q0 to Q15 in its top cell.
+     - LVS of replica_core in signoff/replica_core.toml, the fault
+       replica_storage_wrong_rail
+   * - R3
+     - Read energy with the test column.
+     - serious
+     - The test column is not built here. Read energy already misses its limit without
+       it (3.55 pJ at tt and code 4 against 3.0 pJ), after three recorded attempts in the
+       design notes, and stands in signoff/pending.
+     - energy bench, once the test column exists
+   * - R4
+     - TRIM_OK against the data split.
+     - serious
+     - The test column is not built here, and trim_test_column stands in signoff/pending.
+     - none yet
+   * - R5
+     - Trim window with a perfect lead.
+     - serious
+     - The trip inverter's output crosses 50% only once RBL is down to 0.15 to 0.35 V, and
+       the drawn RBL carries 21.9 fF of wire, so the plan's eight cells and 7 fF units gave
+       far too much split. All 16 cells are active and the units are 3 by 2 um MIM
+       capacitors (about 12.5 fF), which gives 87 to 350 mV over the codes at tt.
+     - trim bench curve at tt, the datasheet's sweep, trim_window
+   * - R6
+     - CI time with three or four start-ups in each trim run.
+     - moderate
+     - The search reads all eight codes in one deck, after one read that it leaves out.
+       The decks already started from uic, so start-up was small, and the eight reads
+       first cost more than the bisection. The timepoint grid now covers 1.2 ns after
+       each edge, and a trim run at tt takes about what it took before.
+     - CI time in the README
+   * - R7
+     - The dummy wordline sharing RWL's predecoder copy.
+     - moderate
+     - The dummy wordline keeps its own predecoder copy on WLEN, and only RWL skips it.
+     - write bench precharge margin at every corner, pattern bench
+   * - R8
+     - The offset bench held its bitlines through 1 kohm.
+     - moderate
+     - The bench releases the bitlines before SAE rises, and they float on 25 fF each. The
+       sigma fell, since the input gates pull both bitlines down about 0.3 V while the
+       latch resolves.
+     - sa_offset, 30 samples at every corner

@@ -67,11 +67,19 @@ The tests, which .ci/run calls after installing what they need:
 
     make test
 
-`make test` synthesises the input latches, writes the generated netlist and decks, runs the Python tests and then `signoff run` on each configuration in signoff/. Both commands install what they need on a fresh machine through `make deps` (`patch` from apt, and numpy, scipy and pytest from pip), and need the machine's ngspice, Yosys, the sky130A kit under $PDK_ROOT and the `signoff` command. `.ci/run` installs make itself first.
+`make test` synthesises the input latches, draws the replica core with Magic, writes the generated netlist and decks, runs the Python tests and then `signoff run` on each configuration in signoff/. Both commands install what they need on a fresh machine through `make deps` (`patch` from apt, and numpy, scipy and pytest from pip), and need the machine's ngspice, Yosys, Magic, the sky130A kit under $PDK_ROOT and the `signoff` command. `.ci/run` installs make itself first.
+
+The other targets draw the core, or run what is too long for CI and write its results into doc/:
+
+| Target | What it runs | Writes |
+|---|---|---|
+| `make layout` | layout/replica_core.tcl in Magic, into build/layout/ | the GDS that signoff extracts |
+| `make plots` | the sweep of split and access against trim code at tt | doc/trim_curve.png, doc/read_cycle.png |
+| `make crossings` | write, snm, offset (five dies) and one trim run at the seven crossings of the specification's ranges | doc/crossings.md |
 
 ## Sign-off
 
-The project needs the `signoff` command installed on the machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints, and nothing on that list is signed off.
+The project needs the `signoff` command installed on the machine. It has two configurations. signoff/sram16x8.toml (kind models) holds every row of the specification on the whole macro, with the drawn replica core extracted in every bench. signoff/replica_core.toml (kind analog) holds the core's DRC, LVS and extraction, one row on the core alone (the delay that code 7 adds to code 0 from RWL to SAE) and the layout fault. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints, and nothing on that list is signed off.
 
 ## Cost
 

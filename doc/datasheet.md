@@ -6,7 +6,11 @@ sram16x8 stores 16 words of 8 bits. The array is 16 rows by 8 columns of a 6T ce
 
 The address is decoded by two 2-to-4 predecoders into 16 NAND2 row drivers. Predecoder A decodes A[1:0] and is static. Predecoder B decodes A[3:2] and is gated by the wordline enable WLEN, so exactly one wordline opens per access.
 
-Sense enable comes from a replica column of 16 cells, 4 of them active, whose bitline RBL falls with the selected row. A skewed inverter trips early on the falling RBL and a two-stage buffer drives SAE. The trim code TRIM[2:0] switches 1, 2 and 4 units of MIM capacitance onto RBL, which delays SAE and widens the split. The replica wordline RWL and a dummy wordline DWL pass copies of the gated predecoder stage and of a row driver with the load of a row, so they rise with the selected row. DWL also tells timing_control when the wordlines are off.
+Sense enable comes from a replica column of 16 cells, all of them active, whose bitline RBL falls when the replica wordline RWL rises. Each replica cell is an array cell with QB tied to VDD, so it discharges RBL through the same access and pull-down stack as a cell being read. A skewed inverter trips on the falling RBL and a two-stage buffer drives SAE. The trim code TRIM[2:0] switches 1, 2 and 4 MIM units of 3 by 2 um (about 12.5 fF each) onto RBL, which delays SAE and widens the split. RWL is driven from RWLEN by two row drivers without the gated predecoder stage that a row wordline passes, so RWL leads the row by about the fixed delay of the replica path after RWL (about 130 ps at tt). The split at sense enable is then mostly RBL's fall, which follows the cell current over process, supply and temperature. A dummy wordline passes its own copy of the gated predecoder stage and a row driver with the load of a row, so it falls with the selected row and tells timing_control when the wordlines are off.
+
+The replica core (the replica column, trim loads and switches, trip inverter and SAE buffer) is drawn in Magic from the kit's device generators (layout/replica_core.tcl). Its replica cell is 2.32 um by 4.83 um and the block is 15.3 um by 88.1 um. The array and the periphery are still schematic, and their estimated wire loads follow the drawn cell's pitch. Every bench simulates the core as extracted by Magic (capacitance only).
+
+![Layout of replica_core](replica_core.png)
 
 The input latches in sram_ctrl are transparent while CLK and HOLD are both low. HOLD stays high from the delayed clock through the end of an access until the dummy wordline and the write enable are down, so the latches can never change the address or data under an open row.
 
@@ -30,7 +34,7 @@ The macro runs a 10 ns cycle with a 50% duty cycle. Inputs must be stable from 1
 
 ## Operation
 
-While CLK is low, PRE_N is low and the bitlines, RBL and the sense-amplifier outputs are precharged to VDD, and the latched address is decoded. The rising edge closes the latches and releases precharge. A few gates later WLEN rises and opens one row. On a read RWLEN rises with it, RWL discharges RBL, and SAE fires the sense amplifiers and the output latches. SAE also clears WLEN and RWLEN, so the row closes and the bitlines stop falling. On a write WDEN rises with WLEN, RWLEN stays low and the output latches hold. The write ends when CLK falls. PRE_N falls a fixed delay after the dummy wordline is off, so precharge never meets an open row.
+While CLK is low, PRE_N is low and the bitlines, RBL and the sense-amplifier outputs are precharged to VDD, and the latched address is decoded. The rising edge closes the latches and releases precharge. A few gates later WLEN rises and opens one row. On a read RWLEN rises with it and RWL rises ahead of the row, RBL falls, and SAE fires the sense amplifiers and the output latches. SAE also clears WLEN and RWLEN, so the row closes and the bitlines stop falling. On a write WDEN rises with WLEN, RWLEN stays low and the output latches hold. The write ends when CLK falls. PRE_N falls a fixed delay after the dummy wordline is off, so precharge never meets an open row.
 
 ## Results
 

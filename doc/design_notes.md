@@ -4,7 +4,7 @@ Each note records a design failure met while bringing up the design, with its ca
 
 ## Sense enable fired before the row wordline
 
-The first lead took RWLEN straight from CLK and fed the replica wordline driver without the predecoder copy. RWL then led the row wordline by 240 ps at tt, and sense enable crossed 50% 66 ps before the row wordline did, so no bitline had split at any code (reads at codes 0 and 7 at tt in a scratch folder). The clock's two buffers take about 120 ps, because the delayed clock drives three NAND4 gates and the hold gate. RWLEN stays on the delayed clock, and RWL skips only the gated predecoder stage, which gives a lead of about 135 ps at tt.
+The first lead took RWLEN straight from CLK and fed the replica wordline driver without the predecoder copy. RWL then led the row wordline by 240 ps at tt, and sense enable crossed 50% 66 ps before the row wordline did, so no bitline had split at any code (reads at codes 0 and 7 at tt in a scratch folder). The clock's two buffers take about 120 ps, because the delayed clock drives three NAND4 gates and the hold gate. RWLEN stays on the delayed clock, and RWL skips only the gated predecoder stage, which gives a lead of about 130 ps at tt.
 
 ## Over-cancelling the replica path lost tracking
 
