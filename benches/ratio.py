@@ -1,12 +1,13 @@
-"""Ratio bench: split at one fixed trim code at the corner, over its value at tt, 1.8 V and 27 C."""
+"""Ratio bench: split at one fixed trim code at the corner, over its value at tt and at the trim's 1.8 V and 27 C."""
 
 import os
 import pathlib
 import sys
 
-from readcycle import deck, measure, simulate
+from readcycle import deck, header_at, measure, simulate
 
 FIXED_CODE = 3
+SEARCH_VDD, SEARCH_TEMP = 1.8, 27
 TYPICAL_HEADER = """.lib "{root}/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .option seed=1
 .temp 27
@@ -29,6 +30,18 @@ def main():
     print(f"split_typical_mv = {reference:.2f}")
     print(f"split_fixed_code_mv = {split:.2f}")
     print(f"split_ratio = {split / reference:.4f}")
+
+    # A die is trimmed at its own process, so the trim target follows the ratio over
+    # supply and temperature alone, against the same die read at 1.8 V and 27 C.
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    if (vdd, temp) == (SEARCH_VDD, SEARCH_TEMP):
+        search = split
+    else:
+        search_header = header_at(header, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
+        simulate(folder, "search", deck(search_header, netlist, FIXED_CODE, 1, folder / "search.txt"))
+        search, _ = measure(folder / "search.txt", SEARCH_VDD, 1)
+    print(f"split_search_mv = {search:.2f}")
+    print(f"split_ratio_supply_temp = {split / search:.4f}")
 
 
 if __name__ == "__main__":

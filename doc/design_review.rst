@@ -41,8 +41,8 @@ Findings on the plan
      - serious
      - The replica wordline now leads the row by about the fixed delay of the replica
        path, so most of the split is the replica bitline's fall (R1 below). At tt the
-       typical die reads 87 mV at code 0 and 350 mV at code 7, and picks code 4 against a
-       213 mV target (trim bench at tt, extracted core). The bitlines still swing fully
+       typical die reads 87 mV at code 0 and 350 mV at code 7, and picks code 3 against a
+       189 mV target (trim bench at tt, extracted core). The bitlines still swing fully
        before the row closes, and read energy is over its limit (R3 and the design notes).
      - trim bench (codes and search splits printed for each die), energy bench
    * - 4
@@ -160,7 +160,7 @@ Second round: the revised sense timing and the test column
      - RWL skips the gated predecoder stage that the row passes and has two row drivers,
        so it leads the row by about 130 ps at tt. All 16 replica cells are active and the
        SAE buffer is sized up, so the lead cancels little more than the gates after RWL.
-       The typical die picks code 4, and the split at code 3 stays within 0.69 to 1.42 of
+       The typical die picks code 3, and the split at code 3 stays within 0.69 to 1.42 of
        its typical value (ratio bench at five corners, extracted core).
      - trim bench (the curve and code of every die), the project's rows trim_window,
        trim_window_dies, trim_failed and trim_failed_dies, split_tracking
@@ -176,7 +176,7 @@ Second round: the revised sense timing and the test column
      - Read energy with the test column.
      - serious
      - The test column is not built here. Read energy already misses its limit without
-       it (3.55 pJ at tt and code 4 against 3.0 pJ), after three recorded attempts in the
+       it (3.49 pJ at tt and code 3 against 3.0 pJ), after three recorded attempts in the
        design notes, and stands in signoff/pending.
      - energy bench, once the test column exists
    * - R4

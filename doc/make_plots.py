@@ -34,7 +34,7 @@ def read_cycle(folder, target):
         axis.legend(loc="right", fontsize=8)
         axis.grid(alpha=0.3)
     axes[2].set_xlabel("time (ns)")
-    figure.suptitle("Reads of rows 15 and 14 at tt, trim code 0 (schematic)", fontsize=10)
+    figure.suptitle("Reads of rows 15 and 14 at tt, trim code 0 (extracted replica core)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
@@ -54,7 +54,7 @@ def trim_curve(folder, target):
     right.plot(codes, [accesses[code] for code in codes], "s--", color="tab:red")
     right.set_ylabel("access (ns)", color="tab:red")
     left.grid(alpha=0.3)
-    figure.suptitle("Split and access against trim code at tt (schematic)", fontsize=10)
+    figure.suptitle("Split and access against trim code at tt (extracted replica core)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

@@ -6,9 +6,10 @@ from typing import NamedTuple
 CODES = tuple(range(8))
 SPLIT_MIN_MV = 120.0
 
-# Worst split over supply and temperature against its tt value at code 3, from
-# "signoff sim signoff/sram16x8.toml ratio" at the five corners (ff_hot)
-SPLIT_RATIO_WORST = 0.6943
+# Worst split at a corner's supply and temperature against the same process at 1.8 V
+# and 27 C, at code 3, from split_ratio_supply_temp of
+# "signoff sim signoff/sram16x8.toml ratio" at the five corners (sf_hot)
+SPLIT_RATIO_WORST = 0.8068
 # Worst offset sigma of 30 samples, from
 # "signoff sim signoff/sram16x8.toml offset --samples 30" (sf_hot)
 OFFSET_SIGMA_MV = 10.05

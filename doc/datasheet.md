@@ -54,22 +54,28 @@ Every die of the trim runs picked code 0.
 
 ## Trim
 
-The trim is set once per die at 1.8 V and 27 C. The procedure in sram/trim.py reads the split at chosen codes by bisection and picks the smallest code whose split meets a target of 120 mV divided by the worst ratio of the split over supply and temperature to its value at 1.8 V and 27 C, plus four sigma of the sense-amplifier offset. With the measured figures of this design (ratio 0.879 from the ratio bench and sigma 10.9 mV from the offset bench, both in the CI run) the target is 180 mV. In this first cut the split at code 0 is already about 1.1 V at tt, so every die picks code 0. The trim bench prints the code, the search splits and the corner's split and access for each die.
+The trim is set once per die at 1.8 V and 27 C. The trim bench reads the die's split at all eight codes in one deck, stepping TRIM while the bitlines precharge between reads, and the procedure in sram/trim.py checks that the split rises at every step and then picks, by bisection on that curve, the smallest code whose split meets the target. The target is 120 mV divided by the worst ratio of the split at a corner's supply and temperature to the same process at 1.8 V and 27 C at code 3, plus four sigma of the sense-amplifier offset. With this design's figures (ratio 0.807 at sf_hot from the ratio bench, and sigma 10.05 mV at sf_hot from the offset bench, both from `signoff sim` runs at the five corners) the target is 189 mV. A die whose split misses the target at every code is flagged (trim_failed = 1) and read at code 7.
+
+The typical die without mismatch reads the curve below at 1.8 V and 27 C and picks code 3 (`signoff sim signoff/sram16x8.toml trim --corner tt --samples 0`, extracted core).
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Split at SAE (mV) | 87 | 117 | 160 | 193 | 245 | 278 | 319 | 350 |
 
 The procedure reads the split on simulator nodes, and a die has no pin that shows it. A production trim needs a test column whose sense amplifier carries a built-in offset equal to the target, with its pass or fail result on a pin, so that a tester can search the codes on that result. The test column is not built yet and is listed in signoff/pending.
 
-The sweep of the trim code at tt (`make plots`, which runs `signoff sim signoff/sram16x8.toml sweep --corner tt`) gives the curve below. Each code is a read of rows 15 and 14 on the schematic.
+The sweep of the trim code at tt (`make plots`, which runs `signoff sim signoff/sram16x8.toml sweep --corner tt`) gives the curve below. Each code is a read of rows 15 and 14 with the extracted replica core, and the split is the lesser of the two reads, so it sits a few mV below the search's curve, which leaves out the first read after start-up.
 
 | Code | Split at SAE (mV) | Access (ns) |
 |---|---|---|
-| 0 | 1071 | 0.938 |
-| 1 | 1140 | 0.951 |
-| 2 | 1215 | 0.966 |
-| 3 | 1273 | 0.979 |
-| 4 | 1344 | 0.995 |
-| 5 | 1392 | 1.008 |
-| 6 | 1440 | 1.021 |
-| 7 | 1475 | 1.033 |
+| 0 | 84 | 0.788 |
+| 1 | 114 | 0.794 |
+| 2 | 156 | 0.801 |
+| 3 | 189 | 0.806 |
+| 4 | 239 | 0.815 |
+| 5 | 272 | 0.820 |
+| 6 | 313 | 0.827 |
+| 7 | 344 | 0.832 |
 
 ![Split and access against trim code at tt](trim_curve.png)
 

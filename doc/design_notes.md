@@ -6,6 +6,10 @@ Each note records a design failure met while bringing up the design, with its ca
 
 The first lead took RWLEN straight from CLK and fed the replica wordline driver without the predecoder copy. RWL then led the row wordline by 240 ps at tt, and sense enable crossed 50% 66 ps before the row wordline did, so no bitline had split at any code (reads at codes 0 and 7 at tt in a scratch folder). The clock's two buffers take about 120 ps, because the delayed clock drives three NAND4 gates and the hold gate. RWLEN stays on the delayed clock, and RWL skips only the gated predecoder stage, which gives a lead of about 130 ps at tt.
 
+## The trim target counted the process twice
+
+The first target took the worst ratio of the split at a corner over its value on the typical process at 1.8 V and 27 C (0.694 at ff_hot), which gave 213 mV. A die is trimmed at its own process, so that ratio counted the process that the search already measures. At ff_hot one of five mismatch dies met 213 mV at no code (211 mV at code 7, `signoff sim signoff/sram16x8.toml trim --corner ff_hot --samples 5`), so it was flagged and read at code 7. The ratio bench now also reads the corner's process at 1.8 V and 27 C and prints split_ratio_supply_temp. Its worst is 0.807 at sf_hot, and the target is 189 mV. Read against 189 mV, the curves of the same runs give codes from 4 to 6 at ff_hot and from 3 to 5 at tt.
+
 ## Over-cancelling the replica path lost tracking
 
 With eight active cells on the schematic core and the lead above, the split at code 3 was 145 mV at tt, 72 mV at ff_hot and 234 mV at ss_cold, so split_tracking would have failed at ff_hot (0.50 against 0.6). The lead was longer than the gates after RWL by about 50 ps, so the split was the difference of a replica term and a gate term, and the gate term is long at ff_hot against a fast cell (reads at five corners in a scratch folder). All 16 replica cells are now active and the SAE buffer is sized up, so the lead cancels little more than the gates and most of the split is RBL's fall.
@@ -24,7 +28,7 @@ With 2 by 2 um MIM units, code 7 delayed sense enable by only 26 to 35 ps agains
 
 ## The one-deck trim search cost more than the bisection
 
-Reading all eight codes in one deck took 354 s for the search deck at tt on the first cut, against about 150 s for three one-read decks, so the trim run grew from 258 s to 453 s. The read decks start from `uic`, so start-up is only about 8 s a deck, and each read's 10 ps timepoint grid cost about 35 s, because ngspice cuts its step after every grid corner. The grid now covers 1.2 ns after each rising edge instead of 2 ns, which still holds sense enable at every corner (the latest, at ss_cold, fires about 0.7 ns after the edge). The trim run at tt on the retimed macro then took 252 s, 193 s of it in the search deck (`signoff sim signoff/sram16x8.toml trim --corner tt --samples 0` with four other runs on the machine).
+Reading all eight codes in one deck took 354 s for the search deck at tt on the first cut, against about 150 s for three one-read decks, so the trim run grew from 258 s to 453 s. The read decks start from `uic`, so start-up is only about 8 s a deck, and each read's 10 ps timepoint grid cost about 35 s, because ngspice cuts its step after every grid corner. The grid was cut to 1.2 ns after each rising edge, and the trim run at tt on the retimed macro then took 252 s, 193 s of it in the search deck (`signoff sim signoff/sram16x8.toml trim --corner tt --samples 0` with four other runs on the machine). A grid that started 0.25 ns after each edge and ended at 1.05 ns would have cut the cost by a third, but it read 22 to 27 mV more split at every code at tt (109 against 87 mV at code 0, 219 against 193 mV at code 3, one trim run at tt each), so the timepoints before sense enable matter too, and the grid starts at the edge. The same search deck with a 5 ps grid from the edge read within 0.5 mV of the 10 ps grid at every code (86.3 against 86.8 mV at code 0 and 349.7 against 349.8 mV at code 7, in a scratch folder).
 
 ## The first read after the preset start reads less split
 
@@ -36,7 +40,7 @@ With each bitline held through 1 kohm the offset bench restored the kick of the 
 
 ## Read energy with the drawn replica core
 
-The energy run at tt with the drawn core gave 3.40 pJ at code 0 and 3.55 pJ at code 4, the code that the typical die now picks, against 3.0 pJ (`signoff sim signoff/sram16x8.toml energy --corner tt`). A split of the supply by block at code 0 (the energy deck with a source in each block's supply, in a scratch folder) gave 1.89 pC, of which the sense amplifiers took 0.42 pC, the replica core with its two wordline drivers 0.40 pC, the bitline precharge 0.33 pC, timing control 0.25 pC, the output latches 0.17 pC, the input latches 0.13 pC and the dummy wordline 0.10 pC. The first cut's 1.65 pC grew with the bitlines' wire at the drawn cell pitch (11.6 fF against 6 fF, and every low bitline still swings fully before the row closes) and with RBL, which carries 21.9 fF of drawn wire and swings fully with the trim load of its code. The attempts, each an energy run at tt and code 4 in a copy of the tree:
+The energy run at tt with the drawn core gave 3.40 pJ at code 0, 3.55 pJ at code 4 and 3.49 pJ at code 3, the code that the typical die picks, against 3.0 pJ (`signoff sim signoff/sram16x8.toml energy --corner tt`). A split of the supply by block at code 0 (the energy deck with a source in each block's supply, in a scratch folder) gave 1.89 pC, of which the sense amplifiers took 0.42 pC, the replica core with its two wordline drivers 0.40 pC, the bitline precharge 0.33 pC, timing control 0.25 pC, the output latches 0.17 pC, the input latches 0.13 pC and the dummy wordline 0.10 pC. The first cut's 1.65 pC grew with the bitlines' wire at the drawn cell pitch (11.6 fF against 6 fF, and every low bitline still swings fully before the row closes) and with RBL, which carries 21.9 fF of drawn wire and swings fully with the trim load of its code. The attempts, each an energy run at tt and code 4 (which the typical die picked before the target was corrected, as described above) in a copy of the tree:
 
 | Attempt | Change | Energy (pJ) |
 |---|---|---|
