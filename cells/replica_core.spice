@@ -3,8 +3,8 @@
 
 * active replica cells, QB tied high so Q sits on its own pull-down and each cell
 * discharges RBL through the access and pull-down stack of an array cell
-* Keep all 16 active, because RBL carries about twice a bitline's capacitance and
-* fewer cells left a split of over 500 mV at code 0.
+* Keep all 16 active, because the drawn RBL carries 21.9 fF of wire and eight cells
+* left a split of over 500 mV at code 0.
 Xactive0 RBL VDD RWL Q0 VDD VDD VSS bitcell
 Xactive1 RBL VDD RWL Q1 VDD VDD VSS bitcell
 Xactive2 RBL VDD RWL Q2 VDD VDD VSS bitcell
@@ -26,7 +26,7 @@ Xactive15 RBL VDD RWL Q15 VDD VDD VSS bitcell
 XM1 RBL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * trim loads of 1, 2 and 4 units, top plate always on RBL, bottom plate switched to VSS
-* 3 x 2 um units, about 35 mV of split a code at tt
+* 3 x 2 um units, about 37 mV of split a code at tt
 XC0 RBL TRIM_B0 sky130_fd_pr__cap_mim_m3_1 w=3 l=2
 XC1a RBL TRIM_B1 sky130_fd_pr__cap_mim_m3_1 w=3 l=2
 XC1b RBL TRIM_B1 sky130_fd_pr__cap_mim_m3_1 w=3 l=2
