@@ -21,8 +21,8 @@ EDGE_NS = 0.1
 STEP_NS = 0.05
 GRID_PS = 10
 # Start the grid at the edge, because one that started 0.25 ns later read 22 to 27 mV
-# more split at tt.
-GRID_WINDOW_NS = 1.2
+# more split at tt. Sense enable fired at most 0.70 ns after the edge in every read of CI.
+GRID_WINDOW_NS = 0.9
 # TRIM steps this long after CLK falls, once precharge is on, so RBL and the trim
 # plates settle for about 4 ns before the next edge.
 TRIM_STEP_NS = 1.0

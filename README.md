@@ -32,30 +32,36 @@ The datasheet in doc/datasheet.md describes the ports, the operation and the res
 
 ## Results
 
-The figures come from one CI run of `.ci/run` on a clean clone, which ran `signoff run signoff/sram16x8.toml` at every corner of the specification. All are on the schematic, since no block is drawn yet. The verdict was SIGNOFF OPEN, since the only rows that failed are the six in signoff/pending whose parts are not built yet.
+The figures come from one CI run of `.ci/run` on a clean clone, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml. The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. The verdict for replica_core was SIGNOFF PASS (zero DRC errors, an LVS match, its row met at five corners and the layout fault caught). The verdict for sram16x8 was SIGNOFF OPEN. Read energy is missed, and the six rows whose parts are not built yet (the model, the logic bench and the flow) are not measured, and all seven stand in signoff/pending.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Checkerboard and inverse read back, typical corner | at least 256 bits | 256 bits | tt |
 | Checkerboard and inverse read back, every corner | at least 256 bits | 256 bits | all five corners |
-| Read access, clock to valid DOUT, per-die trim code | at most 4 ns | 1.387 ns | ss_cold |
-| Bitline split at sense enable, every die | at least 120 mV | 516 mV | fs_cold, sample 4 |
-| Split at one fixed code over its typical value | 0.6 to 1.8 | 0.879 | fs_cold |
-| Sense-amplifier offset sigma | at most 12 mV | 10.9 mV | ff_hot, 30 samples |
+| Read access, clock to valid DOUT, per-die trim code | at most 4 ns | 1.192 ns | ss_cold |
+| Bitline split at sense enable, every die | at least 120 mV | 131 mV | ff_hot, sample 4 |
+| Split at one fixed code over its typical value | 0.6 to 1.8 | 0.694 to 1.420 | ff_hot, ss_cold |
+| Sense-amplifier offset sigma | at most 12 mV | 10.05 mV | sf_hot, 30 samples |
 | Read static noise margin at 1.98 V | at least 150 mV | 378 mV | ff_hot, 105 C |
-| Write time after the wordline's 50% point | at most 1 ns | 0.077 ns | ss_cold |
-| Energy per read cycle at 1.8 V, 27 C | at most 3 pJ | 2.962 pJ | tt |
-| Read access at most 3 ns (stretch) | at most 3 ns | 1.387 ns | ss_cold |
-| Split at 1.62 V and -40 C (stretch) | at least 150 mV | 903 mV | fs_cold |
+| Write time after the wordline's 50% point | at most 1 ns | 0.075 ns | ss_cold |
+| Energy per read cycle at 1.8 V, 27 C (missed, pending) | at most 3 pJ | 3.493 pJ | tt, code 3 |
+| Read access at most 3 ns (stretch) | at most 3 ns | 1.192 ns | ss_cold |
+| Split at 1.62 V and -40 C (stretch) | at least 150 mV | 219 mV | ss_cold |
 | Words disturbed by a reset in mid-write (the project's own row) | 0 words | 0 words | tt |
-| Latches closed until the wordline and write enable fall (the project's own row) | at least 0 ns | 0.103 ns | ff_hot |
+| Latches closed until the wordline and write enable fall (the project's own row) | at least 0 ns | 0.105 ns | ff_hot |
+| Trim code of the typical die (the project's own row) | 2 to 5 | 3 | tt |
+| Trim code of five dies with mismatch (the project's own row) | 1 to 6 | 3 to 5 | tt |
+| Dies that fail their trim, without and with mismatch (the project's own rows) | 0 | 0 | every corner |
+| Code 7 minus code 0, RWL to SAE, replica_core alone | at least 20 ps | 26.2 ps | ff_hot |
 
-The pattern bench runs with a 100 ps largest step, so the latch margin is resolved more coarsely than the write time, which the write bench reads with 10 ps. The real-number model, the logic benches and the flow of sram_ctrl are the six open rows. The benches also print the timing margins below, from the same run.
+The pattern bench runs with a 100 ps largest step, so the latch margin is resolved more coarsely than the write time, which the write bench reads with 10 ps. The benches also print the timing margins below, from the same run.
 
 | Margin | Worst | Where |
 |---|---|---|
-| Address decoded before WLEN rises (pattern bench) | 2.70 ns | ss_cold |
-| Wordline off before precharge turns on (write bench) | 0.307 ns | ff_hot |
+| Address decoded before WLEN rises (pattern bench) | 2.69 ns | ss_cold |
+| Wordline off before precharge turns on (write bench) | 0.310 ns | ff_hot |
+
+The crossings of the specification's ranges outside the five corners are in doc/crossings.md.
 
 ## Commands
 

@@ -38,19 +38,23 @@ While CLK is low, PRE_N is low and the bitlines, RBL and the sense-amplifier out
 
 ## Results
 
-The figures below come from the CI run that the README's results name, on the schematic. Typical is tt at 1.8 V and 27 C. Worst is over the five corners of the specification, and over five mismatch samples a corner where the row draws them.
+The figures below come from the CI run that the README's results name. The replica core is extracted (capacitance only), and the array, the periphery and the input latches are schematic with estimated wire loads. Typical is tt at 1.8 V and 27 C. Worst is over the five corners of the specification, and over five mismatch samples a corner where the row draws them. Each die reads at the trim code that its own search picked.
 
 | Parameter | Typical | Worst | Where | Limit |
 |---|---|---|---|---|
-| Read access, CLK to valid DOUT | 0.938 ns | 1.387 ns | ss_cold | at most 4 ns |
-| Bitline split at sense enable | 1071 mV | 516 mV | fs_cold, sample 4 | at least 120 mV |
-| Write, storage nodes cross after the wordline's 50% point | 0.054 ns | 0.077 ns | ss_cold | at most 1 ns |
-| Energy per read cycle | 2.962 pJ | | tt only | at most 3 pJ |
-| Sense-amplifier offset sigma | 10.2 mV | 10.9 mV | ff_hot | at most 12 mV |
+| Read access, CLK to valid DOUT | 0.806 ns | 1.192 ns | ss_cold | at most 4 ns |
+| Bitline split at sense enable | 189 mV | 131 mV | ff_hot, sample 4 | at least 120 mV |
+| Split at code 3 over its tt value | 1 | 0.694 and 1.420 | ff_hot and ss_cold | 0.6 to 1.8 |
+| Write, storage nodes cross after the wordline's 50% point | 0.053 ns | 0.075 ns | ss_cold | at most 1 ns |
+| Energy per read cycle, trim code 3 | 3.493 pJ | | tt only | at most 3 pJ (missed) |
+| Sense-amplifier offset sigma, 30 samples | | 10.05 mV | sf_hot | at most 12 mV |
 | Read static noise margin at 1.98 V | | 378 mV | ff_hot, 105 C | at least 150 mV |
 | Checkerboard and inverse read back | 256 bits | 256 bits | every corner | 256 bits |
+| Trim code picked | 3 | 3 to 5 with mismatch | tt | the project's window, 2 to 5 and 1 to 6 |
 
-Every die of the trim runs picked code 0.
+The read energy misses its limit with the drawn replica core and the bitline wire of the drawn cell pitch. doc/design_notes.md records the split of the supply by block and three attempts, and the row stands in signoff/pending.
+
+Not run yet: the real-number model, the logic bench and reset test of sram_ctrl, its OpenROAD flow, the test column with TEST and TRIM_OK, and the recorded repeat of the trim read. The array and periphery are not drawn.
 
 ## Trim
 

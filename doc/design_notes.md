@@ -20,19 +20,23 @@ To make the skewed inverter trip at a higher RBL, it was given a 1.68 um PMOS an
 
 ## The drawn replica bitline carries twice the estimated wire
 
-The first extraction of replica_core gave RBL 21.9 fF of wiring against the 6 fF estimate, because the drawn cell is 4.83 um tall with its own tap rails and the column is 88 um long. The extracted RWL also rose about 30 ps later than on the schematic. With the schematic tuning the split at tt was 535 mV at code 0 and 736 mV at code 7 (reads in a scratch folder). RWL now has two row drivers for the 32 access gates of the 16 active cells, the lead is one inverter shorter, and the array's estimated wire loads follow the drawn pitch of 2.32 um by 4.83 um.
+The first extraction of replica_core gave RBL 21.9 fF of wiring against the 6 fF estimate, because the drawn cell is 4.83 um tall with its own tap rails and the column is 88 um long. The extracted RWL also rose about 30 ps later than on the schematic. With the schematic tuning the split at tt was 535 mV at code 0 and 736 mV at code 7 (reads in a scratch folder). RWL now has two row drivers for the 32 access gates of the 16 active cells, which bring it about 20 ps earlier, and the array's estimated wire loads follow the drawn pitch of 2.32 um by 4.83 um.
 
 ## The trim units moved sense enable too little
 
-With 2 by 2 um MIM units, code 7 delayed sense enable by only 26 to 35 ps against code 0 at tt, so the curve ran from 80 to 236 mV and the target fell at code 5 or 6 (reads in a scratch folder). Switches four times wider did not widen it, since their junctions add to an off load's bottom plate and so to RBL at code 0 (a span of 35 ps with the first switches against 28 ps with the wide ones). The units are now 3 by 2 um with the first switches, and the curve at tt runs from 63 mV at code 0 to 318 mV at code 7 (trim bench at tt, `signoff sim signoff/sram16x8.toml trim --corner tt --samples 0`).
+With 2 by 2 um MIM units, code 7 delayed sense enable by only 26 to 35 ps against code 0 at tt, so the curve ran from 80 to 236 mV and the target fell at code 5 or 6 (reads in a scratch folder). Switches four times wider did not widen it, since their junctions add to an off load's bottom plate and so to RBL at code 0 (a span of 35 ps with the first switches against 28 ps with the wide ones). The units are now 3 by 2 um with the first switches, and the curve at tt ran from 63 mV at code 0 to 318 mV at code 7 (trim bench at tt, `signoff sim signoff/sram16x8.toml trim --corner tt --samples 0`). A smaller RWLEN driver (0.63 um NMOS, 1.26 um PMOS) then delayed RWL by a few ps, which moved the curve to 87 mV at code 0 and 350 mV at code 7 (the same command) and the worst ratio of split_tracking from 0.682 to 0.694 at ff_hot (`signoff sim signoff/sram16x8.toml ratio` at the five corners).
 
 ## The one-deck trim search cost more than the bisection
 
-Reading all eight codes in one deck took 354 s for the search deck at tt on the first cut, against about 150 s for three one-read decks, so the trim run grew from 258 s to 453 s. The read decks start from `uic`, so start-up is only about 8 s a deck, and each read's 10 ps timepoint grid cost about 35 s, because ngspice cuts its step after every grid corner. The grid was cut to 1.2 ns after each rising edge, and the trim run at tt on the retimed macro then took 252 s, 193 s of it in the search deck (`signoff sim signoff/sram16x8.toml trim --corner tt --samples 0` with four other runs on the machine). A grid that started 0.25 ns after each edge and ended at 1.05 ns would have cut the cost by a third, but it read 22 to 27 mV more split at every code at tt (109 against 87 mV at code 0, 219 against 193 mV at code 3, one trim run at tt each), so the timepoints before sense enable matter too, and the grid starts at the edge. The same search deck with a 5 ps grid from the edge read within 0.5 mV of the 10 ps grid at every code (86.3 against 86.8 mV at code 0 and 349.7 against 349.8 mV at code 7, in a scratch folder).
+Reading all eight codes in one deck took 354 s for the search deck at tt on the first cut, against about 150 s for three one-read decks, so the trim run grew from 258 s to 453 s. The read decks start from `uic`, so start-up is only about 8 s a deck, and each read's 10 ps timepoint grid cost about 35 s, because ngspice cuts its step after every grid corner. The grid was cut to 1.2 ns after each rising edge, and the trim run at tt on the retimed macro then took 252 s, 193 s of it in the search deck (`signoff sim signoff/sram16x8.toml trim --corner tt --samples 0` with four other runs on the machine). A grid that started 0.25 ns after each edge and ended at 1.05 ns would have cut the cost by a third, but it read 22 to 27 mV more split at every code at tt (109 against 87 mV at code 0, 219 against 193 mV at code 3, one trim run at tt each), so the timepoints before sense enable matter too, and the grid starts at the edge. The same search deck with a 5 ps grid from the edge read within 0.5 mV of the 10 ps grid at every code (86.3 against 86.8 mV at code 0 and 349.7 against 349.8 mV at code 7, in a scratch folder). Sense enable fired at most 0.70 ns after the edge in every read of the trim runs of a CI run, so the grid now ends 0.9 ns after the edge. The curve at tt moved by at most 0.2 mV, and the search deck took 146 s against 178 s (trim runs at tt).
 
 ## The first read after the preset start reads less split
 
 On the first cut at tt the first read after the `uic` start gave 1273 mV at code 3 against 1302 to 1303 mV for later reads in the same deck, because the high bitline sits about 30 mV lower at sense enable. The search deck therefore reads once at code 0 before the curve and leaves that read out. The corner read and the ratio bench still judge first reads.
+
+## Stepping TRIM pulses sense enable during precharge
+
+In the search deck TRIM steps 1 ns after CLK falls. When it steps from 3 to 4, the switch of the 4-unit load pulls that plate from VDD to VSS and couples RBL down, so the trip inverter fires SAE for a moment while precharge restores RBL (SAE rose 6.3 ns after the edge of the code 3 read in 21 of the CI run's search decks). TRIM is static in use, so no read sees it. The search deck leaves 4 ns of precharge after the step, and each read's split is taken at the first SAE of its own cycle, so the pulse reaches no figure. Whether the pulse moves DOUT in that precharge was not checked.
 
 ## Floating bitlines in the offset bench
 
