@@ -18,7 +18,7 @@ The supply and temperature crossings run the project's configuration at the corn
 
 ## Figures
 
-The runs were made on commit f83b0bb with uncommitted changes. The offset bench runs 5 mismatch samples, and the trim bench runs one die without mismatch, which searches its code at 1.8 V and 27 C and then reads at the crossing. A verdict is that of the specification's row for the figure, judged here at the crossing. The split row needs five dies, so on this one die split_mv is judged by the 150 mV stretch row alone.
+The runs were made on commit c1f24bc. The offset bench runs 5 mismatch samples, and the trim bench runs one die without mismatch, which searches its code at 1.8 V and 27 C and then reads at the crossing. A verdict is that of the specification's row for the figure, judged here at the crossing. The split row needs five dies, so on this one die split_mv is judged by the 150 mV stretch row alone.
 
 | Run | Crossing | Bench | Figure | Value | Verdict |
 |---|---|---|---|---|---|
@@ -26,16 +26,16 @@ The runs were made on commit f83b0bb with uncommitted changes. The offset bench 
 | 1 | fast_hot_low_supply | trim | search_split_code1_mv | 102.96 | printed, no row |
 | 1 | fast_hot_low_supply | trim | search_split_code2_mv | 137.04 | printed, no row |
 | 1 | fast_hot_low_supply | trim | search_split_code3_mv | 162 | printed, no row |
-| 1 | fast_hot_low_supply | trim | search_split_code4_mv | 202.74 | printed, no row |
+| 1 | fast_hot_low_supply | trim | search_split_code4_mv | 202.58 | printed, no row |
 | 1 | fast_hot_low_supply | trim | search_split_code5_mv | 228.58 | printed, no row |
-| 1 | fast_hot_low_supply | trim | search_split_code6_mv | 261.05 | printed, no row |
-| 1 | fast_hot_low_supply | trim | search_split_code7_mv | 284.75 | printed, no row |
-| 1 | fast_hot_low_supply | trim | target_mv | 213.04 | printed, no row |
-| 1 | fast_hot_low_supply | trim | code | 5 | trim_window met on the schematic, 5 code (at least 2, at most 5) |
+| 1 | fast_hot_low_supply | trim | search_split_code6_mv | 260.84 | printed, no row |
+| 1 | fast_hot_low_supply | trim | search_split_code7_mv | 284.54 | printed, no row |
+| 1 | fast_hot_low_supply | trim | target_mv | 188.94 | printed, no row |
+| 1 | fast_hot_low_supply | trim | code | 4 | trim_window met on the schematic, 4 code (at least 2, at most 5) |
 | 1 | fast_hot_low_supply | trim | trim_failed | 0 | trim_failed met on the schematic, 0 dies (at most 0) |
 | 1 | fast_hot_low_supply | trim | read_failed | 0 | printed, no row |
-| 1 | fast_hot_low_supply | trim | split_mv | 146.01 | split_stretch missed on the schematic, 146.01 mV (at least 150) |
-| 1 | fast_hot_low_supply | trim | access_ns | 0.8417 | access met on the schematic, 0.8417 ns (at most 4); access_stretch met on the schematic, 0.8417 ns (at most 3) |
+| 1 | fast_hot_low_supply | trim | split_mv | 126.37 | split_stretch missed on the schematic, 126.37 mV (at least 150) |
+| 1 | fast_hot_low_supply | trim | access_ns | 0.8378 | access met on the schematic, 0.8378 ns (at most 4); access_stretch met on the schematic, 0.8378 ns (at most 3) |
 | 8 | fast_hot_low_supply | write | t_wordline | 2.4345e-09 | printed, no row |
 | 8 | fast_hot_low_supply | write | t_rise | 2.4885e-09 | printed, no row |
 | 8 | fast_hot_low_supply | write | t_fall | 2.4885e-09 | printed, no row |
@@ -47,19 +47,19 @@ The runs were made on commit f83b0bb with uncommitted changes. The offset bench 
 | 22 | fast_hot_low_supply | offset | offset_mv | -8.0566 to 10.4, sigma 8 | sa_offset met on the schematic, 7.995419 mV (at most 12), sigma of 5 samples |
 | 22 | fast_hot_low_supply | offset | bitline_drop_mv | 274.94 to 276.86, sigma 0.886 | printed, no row |
 | 2 | slow_hot_low_supply | trim | search_split_code0_mv | 96.88 | printed, no row |
-| 2 | slow_hot_low_supply | trim | search_split_code1_mv | 135.78 | printed, no row |
+| 2 | slow_hot_low_supply | trim | search_split_code1_mv | 135.79 | printed, no row |
 | 2 | slow_hot_low_supply | trim | search_split_code2_mv | 191.08 | printed, no row |
-| 2 | slow_hot_low_supply | trim | search_split_code3_mv | 232.59 | printed, no row |
-| 2 | slow_hot_low_supply | trim | search_split_code4_mv | 298 | printed, no row |
-| 2 | slow_hot_low_supply | trim | search_split_code5_mv | 337.79 | printed, no row |
-| 2 | slow_hot_low_supply | trim | search_split_code6_mv | 388.28 | printed, no row |
-| 2 | slow_hot_low_supply | trim | search_split_code7_mv | 426.96 | printed, no row |
-| 2 | slow_hot_low_supply | trim | target_mv | 213.04 | printed, no row |
-| 2 | slow_hot_low_supply | trim | code | 3 | trim_window met on the schematic, 3 code (at least 2, at most 5) |
+| 2 | slow_hot_low_supply | trim | search_split_code3_mv | 232.58 | printed, no row |
+| 2 | slow_hot_low_supply | trim | search_split_code4_mv | 298.11 | printed, no row |
+| 2 | slow_hot_low_supply | trim | search_split_code5_mv | 337.8 | printed, no row |
+| 2 | slow_hot_low_supply | trim | search_split_code6_mv | 388.2 | printed, no row |
+| 2 | slow_hot_low_supply | trim | search_split_code7_mv | 427.07 | printed, no row |
+| 2 | slow_hot_low_supply | trim | target_mv | 188.94 | printed, no row |
+| 2 | slow_hot_low_supply | trim | code | 2 | trim_window met on the schematic, 2 code (at least 2, at most 5) |
 | 2 | slow_hot_low_supply | trim | trim_failed | 0 | trim_failed met on the schematic, 0 dies (at most 0) |
 | 2 | slow_hot_low_supply | trim | read_failed | 0 | printed, no row |
-| 2 | slow_hot_low_supply | trim | split_mv | 160.67 | split_stretch met on the schematic, 160.67 mV (at least 150) |
-| 2 | slow_hot_low_supply | trim | access_ns | 1.2055 | access met on the schematic, 1.2055 ns (at most 4); access_stretch met on the schematic, 1.2055 ns (at most 3) |
+| 2 | slow_hot_low_supply | trim | split_mv | 127.83 | split_stretch missed on the schematic, 127.83 mV (at least 150) |
+| 2 | slow_hot_low_supply | trim | access_ns | 1.2052 | access met on the schematic, 1.2052 ns (at most 4); access_stretch met on the schematic, 1.2052 ns (at most 3) |
 | 9 | slow_hot_low_supply | write | t_wordline | 2.5859e-09 | printed, no row |
 | 9 | slow_hot_low_supply | write | t_rise | 2.6739e-09 | printed, no row |
 | 9 | slow_hot_low_supply | write | t_fall | 2.6739e-09 | printed, no row |
@@ -74,16 +74,16 @@ The runs were made on commit f83b0bb with uncommitted changes. The offset bench 
 | 3 | fast_cold_high_supply | trim | search_split_code1_mv | 102.96 | printed, no row |
 | 3 | fast_cold_high_supply | trim | search_split_code2_mv | 137.04 | printed, no row |
 | 3 | fast_cold_high_supply | trim | search_split_code3_mv | 162 | printed, no row |
-| 3 | fast_cold_high_supply | trim | search_split_code4_mv | 202.74 | printed, no row |
+| 3 | fast_cold_high_supply | trim | search_split_code4_mv | 202.58 | printed, no row |
 | 3 | fast_cold_high_supply | trim | search_split_code5_mv | 228.58 | printed, no row |
-| 3 | fast_cold_high_supply | trim | search_split_code6_mv | 261.05 | printed, no row |
-| 3 | fast_cold_high_supply | trim | search_split_code7_mv | 284.75 | printed, no row |
-| 3 | fast_cold_high_supply | trim | target_mv | 213.04 | printed, no row |
-| 3 | fast_cold_high_supply | trim | code | 5 | trim_window met on the schematic, 5 code (at least 2, at most 5) |
+| 3 | fast_cold_high_supply | trim | search_split_code6_mv | 260.84 | printed, no row |
+| 3 | fast_cold_high_supply | trim | search_split_code7_mv | 284.54 | printed, no row |
+| 3 | fast_cold_high_supply | trim | target_mv | 188.94 | printed, no row |
+| 3 | fast_cold_high_supply | trim | code | 4 | trim_window met on the schematic, 4 code (at least 2, at most 5) |
 | 3 | fast_cold_high_supply | trim | trim_failed | 0 | trim_failed met on the schematic, 0 dies (at most 0) |
 | 3 | fast_cold_high_supply | trim | read_failed | 0 | printed, no row |
-| 3 | fast_cold_high_supply | trim | split_mv | 300.26 | split_stretch met on the schematic, 300.26 mV (at least 150) |
-| 3 | fast_cold_high_supply | trim | access_ns | 0.5789 | access met on the schematic, 0.5789 ns (at most 4); access_stretch met on the schematic, 0.5789 ns (at most 3) |
+| 3 | fast_cold_high_supply | trim | split_mv | 269.4 | split_stretch met on the schematic, 269.4 mV (at least 150) |
+| 3 | fast_cold_high_supply | trim | access_ns | 0.5761 | access met on the schematic, 0.5761 ns (at most 4); access_stretch met on the schematic, 0.5761 ns (at most 3) |
 | 10 | fast_cold_high_supply | write | t_wordline | 2.2986e-09 | printed, no row |
 | 10 | fast_cold_high_supply | write | t_rise | 2.3337e-09 | printed, no row |
 | 10 | fast_cold_high_supply | write | t_fall | 2.3337e-09 | printed, no row |
@@ -98,11 +98,11 @@ The runs were made on commit f83b0bb with uncommitted changes. The offset bench 
 | 4 | fs_hot_high_supply | trim | search_split_code1_mv | 102.23 | printed, no row |
 | 4 | fs_hot_high_supply | trim | search_split_code2_mv | 141.34 | printed, no row |
 | 4 | fs_hot_high_supply | trim | search_split_code3_mv | 170.19 | printed, no row |
-| 4 | fs_hot_high_supply | trim | search_split_code4_mv | 216.66 | printed, no row |
+| 4 | fs_hot_high_supply | trim | search_split_code4_mv | 216.64 | printed, no row |
 | 4 | fs_hot_high_supply | trim | search_split_code5_mv | 246.52 | printed, no row |
-| 4 | fs_hot_high_supply | trim | search_split_code6_mv | 282.84 | printed, no row |
-| 4 | fs_hot_high_supply | trim | search_split_code7_mv | 310.24 | printed, no row |
-| 4 | fs_hot_high_supply | trim | target_mv | 213.04 | printed, no row |
+| 4 | fs_hot_high_supply | trim | search_split_code6_mv | 282.57 | printed, no row |
+| 4 | fs_hot_high_supply | trim | search_split_code7_mv | 310.16 | printed, no row |
+| 4 | fs_hot_high_supply | trim | target_mv | 188.94 | printed, no row |
 | 4 | fs_hot_high_supply | trim | code | 4 | trim_window met on the schematic, 4 code (at least 2, at most 5) |
 | 4 | fs_hot_high_supply | trim | trim_failed | 0 | trim_failed met on the schematic, 0 dies (at most 0) |
 | 4 | fs_hot_high_supply | trim | read_failed | 0 | printed, no row |
@@ -120,18 +120,18 @@ The runs were made on commit f83b0bb with uncommitted changes. The offset bench 
 | 25 | fs_hot_high_supply | offset | bitline_drop_mv | 352.04 to 353.82, sigma 0.712 | printed, no row |
 | 5 | sf_cold_low_supply | trim | search_split_code0_mv | 105.17 | printed, no row |
 | 5 | sf_cold_low_supply | trim | search_split_code1_mv | 140.81 | printed, no row |
-| 5 | sf_cold_low_supply | trim | search_split_code2_mv | 189.72 | printed, no row |
-| 5 | sf_cold_low_supply | trim | search_split_code3_mv | 227.18 | printed, no row |
-| 5 | sf_cold_low_supply | trim | search_split_code4_mv | 285.6 | printed, no row |
-| 5 | sf_cold_low_supply | trim | search_split_code5_mv | 322.59 | printed, no row |
-| 5 | sf_cold_low_supply | trim | search_split_code6_mv | 368.41 | printed, no row |
-| 5 | sf_cold_low_supply | trim | search_split_code7_mv | 403.73 | printed, no row |
-| 5 | sf_cold_low_supply | trim | target_mv | 213.04 | printed, no row |
-| 5 | sf_cold_low_supply | trim | code | 3 | trim_window met on the schematic, 3 code (at least 2, at most 5) |
+| 5 | sf_cold_low_supply | trim | search_split_code2_mv | 189.71 | printed, no row |
+| 5 | sf_cold_low_supply | trim | search_split_code3_mv | 227.17 | printed, no row |
+| 5 | sf_cold_low_supply | trim | search_split_code4_mv | 285.4 | printed, no row |
+| 5 | sf_cold_low_supply | trim | search_split_code5_mv | 322.6 | printed, no row |
+| 5 | sf_cold_low_supply | trim | search_split_code6_mv | 368.28 | printed, no row |
+| 5 | sf_cold_low_supply | trim | search_split_code7_mv | 404 | printed, no row |
+| 5 | sf_cold_low_supply | trim | target_mv | 188.94 | printed, no row |
+| 5 | sf_cold_low_supply | trim | code | 2 | trim_window met on the schematic, 2 code (at least 2, at most 5) |
 | 5 | sf_cold_low_supply | trim | trim_failed | 0 | trim_failed met on the schematic, 0 dies (at most 0) |
 | 5 | sf_cold_low_supply | trim | read_failed | 0 | printed, no row |
-| 5 | sf_cold_low_supply | trim | split_mv | 274.32 | split_stretch met on the schematic, 274.32 mV (at least 150) |
-| 5 | sf_cold_low_supply | trim | access_ns | 1.0276 | access met on the schematic, 1.0276 ns (at most 4); access_stretch met on the schematic, 1.0276 ns (at most 3) |
+| 5 | sf_cold_low_supply | trim | split_mv | 227.87 | split_stretch met on the schematic, 227.87 mV (at least 150) |
+| 5 | sf_cold_low_supply | trim | access_ns | 1.0254 | access met on the schematic, 1.0254 ns (at most 4); access_stretch met on the schematic, 1.0254 ns (at most 3) |
 | 12 | sf_cold_low_supply | write | t_wordline | 2.5104e-09 | printed, no row |
 | 12 | sf_cold_low_supply | write | t_rise | 2.5602e-09 | printed, no row |
 | 12 | sf_cold_low_supply | write | t_fall | 2.5602e-09 | printed, no row |
@@ -145,17 +145,17 @@ The runs were made on commit f83b0bb with uncommitted changes. The offset bench 
 | 6 | slow_low_passives | trim | search_split_code0_mv | 92.76 | printed, no row |
 | 6 | slow_low_passives | trim | search_split_code1_mv | 120.31 | printed, no row |
 | 6 | slow_low_passives | trim | search_split_code2_mv | 159.16 | printed, no row |
-| 6 | slow_low_passives | trim | search_split_code3_mv | 187.09 | printed, no row |
-| 6 | slow_low_passives | trim | search_split_code4_mv | 232.84 | printed, no row |
+| 6 | slow_low_passives | trim | search_split_code3_mv | 187.08 | printed, no row |
+| 6 | slow_low_passives | trim | search_split_code4_mv | 232.81 | printed, no row |
 | 6 | slow_low_passives | trim | search_split_code5_mv | 259.6 | printed, no row |
-| 6 | slow_low_passives | trim | search_split_code6_mv | 293.84 | printed, no row |
-| 6 | slow_low_passives | trim | search_split_code7_mv | 319.59 | printed, no row |
-| 6 | slow_low_passives | trim | target_mv | 213.04 | printed, no row |
+| 6 | slow_low_passives | trim | search_split_code6_mv | 293.67 | printed, no row |
+| 6 | slow_low_passives | trim | search_split_code7_mv | 319.49 | printed, no row |
+| 6 | slow_low_passives | trim | target_mv | 188.94 | printed, no row |
 | 6 | slow_low_passives | trim | code | 4 | trim_window met on the schematic, 4 code (at least 2, at most 5) |
 | 6 | slow_low_passives | trim | trim_failed | 0 | trim_failed met on the schematic, 0 dies (at most 0) |
 | 6 | slow_low_passives | trim | read_failed | 0 | printed, no row |
 | 6 | slow_low_passives | trim | split_mv | 258.28 | split_stretch met on the schematic, 258.28 mV (at least 150) |
-| 6 | slow_low_passives | trim | access_ns | 1.2017 | access met on the schematic, 1.2017 ns (at most 4); access_stretch met on the schematic, 1.2017 ns (at most 3) |
+| 6 | slow_low_passives | trim | access_ns | 1.2112 | access met on the schematic, 1.2112 ns (at most 4); access_stretch met on the schematic, 1.2112 ns (at most 3) |
 | 13 | slow_low_passives | write | t_wordline | 2.584e-09 | printed, no row |
 | 13 | slow_low_passives | write | t_rise | 2.659e-09 | printed, no row |
 | 13 | slow_low_passives | write | t_fall | 2.659e-09 | printed, no row |
@@ -170,16 +170,16 @@ The runs were made on commit f83b0bb with uncommitted changes. The offset bench 
 | 7 | fast_high_passives | trim | search_split_code1_mv | 116.02 | printed, no row |
 | 7 | fast_high_passives | trim | search_split_code2_mv | 163.76 | printed, no row |
 | 7 | fast_high_passives | trim | search_split_code3_mv | 200.84 | printed, no row |
-| 7 | fast_high_passives | trim | search_split_code4_mv | 258.06 | printed, no row |
+| 7 | fast_high_passives | trim | search_split_code4_mv | 258.27 | printed, no row |
 | 7 | fast_high_passives | trim | search_split_code5_mv | 297.2 | printed, no row |
-| 7 | fast_high_passives | trim | search_split_code6_mv | 344.59 | printed, no row |
-| 7 | fast_high_passives | trim | search_split_code7_mv | 381.25 | printed, no row |
-| 7 | fast_high_passives | trim | target_mv | 213.04 | printed, no row |
-| 7 | fast_high_passives | trim | code | 4 | trim_window met on the schematic, 4 code (at least 2, at most 5) |
+| 7 | fast_high_passives | trim | search_split_code6_mv | 344.53 | printed, no row |
+| 7 | fast_high_passives | trim | search_split_code7_mv | 381.39 | printed, no row |
+| 7 | fast_high_passives | trim | target_mv | 188.94 | printed, no row |
+| 7 | fast_high_passives | trim | code | 3 | trim_window met on the schematic, 3 code (at least 2, at most 5) |
 | 7 | fast_high_passives | trim | trim_failed | 0 | trim_failed met on the schematic, 0 dies (at most 0) |
 | 7 | fast_high_passives | trim | read_failed | 0 | printed, no row |
-| 7 | fast_high_passives | trim | split_mv | 209.08 | split_stretch met on the schematic, 209.08 mV (at least 150) |
-| 7 | fast_high_passives | trim | access_ns | 0.637 | access met on the schematic, 0.637 ns (at most 4); access_stretch met on the schematic, 0.637 ns (at most 3) |
+| 7 | fast_high_passives | trim | split_mv | 160.51 | split_stretch met on the schematic, 160.51 mV (at least 150) |
+| 7 | fast_high_passives | trim | access_ns | 0.6307 | access met on the schematic, 0.6307 ns (at most 4); access_stretch met on the schematic, 0.6307 ns (at most 3) |
 | 14 | fast_high_passives | write | t_wordline | 2.3294e-09 | printed, no row |
 | 14 | fast_high_passives | write | t_rise | 2.372e-09 | printed, no row |
 | 14 | fast_high_passives | write | t_fall | 2.372e-09 | printed, no row |
