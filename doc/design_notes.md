@@ -6,6 +6,10 @@ Each note records a design failure met while bringing up the design, with its ca
 
 The first lead took RWLEN straight from CLK and fed the replica wordline driver without the predecoder copy. RWL then led the row wordline by 240 ps at tt, and sense enable crossed 50% 66 ps before the row wordline did, so no bitline had split at any code (reads at codes 0 and 7 at tt in a scratch folder). The clock's two buffers take about 120 ps, because the delayed clock drives three NAND4 gates and the hold gate. RWLEN stays on the delayed clock, and RWL skips only the gated predecoder stage, which gives a lead of about 130 ps at tt.
 
+## The split at hot low supply misses for weak dies
+
+The crossings run found the nominal ff and ss dies at 1.62 V and 105 C reading only 126 and 128 mV (`make crossings`). Five dies with mismatch at each of those crossings then gave 82 mV (ff, sample 4) and 108 mV (ss, sample 4), below the specification's 120 mV (`signoff sim signoff/sram16x8.toml trim --corner ff_hot,ss_cold --at vdd=1.62 --at temp=105 --samples 5`). At 1.62 V and 105 C the nominal ff die keeps 0.62 of its split at 1.8 V and 27 C, against 0.81 at the worst corner, because the gate delays of the lead grow faster with low supply and heat than the cell's bitline time. The target takes its ratio from the five corners only, so it does not cover these dies, and a target that did (about 235 mV) would leave the weakest ff die with no code. The case is listed in signoff/pending. Closing it needs a lead that tracks the cell at low supply, or a wider trim range with a target over the whole range.
+
 ## The trim target counted the process twice
 
 The first target took the worst ratio of the split at a corner over its value on the typical process at 1.8 V and 27 C (0.694 at ff_hot), which gave 213 mV. A die is trimmed at its own process, so that ratio counted the process that the search already measures. At ff_hot one of five mismatch dies met 213 mV at no code (211 mV at code 7, `signoff sim signoff/sram16x8.toml trim --corner ff_hot --samples 5`), so it was flagged and read at code 7. The ratio bench now also reads the corner's process at 1.8 V and 27 C and prints split_ratio_supply_temp. Its worst is 0.807 at sf_hot, and the target is 189 mV. Read against 189 mV, the curves of the same runs give codes from 4 to 6 at ff_hot and from 3 to 5 at tt.
