@@ -11,8 +11,8 @@ from sram.trim import CODES, TARGET_MV, Trim, TrimError, search_code
 SEARCH_VDD, SEARCH_TEMP = 1.8, 27
 SEARCH_ROW = 15
 # Read once at code 0 before the curve and leave that read out, because the first read
-# from the preset start gave about 30 mV less split than later reads at one code
-# (tt, code 3, scratch decks of the one-deck search).
+# from the preset start gives less split than later reads at one code (30 mV on the
+# first cut and 4 mV on the retimed macro at tt, code 3).
 WARMUP = 1
 SEARCH_READS = (Read(SEARCH_ROW, CODES[0]),) * WARMUP + tuple(Read(SEARCH_ROW, code) for code in CODES)
 

@@ -161,7 +161,9 @@ Second round: the revised sense timing and the test column
        so it leads the row by about 130 ps at tt. All 16 replica cells are active and the
        SAE buffer is sized up, so the lead cancels little more than the gates after RWL.
        The typical die picks code 3, and the split at code 3 stays within 0.69 to 1.42 of
-       its typical value (ratio bench at five corners, extracted core).
+       its typical value (ratio bench at five corners, extracted core). At 1.62 V and
+       105 C the lead does not track the cell well enough, and two of ten dies with
+       mismatch read less than 120 mV there (signoff/pending and the design notes).
      - trim bench (the curve and code of every die), the project's rows trim_window,
        trim_window_dies, trim_failed and trim_failed_dies, split_tracking
    * - R2
@@ -197,8 +199,8 @@ Second round: the revised sense timing and the test column
      - moderate
      - The search reads all eight codes in one deck, after one read that it leaves out.
        The decks already started from uic, so start-up was small, and the eight reads
-       first cost more than the bisection. The timepoint grid now covers 1.2 ns after
-       each edge, and a trim run at tt takes about what it took before.
+       first cost more than the bisection. The timepoint grid now covers 0.9 ns after
+       each edge, and CI took 30 min 47 s on 8 cores (35 min 48 s with 1.2 ns).
      - CI time in the README
    * - R7
      - The dummy wordline sharing RWL's predecoder copy.

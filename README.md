@@ -32,20 +32,20 @@ The datasheet in doc/datasheet.md describes the ports, the operation and the res
 
 ## Results
 
-The figures come from one CI run of `.ci/run` on a clean clone, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml. The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. The verdict for replica_core was SIGNOFF PASS (zero DRC errors, an LVS match, its row met at five corners and the layout fault caught). The verdict for sram16x8 was SIGNOFF OPEN. Read energy is missed, and the six rows whose parts are not built yet (the model, the logic bench and the flow) are not measured, and all seven stand in signoff/pending.
+The figures come from one CI run of `.ci/run` on a clean clone of the commit that added the pending row for the split at 1.62 V and 105 C, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml. The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. The verdict for replica_core was SIGNOFF PASS (zero DRC errors, an LVS match, its row met at five corners and the layout fault caught). The verdict for sram16x8 was SIGNOFF OPEN. Read energy is missed, and the six rows whose parts are not built yet (the model, the logic bench and the flow) are not measured, and all seven stand in signoff/pending.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Checkerboard and inverse read back, typical corner | at least 256 bits | 256 bits | tt |
 | Checkerboard and inverse read back, every corner | at least 256 bits | 256 bits | all five corners |
-| Read access, clock to valid DOUT, per-die trim code | at most 4 ns | 1.192 ns | ss_cold |
+| Read access, clock to valid DOUT, per-die trim code | at most 4 ns | 1.200 ns | ss_cold |
 | Bitline split at sense enable, every die | at least 120 mV | 131 mV | ff_hot, sample 4 |
 | Split at one fixed code over its typical value | 0.6 to 1.8 | 0.694 to 1.420 | ff_hot, ss_cold |
 | Sense-amplifier offset sigma | at most 12 mV | 10.05 mV | sf_hot, 30 samples |
 | Read static noise margin at 1.98 V | at least 150 mV | 378 mV | ff_hot, 105 C |
 | Write time after the wordline's 50% point | at most 1 ns | 0.075 ns | ss_cold |
 | Energy per read cycle at 1.8 V, 27 C (missed, pending) | at most 3 pJ | 3.493 pJ | tt, code 3 |
-| Read access at most 3 ns (stretch) | at most 3 ns | 1.192 ns | ss_cold |
+| Read access at most 3 ns (stretch) | at most 3 ns | 1.200 ns | ss_cold |
 | Split at 1.62 V and -40 C (stretch) | at least 150 mV | 219 mV | ss_cold |
 | Words disturbed by a reset in mid-write (the project's own row) | 0 words | 0 words | tt |
 | Latches closed until the wordline and write enable fall (the project's own row) | at least 0 ns | 0.105 ns | ff_hot |
@@ -61,7 +61,7 @@ The pattern bench runs with a 100 ps largest step, so the latch margin is resolv
 | Address decoded before WLEN rises (pattern bench) | 2.69 ns | ss_cold |
 | Wordline off before precharge turns on (write bench) | 0.310 ns | ff_hot |
 
-The crossings of the specification's ranges outside the five corners are in doc/crossings.md.
+The crossings of the specification's ranges outside the five corners are in doc/crossings.md. At 1.62 V and 105 C the split of two dies with mismatch out of ten fell below 120 mV (82 mV on an ff die, 108 mV on an ss die), which stands in signoff/pending with its run.
 
 ## Commands
 
@@ -89,6 +89,6 @@ The project needs the `signoff` command installed on the machine. It has two con
 
 ## Cost
 
-A whole-macro cycle costs about 7.3 s of one thread at tt. The pattern bench ran its 65 cycles in 475 s with `signoff sim signoff/sram16x8.toml pattern --corner tt`, the command of `make pattern`, while four other runs shared the machine.
+A whole-macro cycle costs about 7.3 s of one thread at tt on the first cut. In the CI run above the pattern bench at tt took 598 s for its 65 cycles, with the machine fully loaded.
 
-The CI run above took 30 min 51 s on 8 cores, against a budget of about 30 minutes. Most of it went to the 35 trim runs (144 CPU-minutes) and the five pattern runs (43 CPU-minutes). The run before it, with the same decks and one row fewer, took 39 min 19 s on the same machine.
+The CI run above took 30 min 47 s on 8 cores, against a budget of about 30 minutes. The spec check took 1400 s and the faults 432 s, and the replica core's configuration 20 s. Of the spec check's CPU time the 35 trim runs took 115 CPU-minutes, the five pattern runs 38 and the write runs 11. The run before it, with the timepoint grid through 1.2 ns of each read instead of 0.9 ns, took 35 min 48 s.

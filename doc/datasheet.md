@@ -42,7 +42,7 @@ The figures below come from the CI run that the README's results name. The repli
 
 | Parameter | Typical | Worst | Where | Limit |
 |---|---|---|---|---|
-| Read access, CLK to valid DOUT | 0.806 ns | 1.192 ns | ss_cold | at most 4 ns |
+| Read access, CLK to valid DOUT | 0.806 ns | 1.200 ns | ss_cold | at most 4 ns |
 | Bitline split at sense enable | 189 mV | 131 mV | ff_hot, sample 4 | at least 120 mV |
 | Split at code 3 over its tt value | 1 | 0.694 and 1.420 | ff_hot and ss_cold | 0.6 to 1.8 |
 | Write, storage nodes cross after the wordline's 50% point | 0.053 ns | 0.075 ns | ss_cold | at most 1 ns |
@@ -52,7 +52,7 @@ The figures below come from the CI run that the README's results name. The repli
 | Checkerboard and inverse read back | 256 bits | 256 bits | every corner | 256 bits |
 | Trim code picked | 3 | 3 to 5 with mismatch | tt | the project's window, 2 to 5 and 1 to 6 |
 
-The read energy misses its limit with the drawn replica core and the bitline wire of the drawn cell pitch. doc/design_notes.md records the split of the supply by block and three attempts, and the row stands in signoff/pending.
+At 1.62 V and 105 C, a crossing of the specification's ranges that no corner holds, the split of two dies with mismatch out of ten fell below 120 mV (82 mV on an ff die and 108 mV on an ss die, `signoff sim signoff/sram16x8.toml trim --corner ff_hot,ss_cold --at vdd=1.62 --at temp=105 --samples 5`). doc/crossings.md has the other crossings. The read energy misses its limit with the drawn replica core and the bitline wire of the drawn cell pitch. doc/design_notes.md records the split of the supply by block and three attempts. Both stand in signoff/pending.
 
 Not run yet: the real-number model, the logic bench and reset test of sram_ctrl, its OpenROAD flow, the test column with TEST and TRIM_OK, and the recorded repeat of the trim read. The array and periphery are not drawn.
 
