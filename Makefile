@@ -53,7 +53,7 @@ clean-netlist:
 # Typed-out netlist and decks, rebuilt here so that signoff can hold the
 # committed copies equal to them.
 GENERATED := build/generated
-DECKS := pattern reset write energy
+DECKS := pattern reset write energy energy_split
 
 generated: $(GENERATED)/array.spice $(DECKS:%=$(GENERATED)/%.sp)
 
