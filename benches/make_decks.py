@@ -228,7 +228,6 @@ def split_supplies(lines, suffix, groups, children):
     """The subcircuit with each instance on the supply of its group. A child in children
     is renamed with the suffix and given the supplies that it lists."""
     header = lines[0].split()
-    ports = [port for port in header[2:] if port != "VDD"]
     used = []
     body = []
     for line in lines[1:-1]:
@@ -244,7 +243,8 @@ def split_supplies(lines, suffix, groups, children):
         used += [supply for supply in supplies if supply not in used]
         words = [" ".join(supplies) if word == "VDD" else word for word in words]
         body.append(" ".join(words))
-    return [f".subckt {header[1]}{suffix} {' '.join(ports + used)}", *body, ".ends"], used
+    ports = [" ".join(used) if port == "VDD" else port for port in header[2:]]
+    return [f".subckt {header[1]}{suffix} {' '.join(ports)}", *body, ".ends"], used
 
 
 def energy_split_deck():
@@ -266,7 +266,7 @@ def energy_split_deck():
         if line.startswith(".include"):
             continue
         if line.startswith("+ TRIM2"):
-            line = line.replace(" VDD VSS sram16x8", " VSS " + " ".join(supplies) + " sram16x8_split")
+            line = line.replace(" VDD VSS sram16x8", " " + " ".join(supplies) + " VSS sram16x8_split")
         lines.append(line)
     lines += ["", "* a zero-volt source in each block's supply"]
     lines += [f"V{supply.lower()} VDD {supply} 0" for supply in supplies]
