@@ -125,6 +125,13 @@ model-sweep: deps all
 	python3 benches/model_sweep.py --model-log build/model_sweep/model/spec/model/tt/command.log \
 	  --trim-runs build/model_sweep/trim/spec/trim --work build/model_sweep/dies --out doc/model_sweep.md
 
+# Read energy by block at tt, at the typical die's code, written to doc/
+.PHONY: energy-split
+energy-split: deps all
+	signoff sim signoff/sram16x8.toml energy_split --corner tt --out build/energy_split
+	python3 benches/energy_table.py --section "Current design" --command "make energy-split" \
+	  build/energy_split/spec/energy_split/tt doc/energy_by_block.md
+
 # Stock OpenROAD flow of sram_ctrl alone
 flow:
 	flow/run.sh build/flow

@@ -87,6 +87,34 @@ def butterfly_linear_text():
     return table(["v-sweep"] + names, sweep, [linear_inverter(*BUTTERFLY_LINEAR[name])(sweep) for name in names])
 
 
+# Charge of each block of an energy split in pC, as benches/energy_split.sp prints it
+SPLIT_PC = {"latches": 0.10, "timing": 0.20, "predecoders": 0.05, "rows": 0.05, "array": 0.0, "precharge": 0.30,
+            "write": 0.0, "sense": 0.40, "output": 0.15, "test": 0.02, "replica_row": 0.10, "replica": 0.30,
+            "dummy": 0.08}
+
+
+def energy_split_text(supplies, total_pc):
+    window = "from=  1.20000e-08 to=  2.20000e-08"
+    lines = ["Circuit: sram16x8 read energy by block", "",
+             f"charge              =  {-total_pc * 1e-12:.5e} {window}",
+             f"read_energy_pj      =  {total_pc * VDD:.5e}"]
+    lines += [f"charge_{name:<13}=  {charge * 1e-12:.5e} {window}" for name, charge in supplies.items()]
+    return "\n".join(lines) + "\n"
+
+
+def energy_split_cases():
+    total = sum(SPLIT_PC.values())
+    missing = dict(list(SPLIT_PC.items())[:-1])
+    good = energy_split_text(SPLIT_PC, total)
+    return {
+        "energy_split.sp": "sram16x8 read energy by block\n.param vdd=1.8\n.end\n",
+        "energy_split_good.log": good,
+        "energy_split_missing.log": energy_split_text(missing, total),
+        "energy_split_short.log": energy_split_text(SPLIT_PC, total + 0.1),
+        "energy_split_garbled.log": good.replace("=  4.00000e-13", "=  4.0000Qe-13"),
+    }
+
+
 def cases():
     good = read_cycle_text()
     lines = good.splitlines()
@@ -103,6 +131,7 @@ def cases():
         "truncated.txt": "\n".join(short_last) + "\n",
         "garbled.txt": "\n".join(garbled) + "\n",
         "backwards.txt": "\n".join(backwards) + "\n",
+        **energy_split_cases(),
     }
 
 
