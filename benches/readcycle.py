@@ -90,10 +90,11 @@ def stepped(levels, after_edge_ns):
     return "pwl(" + " ".join(points) + ")"
 
 
-def read_deck(header_text, netlist, reads, waveforms, access=True, warmup=0, extra="", test=False):
+def read_deck(header_text, netlist, reads, waveforms, access=True, warmup=0, extra="", test=False, probes=()):
     """Deck reading one Read a cycle. Without access it stops once the last cycle has sensed.
 
-    With test, the pin TEST is high and the test column and TRIM_OK are saved too.
+    With test, the pin TEST is high and the test column and TRIM_OK are saved too, and
+    probes are saved beside the rest.
 
     The first warmup reads only bring the macro from its preset start to the state
     of a running part, and get no timepoint grid, since nothing is measured in them.
@@ -133,7 +134,7 @@ def read_deck(header_text, netlist, reads, waveforms, access=True, warmup=0, ext
     # With the .tran step alone the solver crossed a bitline edge in one 47 ps step,
     # and the split read between the points came out 40 to 150 mV off.
     lines.append(timepoint_grid(range(warmup, len(reads))))
-    probes = PROBES + (TEST_PROBES if test else [])
+    probes = PROBES + (TEST_PROBES if test else []) + list(probes)
     # Start from the presets with every other node at 0 V (uic) and settle under reset
     # before the first edge. The operating point with the presets took from 1.5 to over
     # 25 minutes a die.
@@ -142,10 +143,10 @@ def read_deck(header_text, netlist, reads, waveforms, access=True, warmup=0, ext
     return "\n".join(lines) + "\n"
 
 
-def deck(header_text, netlist, code, cycles, waveforms, extra=""):
+def deck(header_text, netlist, code, cycles, waveforms, extra="", probes=()):
     """One read of row 15 at code, or two with row 14 after it and the access of both."""
     reads = [Read(row, code) for row in READ_ROWS[:cycles]]
-    return read_deck(header_text, netlist, reads, waveforms, access=cycles > 1, extra=extra)
+    return read_deck(header_text, netlist, reads, waveforms, access=cycles > 1, extra=extra, probes=probes)
 
 
 def simulate(folder, name, text):

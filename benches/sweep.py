@@ -8,6 +8,9 @@ from readcycle import deck, measure, simulate
 
 from sram.trim import CODES
 
+# the datasheet's read waveform
+WAVEFORM_PROBES = ("v(xmem.wl15)", "v(xmem.wl14)", "v(xmem.rwl)", "v(xmem.rbl)")
+
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -16,7 +19,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     for code in CODES:
         waves = folder / f"code{code}.txt"
-        simulate(folder, f"code{code}", deck(header, netlist, code, 2, waves))
+        simulate(folder, f"code{code}", deck(header, netlist, code, 2, waves, probes=WAVEFORM_PROBES))
         split, access = measure(waves, vdd, 2)
         print(f"split_code{code}_mv = {split:.2f}")
         print(f"access_code{code}_ns = {access:.4f}")

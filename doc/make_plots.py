@@ -15,26 +15,32 @@ sys.path.insert(0, str(ROOT))
 
 from sram.waveform import read_wrdata  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+from make_decks import TYPICAL_DIE_CODE  # noqa: E402
+
 
 def read_cycle(folder, target):
-    time, columns = read_wrdata(folder / "code0.txt")
+    code = TYPICAL_DIE_CODE
+    time, columns = read_wrdata(folder / f"code{code}.txt")
     # Leave out the settling under reset before the first edge
     shown = time >= 3e-9
     nanoseconds = time[shown] * 1e9
     columns = {name: values[shown] for name, values in columns.items()}
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6, 5))
-    axes[0].plot(nanoseconds, columns["v(clk)"], label="CLK")
-    axes[0].plot(nanoseconds, columns["v(xmem.sae)"], label="SAE")
-    axes[1].plot(nanoseconds, columns["v(xmem.bl7)"], label="BL7")
-    axes[1].plot(nanoseconds, columns["v(xmem.blb7)"], label="BLB7")
-    axes[2].plot(nanoseconds, columns["v(dout7)"], label="DOUT7")
-    axes[2].plot(nanoseconds, columns["v(dout6)"], label="DOUT6")
-    for axis in axes:
+    panels = [
+        [("v(clk)", "CLK"), ("v(xmem.wl15)", "WL15"), ("v(xmem.wl14)", "WL14"), ("v(xmem.rwl)", "RWL")],
+        [("v(xmem.bl7)", "BL7"), ("v(xmem.blb7)", "BLB7")],
+        [("v(xmem.rbl)", "RBL"), ("v(xmem.sae)", "SAE")],
+        [("v(dout7)", "DOUT7"), ("v(dout6)", "DOUT6")],
+    ]
+    figure, axes = plt.subplots(len(panels), 1, sharex=True, figsize=(6, 6.5))
+    for axis, traces in zip(axes, panels):
+        for name, label in traces:
+            axis.plot(nanoseconds, columns[name], label=label)
         axis.set_ylabel("V")
-        axis.legend(loc="right", fontsize=8)
+        axis.legend(loc="right", fontsize=7)
         axis.grid(alpha=0.3)
-    axes[2].set_xlabel("time (ns)")
-    figure.suptitle("Reads of rows 15 and 14 at tt, trim code 0 (extracted replica core)", fontsize=10)
+    axes[-1].set_xlabel("time (ns)")
+    figure.suptitle(f"Reads of rows 15 and 14 at tt, trim code {code} (extracted replica core)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
