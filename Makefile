@@ -27,8 +27,9 @@ netlist: $(BUILD)/sram_ctrl.spice
 # the reset of CS and WE into the latch enable. Keep out the transparent-low
 # latches, because their OR2 gate took 0.26 ns at tt to close them against an
 # input hold time of 0.5 ns. One NOR2 closes the transparent-high latches in
-# 0.08 ns. Keep out the lpflow isolation cells, which dfflibmap otherwise
-# takes for a plain latch.
+# 0.08 ns. The data latches' NOR2 is placed in the RTL, since ABC folded their
+# write select into a nor4bb_1 that opened them too late at ss_cold. Keep out
+# the lpflow isolation cells, which dfflibmap otherwise takes for a plain latch.
 $(BUILD)/sram_ctrl.json: rtl/sram_ctrl.sv
 	@test -f $(LIBERTY) || { echo "no Liberty at $(LIBERTY)"; exit 1; }
 	mkdir -p $(BUILD)

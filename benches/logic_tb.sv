@@ -93,12 +93,25 @@ module logic_tb;
     DIN = value.d;
   endtask
 
+  // Data latches hold the last write's data. A write select offered between
+  // windows opens them once HOLD falls, and their content is then not checked
+  // until the next write.
+  logic [7:0] written;
+  bit         written_known = 0;
+
   task automatic check_latched(input access_t value, input string when);
     check(cs_q === (RST_N ? value.cs : 1'b0), {"CS_Q ", when});
     check(we_q === (RST_N ? value.we : 1'b0), {"WE_Q ", when});
     check(a_q === value.a, {"A_Q ", when});
-    check(din_q === value.d, {"DIN_Q ", when});
+    if (value.cs && value.we) check(din_q === value.d, {"DIN_Q ", when});
+    else if (written_known) check(din_q === written, {"DIN_Q kept without a write ", when});
   endtask
+
+  // data latches still through a window without a write select
+  bit data_still = 0;
+  int data_moves = 0;
+
+  always @(din_q) if (data_still) data_moves++;
 
   // One cycle, from the setup edge 1.0 ns before CLK rises to the next one.
   // The access is driven at the setup edge, or was driven at the previous hold
@@ -109,10 +122,20 @@ module logic_tb;
                        input bit next_early, input bit glitch_before, input bit glitch_after,
                        input real reset_ns);
     int changes_before;
+    int moves_before;
     bit in_reset;
+    bit write_select;
+    bit filler_selects_write;
+    access_t filler;
     changes_before = closed_changes;
+    moves_before = data_moves;
     in_reset = !RST_N;
+    write_select = now.cs && now.we;
     if (!now_early) drive(now);
+    if (write_select) begin
+      written = now.d;
+      written_known = 1;
+    end
     if (reset_ns >= 0.0)
       fork
         begin
@@ -123,7 +146,10 @@ module logic_tb;
 
     // transparent while CLK and HOLD are low
     #0.1 check_latched(now, "follows its input before the edge");
+    // the inverse of an idle cycle selects a write for the glitch
+    data_still = !write_select && !(glitch_before && !now.cs && !now.we);
     if (glitch_before) begin
+      if (!data_still && !write_select) written_known = 0;
       #0.1 drive(access_t'(~now));
       #0.3 drive(now);
       #0.5;
@@ -143,7 +169,11 @@ module logic_tb;
     end
 
     // hold edge
-    drive(next_early ? next : random_access());
+    if (data_still) check(data_moves == moves_before, "DIN_Q still through a cycle without a write");
+    data_still = 0;
+    filler = next_early ? next : random_access();
+    filler_selects_write = filler.cs && filler.we;
+    drive(filler);
 
     // the access itself, or none in reset
     #3.5;
@@ -170,6 +200,7 @@ module logic_tb;
     end
 
     #0.9 check_latched(now, "held while CLK is high");
+    if (filler_selects_write) written_known = 0;
     #(PERIOD - SETUP - 4.9);
     check(closed_changes == changes_before, "latched outputs still from the edge until HOLD falls");
   endtask

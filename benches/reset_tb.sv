@@ -33,7 +33,8 @@ module reset_tb;
   // Every output is checked from the time it must be known until the end.
   // CS_Q and WE_Q from 0.1 ns after reset falls at time 0, since reset clears
   // them itself. A_Q and DIN_Q, which reset leaves alone, once reset has been
-  // released with known inputs and one whole low phase of CLK has passed.
+  // released with known inputs and one whole low phase of CLK has passed. The
+  // data latches open only for a write, so that phase is the first write's.
   // DOUT and TRIM_OK power up unknown, as the silicon's output latches do, so
   // from the falling edge of the first read, which reads a word just written.
   // TEST is held high so that every read sets TRIM_OK.
@@ -98,7 +99,7 @@ module reset_tb;
     #(PERIOD / 2 - SETUP - 0.1 + 2 * PERIOD);
     RST_N = 1'b1;
     access(0, 0, 4'd0, 8'h00);
-    // the whole low phase after that edge has passed at the next rising edge
+    // the whole low phase of the write has passed at its rising edge
     fork
       #(SETUP) check_latched = 1;
     join_none

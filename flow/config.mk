@@ -37,11 +37,14 @@ export EQUIVALENCE_CHECK = 0
 # the macro's netlist has no buffers there.
 export DONT_BUFFER_PORTS = 1
 
-# No clock tree. CLK's one sink is the NOR2 that opens the latches, and it
-# drives their fourteen gates itself, as in the macro's netlist. With the
-# stock tree the latches closed 0.61 ns after CLK at ss and 100 C, against the
-# inputs' hold of 0.5 ns, which the flow could not repair at unbuffered ports.
-export CTS_ARGS = -clk_nets CLK -repair_clock_nets
+# No clock tree. CLK's two sinks are the NOR2 gates that open the latches,
+# and they drive the latches' gates themselves, as in the macro's netlist. With
+# the stock tree the latches closed 0.61 ns after CLK at ss and 100 C, against
+# the inputs' hold of 0.5 ns, which the flow could not repair at unbuffered
+# ports. A tree on CLK alone still cost 0.04 ns of hold at the slow corner. The
+# flow has no switch to skip the step, and TritonCTS skips a net of one sink, so
+# the step is pointed at write_closed, whose one sink is the data latches' NOR2.
+export CTS_ARGS = -clk_nets write_closed -repair_clock_nets
 
 # Slack at each corner and the unrouted and antenna nets, for the flow bench
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/figures.tcl

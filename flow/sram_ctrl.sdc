@@ -19,6 +19,15 @@ set inputs [get_ports {RST_N CS WE A[*] DIN[*]}]
 set_input_delay -clock CLK -max [expr {$period - 1.0}] $inputs
 set_input_delay -clock CLK -min 0.5 $inputs
 
+# The data latches open while CLK and write_closed are both low, and the
+# write select may arrive at any time in the low phase, 1.0 ns before the edge
+# at the latest. The gating check that STA infers on write_gate asks for it
+# before CLK falls, which the datasheet never promised, so its setup side is
+# false. Its hold side stays: the select must hold until CLK has closed the
+# latches. The select's path to DIN_Q is the transistor bench's check
+# (latch_setup).
+set_false_path -setup -to [get_pins write_gate/B]
+
 # The latched copies settle by the rising edge that closes the latches. The
 # decode that follows, up to WLEN, is the transistor benches' check.
 set outputs [all_outputs]

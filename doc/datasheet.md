@@ -14,7 +14,7 @@ The replica core (the replica column, trim loads and switches, trip inverter and
 
 ![Layout of replica_core](replica_core.png)
 
-The input latches in sram_ctrl are transparent while CLK and HOLD are both low. HOLD stays high from the delayed clock through the end of an access until the dummy wordline and the write enable are down, so the latches can never change the address or data under an open row. sram_ctrl is SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells for the macro's netlist and run through the kit's stock OpenROAD flow on its own.
+The input latches in sram_ctrl are transparent while CLK and HOLD are both low. HOLD stays high from the delayed clock through the end of an access until the dummy wordline and the write enable are down, so the latches can never change the address or data under an open row. The eight data latches open only while CS and WE are also both high, so a read leaves their gates still and DIN_Q keeps the last write's data. sram_ctrl is SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells for the macro's netlist and run through the kit's stock OpenROAD flow on its own.
 
 rtl/sram16x8_model.sv is a real-number model of the macro around the real sram_ctrl. It gives access time and split against trim code from stage delays that the model bench measures on the blocks at each corner.
 
@@ -115,7 +115,7 @@ doc/model_sweep.md holds a sweep of 1,000 dies through the model with spreads fi
 
 ## Logic and flow
 
-The logic bench runs sram_ctrl inside the real-number model in Icarus. It writes and reads through the latches, changes inputs at the setup and hold edges, resets in mid-access, and counts every check. The reset test samples every output after reset and fails on any unknown value. The flow bench runs sram_ctrl through the kit's stock OpenROAD flow on sky130hd (flow/run.sh) at its slow and fast Liberty corners with a 5% derate, timing the latches as latches, and reads the routed DRC, antenna and unrouted nets and the worst setup and hold slack.
+The logic bench runs sram_ctrl inside the real-number model in Icarus. It writes and reads through the latches, changes inputs at the setup and hold edges, resets in mid-access, checks that no cycle without a write moves DIN_Q, and counts every check. The latch_setup bench runs sram_ctrl alone on transistors with a write whose select arrives 1.0 ns before the edge after a read, and prints how long before the edge DIN_Q settles. The reset test samples every output after reset and fails on any unknown value. The flow bench runs sram_ctrl through the kit's stock OpenROAD flow on sky130hd (flow/run.sh) at its slow and fast Liberty corners with a 5% derate, timing the latches as latches, and reads the routed DRC, antenna and unrouted nets and the worst setup and hold slack.
 
 ## Results
 
