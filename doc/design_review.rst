@@ -22,10 +22,12 @@ Findings on the plan
      - A read right after a write. WDEN rose from the clock while the registered WE and DIN
        still held the previous write, so the drivers pulled a bitline low under the read row.
      - serious
-     - The inputs are latches, transparent while CLK is low, so WE and DIN have settled at
-       the edge. WDEN rises from the delayed clock, gated by the latched CS and WE.
+     - The inputs are latches, transparent while CLK is low (the data latches only while a
+       write is selected), so WE and DIN have settled at the edge. WDEN rises from the
+       delayed clock, gated by the latched CS and WE.
      - pattern bench (every write is followed by reads of unequal data, and every write
-       flips every bit), write bench
+       flips every bit), write bench, latch_setup bench (a write whose select arrives 1.0 ns
+       before the edge after a read)
    * - 2
      - Trim code 4. A load behind an NMOS switch charged only to about VDD minus a body-affected
        threshold and joined RBL after the inverter had tripped, so every code gave one split.

@@ -23,3 +23,14 @@ OpenSTA takes the NOR2 of CLK and write_closed for a clock gate and asks for the
 ## A clock tree on CLK's two sinks cost hold slack
 
 With two NOR2 gates on CLK the stock TritonCTS built a tree of three clkbuf_8, and the hold slack at the slow corner fell to -0.039 ns (with a nor4bb gate, -0.57 ns). A dont_touch on CLK, or on the two NOR2 instances, stopped the step with ODB-0372 and ODB-0370. TritonCTS skips a net of one sink, so CTS_ARGS now names write_closed, and the flow builds no tree, as before, when CLK had one sink. The flow bench then gave a hold slack of 0.224 ns against 0.279 ns before.
+
+## Read energy
+
+| Figure at tt, code 5 | Before | After |
+|---|---|---|
+| Input latches, charge_latches (pC) | 0.172 | 0.102 |
+| Timing control, charge_timing (pC) | 0.254 | 0.257 |
+| Read energy, energy_split (pJ) | 3.927 | 3.806 |
+| Read energy, energy bench (pJ) | 3.927 (lead's run) | 3.806 |
+
+The split comes from `signoff sim signoff/sram16x8.toml energy_split --corner tt` on the tree before and after, and the last row from `signoff sim signoff/sram16x8.toml energy --corner tt`. The input latches still miss their 0.08 pC budget. A deck of sram_ctrl alone at tt, with the energy deck's inputs and estimated output loads, drew 0.104 pC a read, of which 0.043 pC went away when the address stayed still, so about 0.06 pC is the six latches still clocked on a read with their two gates, and about 0.04 pC is the address that changes on every read of the energy deck. Timing control draws 3 fC more, since HOLD now also drives the nand3b_1 that makes write_closed.
