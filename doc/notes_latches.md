@@ -33,4 +33,4 @@ With two NOR2 gates on CLK the stock TritonCTS built a tree of three clkbuf_8, a
 | Read energy, energy_split (pJ) | 3.927 | 3.806 |
 | Read energy, energy bench (pJ) | 3.927 (lead's run) | 3.806 |
 
-The split comes from `signoff sim signoff/sram16x8.toml energy_split --corner tt` on the tree before and after, and the last row from `signoff sim signoff/sram16x8.toml energy --corner tt`. The input latches still miss their 0.08 pC budget. A deck of sram_ctrl alone at tt, with the energy deck's inputs and estimated output loads, drew 0.104 pC a read, of which 0.043 pC went away when the address stayed still, so about 0.06 pC is the six latches still clocked on a read with their two gates, and about 0.04 pC is the address that changes on every read of the energy deck. Timing control draws 3 fC more, since HOLD now also drives the nand3b_1 that makes write_closed.
+The split comes from `signoff sim signoff/sram16x8.toml energy_split --corner tt` on the tree before and after, and the last row from `signoff sim signoff/sram16x8.toml energy --corner tt`. The input latches still miss their 0.08 pC budget. A deck of sram_ctrl alone at tt, with the energy deck's inputs and estimated output loads, drew 0.104 pC a read, of which 0.043 pC went away when the address stayed still, so about 0.06 pC is the six latches still clocked on a read with their two gates, and about 0.04 pC is the address that changes on every read of the energy deck. Timing control draws 3 fC more, which fits the nand3b_1 input that HOLD now also drives.
