@@ -1,21 +1,20 @@
 # Layout of replica_core from the kit's device generators, written to build/layout/replica_core.gds
 
 # Sizes that follow cells/replica_core.spice
-set active_cells 16
-set mim_w 3.0
-set mim_l 2.0
+set replica_cells 8
+set mim_w 1.8
+set mim_l 1.8
 set precharge_w 1.26
 set trip_n_w 0.42
 set trip_p_w 3.36
 set buffer1_n_w 2.1
 set buffer1_p_w 1.68
-set buffer2_n_w 2.1
-set buffer2_p_w 8.4
+set buffer2_n_w 1.08
+set buffer2_p_w 4.3
 set switch_w {0.84 1.68 3.36}
 set lift_w 0.42
 
 set out_dir build/layout
-set replica_cells 16
 
 snap internal
 drc off
@@ -111,11 +110,14 @@ device mim sky130_fd_pr__cap_mim_m3_1 [list w $mim_w l $mim_l]
 lassign [dict get $extent mim] mim_left - mim_right mim_half_height
 set mim_plate_x [expr {$mim_left + 0.2 + $mim_w / 2.0}]
 
-# 6T cell, Q on the left, with BL and BLB in metal2 on its edges. The
-# access devices stand below the pull-downs rather than beside them,
-# because the generator draws each device on its own diffusion. Each
-# cross-coupled gate takes its contact outside the storage node columns
-# and reaches the far node in metal1.
+# 6T cell, drawn with Q on the left and the access devices at the bottom,
+# then placed turned a quarter clockwise, so that the bitlines cross its
+# short side. The access devices stand below the pull-downs rather than
+# beside them, because the generator draws each device on its own
+# diffusion. Each cross-coupled gate takes its contact outside the storage
+# node columns and reaches the far node in metal1. Both bitline contacts
+# lie on one line across the turned cell, so BLB jogs in metal1 to a via
+# beside the pull-downs, and the bitlines are drawn in the column.
 set cell_w 2.32
 set access_y 1.22
 set wl_y [expr {$access_y - 0.485}]
@@ -125,9 +127,9 @@ set band_b [expr {$row1_top + 0.25}]
 set band_a [expr {$band_b + 0.37}]
 set row2_y [expr {$band_a + 0.41}]
 set cell_h [expr {$row2_y + 1.26}]
-set bl_x -0.44
-set blb_x 1.32
-set vdd_rail_y [expr {$row2_y + 0.855}]
+set bl_contact_x -0.44
+set blb_contact_x 1.32
+set blb_via_y [expr {$access_y + 0.6}]
 
 cellname create bitcell_6t
 load bitcell_6t
@@ -163,44 +165,74 @@ rail psd psc -0.66 0.08 1.54 0.41 0
 rail nsd nsc -0.66 [expr {$row2_y + 0.69}] 1.54 [expr {$row2_y + 1.02}] 0
 rect nwell -0.85 [expr {$row2_y - 0.18}] 1.73 [expr {$row2_y + 1.2}]
 
-# wordline and bitlines
+# wordline between the access gates, bitline contacts
 rect m1 -0.365 [expr {$wl_y - 0.115}] 1.245 [expr {$wl_y + 0.115}]
-foreach x [list $bl_x $blb_x] {
-    mcon $x $access_y
-    via1 $x $access_y
-    rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $cell_h
-}
+mcon $bl_contact_x $access_y
+via1 $bl_contact_x $access_y
+mcon $blb_contact_x $access_y
+rect m1 [expr {$blb_contact_x - 0.145}] $access_y [expr {$blb_contact_x + 0.145}] $blb_via_y
+via1 $blb_contact_x $blb_via_y
 
-# Replica column
+# Replica column. A cell point (x, y) lands at (column_x + y, row_y - x)
+# of the parent, where row_y steps by the cell width. RBL comes down at
+# x = -0.44 onto the periphery's precharge and trip inverter.
 cellname create replica_core
 load replica_core
-set column_top [expr {$replica_cells * $cell_h}]
+set column_x [expr {-0.44 - $access_y}]
+set row0_y 1.75
+proc turned {k x y} {
+    global column_x row0_y cell_w
+    return [list [expr {$column_x + $y}] [expr {$row0_y + $k * $cell_w - $x}]]
+}
+proc turned_rect {layer k x1 y1 x2 y2} {
+    lassign [turned $k $x1 $y1] a b
+    lassign [turned $k $x2 $y2] c d
+    rect $layer [expr {min($a, $c)}] [expr {min($b, $d)}] [expr {max($a, $c)}] [expr {max($b, $d)}]
+}
+set rbl_x [expr {$column_x + $access_y}]
+set vdd_bitline_x [expr {$column_x + $blb_via_y}]
+set rwl_x [expr {$column_x + $wl_y}]
+set column_bottom [expr {$row0_y - 1.54}]
+set column_top [expr {$row0_y + ($replica_cells - 1) * $cell_w + 0.66}]
 set vss_x1 -2.1
 set vss_x2 -1.85
 
 for {set k 0} {$k < $replica_cells} {incr k} {
-    set y [expr {$k * $cell_h}]
-    place bitcell_6t 0 $y
-
-    # BLB and QB high, rail taps joined
-    rect li 0.88 [expr {$y + $access_y - 0.1}] $blb_x [expr {$y + $access_y + 0.1}]
-    mcon $blb_x [expr {$y + $vdd_rail_y}]
-    via1 $blb_x [expr {$y + $vdd_rail_y}]
-    rect li $vss_x1 [expr {$y + 0.08}] -0.66 [expr {$y + 0.41}]
-    mcon [expr {($vss_x1 + $vss_x2) / 2.0}] [expr {$y + 0.245}]
-
-    if {$k < $active_cells} {
-        via1 0.44 [expr {$y + $wl_y}]
-        via2 0.44 [expr {$y + $wl_y}]
-        tag Q$k li 0 [expr {$y + $row1_top + 0.1}]
-    } else {
-        # wordline and Q to VSS
-        mcon 0.44 [expr {$y + $wl_y}]
-        rect li 0 [expr {$y + $access_y - 0.1}] 0.44 [expr {$y + $access_y + 0.1}]
-    }
+    getcell bitcell_6t 90 child 0 0 parent [u $column_x] [u [expr {$row0_y + $k * $cell_w}]]
+    # QB high through the BLB contact
+    turned_rect li $k 0.88 [expr {$access_y - 0.1}] $blb_contact_x [expr {$access_y + 0.1}]
+    lassign [turned $k $blb_contact_x $blb_via_y] - vdd_via_y
+    via1 $vdd_bitline_x $vdd_via_y
+    lassign [turned $k $bl_contact_x $access_y] - rbl_via_y
+    via1 $rbl_x $rbl_via_y
+    lassign [turned $k 0.44 $wl_y] - rwl_y
+    via1 $rwl_x $rwl_y
+    via2 $rwl_x $rwl_y
+    if {$k == 0} {set rwl_bottom $rwl_y}
+    lassign [turned $k 0.44 0.245] - tap_y
+    rect li $vss_x1 [expr {$tap_y - 0.165}] [expr {$column_x + 0.41}] [expr {$tap_y + 0.165}]
+    mcon [expr {($vss_x1 + $vss_x2) / 2.0}] $tap_y
+    lassign [turned $k 0 [expr {$row1_top + 0.1}]] q_x q_y
+    tag Q$k li $q_x $q_y
 }
-rect m3 0.29 [expr {$wl_y - 0.15}] 0.59 [expr {($active_cells - 1) * $cell_h + $wl_y + 0.15}]
-tag RWL m3 0.44 $wl_y
+rect m3 [expr {$rwl_x - 0.15}] [expr {$rwl_bottom - 0.15}] [expr {$rwl_x + 0.15}] [expr {$rwl_y + 0.15}]
+tag RWL m3 $rwl_x $rwl_bottom
+rect m2 [expr {$rbl_x - 0.13}] 0 [expr {$rbl_x + 0.13}] [expr {$rbl_via_y + 0.13}]
+rect m2 [expr {$vdd_bitline_x - 0.13}] 0 [expr {$vdd_bitline_x + 0.13}] [expr {$vdd_via_y + 0.13}]
+
+# tap rails run the column's length, VDD's joins the periphery rail in metal1
+rect psd [expr {$column_x + 0.08}] $column_bottom [expr {$column_x + 0.41}] $column_top
+rect li [expr {$column_x + 0.08}] $column_bottom [expr {$column_x + 0.41}] $column_top
+set nsd_x1 [expr {$column_x + $row2_y + 0.69}]
+set nsd_x2 [expr {$column_x + $row2_y + 1.02}]
+rect nsd $nsd_x1 $column_bottom $nsd_x2 $column_top
+rect li $nsd_x1 $column_bottom $nsd_x2 $column_top
+rect m1 $nsd_x1 -1.33 $nsd_x2 $column_top
+for {set y [expr {$column_bottom + 0.3}]} {$y < $column_top - 0.2} {set y [expr {$y + 1.0}]} {
+    mcon [expr {($nsd_x1 + $nsd_x2) / 2.0}] $y
+}
+# the pull-ups' own wells reach past the drawn well, so the strip covers them
+rect nwell [expr {$column_x + $row2_y - 0.31}] -0.84 [expr {$column_x + $row2_y + 1.2}] $column_top
 
 # Periphery rows below the column, PMOS over NMOS with a gate gap between
 set max_p [tcl::mathfunc::max $precharge_w $trip_p_w $buffer1_p_w $buffer2_p_w $lift_w]
@@ -270,17 +302,17 @@ proc pre_n_drop {gate_x} {
 }
 
 # RBL precharge, its drain on the column's RBL line
-set precharge_x [expr {$bl_x - 0.22}]
+set precharge_x [expr {$rbl_x - 0.22}]
 p_device $precharge_x $precharge_w
-via1 $bl_x [expr {$p_bottom + $precharge_w / 2.0}]
+via1 $rbl_x [expr {$p_bottom + $precharge_w / 2.0}]
 pre_n_drop $precharge_x
-rect m2 [expr {$bl_x - 0.13}] [expr {$n_pad - 0.13}] [expr {$bl_x + 0.13}] 0
-rect m2 [expr {$blb_x - 0.13}] -1.33 [expr {$blb_x + 0.13}] 0
-via1 $blb_x -1.175
-tag RBL m2 $bl_x -0.2
+rect m2 [expr {$rbl_x - 0.13}] [expr {$n_pad - 0.13}] [expr {$rbl_x + 0.13}] 0
+rect m2 [expr {$vdd_bitline_x - 0.13}] -1.33 [expr {$vdd_bitline_x + 0.13}] 0
+via1 $vdd_bitline_x -1.175
+tag RBL m2 $rbl_x -0.2
 
 # skewed inverter and SAE buffer
-set rbl_trip [inverter 1.6 $trip_n_w $trip_p_w $bl_x]
+set rbl_trip [inverter 1.6 $trip_n_w $trip_p_w $rbl_x]
 set sae_n [inverter 3.4 $buffer1_n_w $buffer1_p_w $rbl_trip]
 set sae [inverter 5.2 $buffer2_n_w $buffer2_p_w $sae_n]
 tag SAE m2 $sae [expr {$n_top - $buffer2_n_w / 2.0}]
@@ -341,8 +373,8 @@ for {set j 0} {$j < $mim_units} {incr j} {
 }
 rect m4 $strip_x1 -0.75 [expr {$strip_x + 0.26}] [expr {$mim_y0 - $mim_pitch / 2.0 + 0.1}]
 via3 $strip_x -0.55
-rect m3 [expr {$bl_x - 0.15}] -0.7 [expr {$strip_x + 0.2}] -0.4
-via2 $bl_x -0.55
+rect m3 [expr {$rbl_x - 0.15}] -0.7 [expr {$strip_x + 0.2}] -0.4
+via2 $rbl_x -0.55
 for {set i 0} {$i < 3} {incr i} {
     set x [lindex $plate_x $i]
     rect m2 [expr {$x - 0.13}] [expr {$n_top - [lindex $switch_w $i] / 2.0}] [expr {$x + 0.13}] [dict get $plate_top $i]
@@ -350,7 +382,7 @@ for {set i 0} {$i < 3} {incr i} {
 
 select top cell
 puts "replica_core bbox um: [lmap v [box values] {expr {$v / 200.0}}]"
-puts "bitcell pitch um: $cell_w x $cell_h"
+puts "bitcell pitch um: $cell_h along the wordline x $cell_w along the bitline"
 file mkdir $out_dir
 gds write $out_dir/replica_core.gds
 quit -noprompt

@@ -5,8 +5,8 @@ import pathlib
 import sys
 
 ROWS, COLUMNS = 16, 8
-# pitch of the drawn replica cell
-CELL_WIDTH_UM, CELL_HEIGHT_UM = 2.32, 4.83
+# pitch of the drawn replica cell, along the wordline and along the bitline
+CELL_WIDTH_UM, CELL_HEIGHT_UM = 4.83, 2.32
 WIRE_FF_PER_UM = 0.15
 
 

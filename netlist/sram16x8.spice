@@ -70,11 +70,10 @@ Cwire_trim_ok TRIM_OK VSS 1.5f
 Cwire_wden WDEN VSS 4f
 Cwire_sae SAE VSS 6.75f
 
-* replica wordline, two row drivers for the 32 access gates of the replica column
+* replica wordline, one row driver for the 16 access gates of the replica column
 * RWL skips the gated predecoder stage that the row wordline passes, so it leads
 * the row by about the fixed delay of the replica path after RWL.
 Xreplica_row VDD RWLEN RWL VDD VSS wordline_driver
-Xreplica_row2 VDD RWLEN RWL VDD VSS wordline_driver
 
 * replica column and sense-enable timing
 Xreplica RWL PRE_N TRIM2 TRIM1 TRIM0 SAE RBL VDD VSS replica_core

@@ -16,13 +16,13 @@ sram16x8 is a 16-word by 8-bit synchronous SRAM macro in SKY130 for the scratchp
    v             +----------------+  ^ WLEN                       +----------------+
    +------------>| timing_control |--+--> predecoder copy,          BL/BLB | x8
                  | (self-timed)   |       wordline_driver -> DWL           v
-                 |                |--RWLEN--> wordline_driver x2 -> RWL  +--------------------+
+                 |                |--RWLEN--> wordline_driver -> RWL     +--------------------+
                  +----------------+                                 |  | precharge,         |
                    ^    ^    | PRE_N, WDEN                          |  | write_driver,      |
                    |    |    +--------------------------------------+->| sense_amp,         |
                    |    |  DWL          +-------------------+       |  | output_latch x8,   |
                    |    +---------------| replica_core      |<-RWL--+  | test column  <-----+-- TEST
-                   +------- SAE --------| (drawn): 16 cells,|  SAE -->+--------------------+
+                   +------- SAE --------| (drawn): 8 cells, |  SAE -->+--------------------+
                  TRIM[2:0] ------------>| trim loads, SAE   |            | DOUT[7:0]   | TRIM_OK
                                         | inverter, buffer  |            v 10 fF each  v 10 fF
                                         +-------------------+
