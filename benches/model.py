@@ -32,7 +32,7 @@ PATH_GRID_WINDOW_NS = 1.8
 # From the top level, the blocks of the read path and the loads on their outputs
 TOP_INSTANCES = ["Xtiming", "Xpredecode_b", "Xrow12", "Xrow13", "Xrow14", "Xrow15", "Xreplica_row", "Xreplica_row2",
                  "Xreplica", "Xpredecode_dummy"] + [f"Xcolumn{c}" for c in FULL_COLUMNS]
-TOP_WIRES = [f"Cwire_pb{k}" for k in range(4)] + ["Cwire_pd0", "Cwire_pre", "Cwire_wden", "Cwire_sae"]
+TOP_WIRES = [f"Cwire_pb{k}" for k in range(4)] + ["Cwire_pd1", "Cwire_pre", "Cwire_wden", "Cwire_sae"]
 TOP_WIRES += [f"Cwire_dout{c}" for c in FULL_COLUMNS]
 # Reads alternate between rows 15 and 14, which hold opposite words, so every DOUT bit switches.
 READ_ROWS = tuple((15, 14)[n % 2] for n in range(len(CODES)))

@@ -79,13 +79,15 @@ Xreplica_row2 VDD RWLEN RWL VDD VSS wordline_driver
 * replica column and sense-enable timing
 Xreplica RWL PRE_N TRIM2 TRIM1 TRIM0 SAE RBL VDD VSS replica_core
 
-* dummy wordline, driven on every access and loaded like a row
-Xpredecode_dummy VSS VSS WLEN PD3 PD2 PD1 PD0 VDD VSS predecoder
-Cwire_pd0 PD0 VSS 6f
-Xdummy_row VDD PD0 DWL VDD VSS wordline_driver
-Xdummy_load1 VSS PD0 DWL_SPARE1 VDD VSS wordline_driver
-Xdummy_load2 VSS PD0 DWL_SPARE2 VDD VSS wordline_driver
-Xdummy_load3 VSS PD0 DWL_SPARE3 VDD VSS wordline_driver
+* dummy wordline, driven on writes only and loaded like a row
+* On a read SAE closes the row long before CLK falls, so only a write needs the guard.
+* Y1 is WLEN AND WE_Q through the same gated stage as predecoder B; Y0 fires unloaded on reads.
+Xpredecode_dummy VSS WE_Q WLEN PD3 PD2 PD1 PD0 VDD VSS predecoder
+Cwire_pd1 PD1 VSS 6f
+Xdummy_row VDD PD1 DWL VDD VSS wordline_driver
+Xdummy_load1 VSS PD1 DWL_SPARE1 VDD VSS wordline_driver
+Xdummy_load2 VSS PD1 DWL_SPARE2 VDD VSS wordline_driver
+Xdummy_load3 VSS PD1 DWL_SPARE3 VDD VSS wordline_driver
 Cwire_dwl DWL VSS 3.6f
 * storage tied to its bitlines as above
 Xdwl_load0 VSS VDD DWL VSS VDD VDD VSS bitcell
