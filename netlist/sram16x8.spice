@@ -13,7 +13,7 @@ Xctrl CLK HOLD RST_N CS WE A3 A2 A1 A0 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0
 Xtiming CLK RST_N CS_Q WE_Q SAE DWL WLEN RWLEN WDEN PRE_N HOLD VDD VSS timing_control
 
 * address decode, A ungated and B gated by WLEN; each output runs 40 um past the 16 rows
-Xpredecode_a A_Q1 A_Q0 VDD PA3 PA2 PA1 PA0 VDD VSS predecoder
+Xpredecode_a A_Q1 A_Q0 PA3 PA2 PA1 PA0 VDD VSS static_predecoder
 Xpredecode_b A_Q3 A_Q2 WLEN PB3 PB2 PB1 PB0 VDD VSS predecoder
 Cwire_pa0 PA0 VSS 6f
 Cwire_pa1 PA1 VSS 6f
@@ -80,14 +80,14 @@ Xreplica_row2 VDD RWLEN RWL VDD VSS wordline_driver
 Xreplica RWL PRE_N TRIM2 TRIM1 TRIM0 SAE RBL VDD VSS replica_core
 
 * dummy wordline, driven on writes only and loaded like a row
-* On a read SAE closes the row long before CLK falls, so only a write needs the guard.
-* Y1 is WLEN AND WE_Q through the same gated stage as predecoder B; Y0 fires unloaded on reads.
-Xpredecode_dummy VSS WE_Q WLEN PD3 PD2 PD1 PD0 VDD VSS predecoder
-Cwire_pd1 PD1 VSS 6f
-Xdummy_row VDD PD1 DWL VDD VSS wordline_driver
-Xdummy_load1 VSS PD1 DWL_SPARE1 VDD VSS wordline_driver
-Xdummy_load2 VSS PD1 DWL_SPARE2 VDD VSS wordline_driver
-Xdummy_load3 VSS PD1 DWL_SPARE3 VDD VSS wordline_driver
+* On a read SAE closes the row long before CLK falls, so only a write needs the guard. WDEN
+* rises and falls with WLEN on a write, so the copy of predecoder B's gated stage hangs on WDEN.
+Xpredecode_dummy VSS VSS WDEN PD3 PD2 PD1 PD0 VDD VSS predecoder
+Cwire_pd0 PD0 VSS 6f
+Xdummy_row VDD PD0 DWL VDD VSS wordline_driver
+Xdummy_load1 VSS PD0 DWL_SPARE1 VDD VSS wordline_driver
+Xdummy_load2 VSS PD0 DWL_SPARE2 VDD VSS wordline_driver
+Xdummy_load3 VSS PD0 DWL_SPARE3 VDD VSS wordline_driver
 Cwire_dwl DWL VSS 3.6f
 * storage tied to its bitlines as above
 Xdwl_load0 VSS VDD DWL VSS VDD VDD VSS bitcell
