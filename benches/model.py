@@ -79,7 +79,7 @@ def path_deck(header, netlist, waves):
              f"Vpa3 PA3 0 {stepped([int(row == 15) for row in READ_ROWS], PERIOD_NS / 2 + 0.5)}"]
     lines += [f"Vdin{c} DIN_Q{c} 0 0" for c in FULL_COLUMNS]
     lines += ["* rows 0 to 11 stay off"] + [f"Vwl{r} WL{r} 0 0" for r in range(12)]
-    lines += ["* the dummy wordline stays off; its predecoder loads WLEN", "Vdwl DWL 0 0"]
+    lines += ["* the dummy wordline stays off on a read", "Vdwl DWL 0 0"]
     lines += ["* the other columns' bitlines held precharged; their cells, amplifiers and precharge load the wordlines, SAE and PRE_N"]
     lines += [f"Vbl{c} BL{c} 0 {{vdd}}\nVblb{c} BLB{c} 0 {{vdd}}" for c in loads]
     lines += [f"Xsense_load{c} BL{c} BLB{c} SAE OUT{c} OUTB{c} VDD VSS sense_amp" for c in loads]
