@@ -4,9 +4,9 @@
 
 sram16x8 stores 16 words of 8 bits. The array is 16 rows by 8 columns of a 6T cell with a 0.42/0.15 access device, a 0.84/0.15 pull-down and a 0.42/0.15 pull-up. Each column has a PMOS precharge with an equaliser, a cross-coupled write driver, a latch-type sense amplifier with an NMOS input pair on the bitlines, and a NAND SR latch that holds DOUT from one read to the next.
 
-The address is decoded by two 2-to-4 predecoders into 16 NAND2 row drivers. Predecoder A decodes A[1:0] and is static. Predecoder B decodes A[3:2] and is gated by the wordline enable WLEN, so exactly one wordline opens per access.
+The address is decoded by two 2-to-4 predecoders into 16 NAND2 row drivers. Predecoder A decodes A[1:0] with NAND2 gates and is static. Predecoder B decodes A[3:2] and is gated by the wordline enable WLEN, so exactly one wordline opens per access.
 
-Sense enable comes from a replica column of 16 cells, all of them active, whose bitline RBL falls when the replica wordline RWL rises. Each replica cell is an array cell with QB tied to VDD, so it discharges RBL through the same access and pull-down stack as a cell being read. A skewed inverter trips on the falling RBL and a two-stage buffer drives SAE. The trim code TRIM[2:0] switches 1, 2 and 4 MIM units of 3 by 2 um (about 12.5 fF each) onto RBL, which delays SAE and widens the split. RWL is driven from RWLEN by two row drivers without the gated predecoder stage that a row wordline passes, so RWL leads the row by about the fixed delay of the replica path after RWL (about 130 ps at tt). The split at sense enable is then mostly RBL's fall, which follows the cell current over process, supply and temperature. A dummy wordline passes its own copy of the gated predecoder stage and a row driver with the load of a row, so it falls with the selected row and tells timing_control when the wordlines are off.
+Sense enable comes from a replica column of 16 cells, all of them active, whose bitline RBL falls when the replica wordline RWL rises. Each replica cell is an array cell with QB tied to VDD, so it discharges RBL through the same access and pull-down stack as a cell being read. A skewed inverter trips on the falling RBL and a two-stage buffer drives SAE. The trim code TRIM[2:0] switches 1, 2 and 4 MIM units of 3 by 2 um (about 12.5 fF each) onto RBL, which delays SAE and widens the split. RWL is driven from RWLEN by two row drivers without the gated predecoder stage that a row wordline passes, so RWL leads the row by about the fixed delay of the replica path after RWL (about 130 ps at tt). The split at sense enable is then mostly RBL's fall, which follows the cell current over process, supply and temperature. On a write a dummy wordline, enabled by WDEN, passes its own copy of the gated predecoder stage and a row driver with the load of a row, so it falls with the selected row and tells timing_control when the wordlines are off. On a read SAE has closed the row long before CLK falls, so the dummy wordline stays low.
 
 A ninth bitline pair, the test column, lets a tester see the split. Its 16 cells sit on the row wordlines and store 0, each an array cell with only QB tied to VDD, so Q sits on its own pull-down. The column has its own precharge, which is on only while TEST is high, a write driver held off as a load, a test sense amplifier fired by the common SAE, and an output latch that drives TRIM_OK. The test amplifier holds its inputs through PMOS switches that open as SAE rises and fires its latch from SAE delayed by two inverters. Its built-in offset is the overlap of a 0.7 um NMOS that couples the delayed SAE onto the held bitline input. TRIM_OK is high when the test column's split at SAE beats that offset. With TEST low the test bitlines stay discharged through the test cells and draw no charge on a read.
 
