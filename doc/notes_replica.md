@@ -39,4 +39,4 @@ The turned cells are placed with Magic's 90 degree orientation, and the script m
 
 ## Open points
 
-The typical die now picks code 2, the lowest code of the trim window, and at the five corners the nominal die picks code 2 as well. Five dies with mismatch at tt picked codes from 0 to 2, and the die that picked code 0 (sample 2, 130.2 mV) misses the project's row of 1 to 6 for such dies (`signoff sim signoff/sram16x8.toml trim --corner tt --samples 5 -j 2`). At about 50 mV a code the spread of the dies is about two codes, so the typical die needs code 3. A faster SAE buffer gives that, but then split_tracking misses at ff_hot (see the table above), so the lead itself has to come closer to the path after RWL at every corner, which is a change in timing_control or in RWL's driver. The ratio bench's worst split over supply and temperature is now 0.817 at sf_hot (`signoff sim signoff/sram16x8.toml ratio` at the five corners), against the 0.807 from which the trim target of 189 mV was taken, so the target would move to about 187 mV if it were taken again.
+The typical die now picks code 2, the lowest code of the trim window, and at the five corners the nominal die picks code 2 as well. Five dies with mismatch at tt picked codes from 0 to 2, and the die that picked code 0 (sample 2, 130.2 mV) misses the project's row of 1 to 6 for such dies (`signoff sim signoff/sram16x8.toml trim --corner tt --samples 5 -j 2`). At about 50 mV a code the spread of the dies is about two codes, so the typical die needs code 3. A faster SAE buffer gives that, but then split_tracking misses at ff_hot (see the table above), so the lead itself has to come closer to the path after RWL at every corner, which is a change in timing_control or in RWL's driver. At ff_hot the five dies with mismatch picked codes 0 and 1 and read from 82.3 to 108.7 mV (sample 4 lowest), so the split row of at least 120 mV misses there as well (`signoff sim signoff/sram16x8.toml trim --corner ff_hot --samples 5 -j 2`), against 154.1 mV for the nominal die at code 2. The tree is therefore not ready to merge as it stands: the turned cell, the eight-cell column and the faults hold, but the trim units and the SAE buffer need the lead to be retimed first. The ratio bench's worst split over supply and temperature is now 0.817 at sf_hot (`signoff sim signoff/sram16x8.toml ratio` at the five corners), against the 0.807 from which the trim target of 189 mV was taken, so the target would move to about 187 mV if it were taken again.
