@@ -14,9 +14,9 @@ XM5 OUT OUTB right VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.
 * Keep these at L = 0.15, because the kit pfet threshold nears 1 V at longer channels and the latch then stalls.
 XM6 OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XM7 OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-* output precharge, drain shared with XM6 and XM7
-XM8 OUTB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-XM9 OUT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+* output precharge, drain shared with XM6 and XM7, small for the load on SAE
+XM8 OUTB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78
+XM9 OUT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78
 * internal precharge, clears the last decision
 * Keep this precharge, because without it left and right settle toward a state-dependent level and the next read shifts by about 4 mV.
 XM10 left SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

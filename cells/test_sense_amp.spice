@@ -28,7 +28,8 @@ XM10 left sae_late VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XM11 right sae_late VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * built-in offset, sets the threshold
 * The overlap of this device couples the delayed SAE's rise onto the held BL input, so BL must
-* sit about 223 mV below BLB (held inputs, tt) before the amplifier reads the stored 0. An
-* unequal input pair set a threshold that moved 150 mV over the processes or stayed under 160 mV.
-XM19 in_bl sae_late in_bl VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* sit well below BLB before the amplifier reads the stored 0. It is wider than the 0.7 um
+* that served 16 replica cells, because dies with mismatch then trimmed too low at ff_hot.
+* An unequal input pair set a threshold that moved 150 mV over the processes or stayed under 160 mV.
+XM19 in_bl sae_late in_bl VSS sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
 .ends test_sense_amp

@@ -234,3 +234,76 @@ Second round: the revised sense timing and the test column
        sigma fell, since the input gates pull both bitlines down about 0.3 V while the
        latch resolves.
      - sa_offset, 30 samples at every corner
+
+Third round: read energy by structure
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - T1
+     - Energy at tt on the typical die with TEST low. The first revision of the budget
+       started from the wrong code and counted savings that were not there.
+     - serious
+     - The budget starts from the measured split by block (2.18 pC on the honest cycle).
+       The dummy wordline fires on writes only, the data latches open only for a write,
+       predecoder A is static NAND2 gates, predecoder B, WLEN and the DOUT drivers are
+       smaller, and the replica column has eight cells on a turned cell with 1.8 um trim
+       units. Read energy fell from 3.927 to 2.968 pJ at code 4, against 3.0 pJ. The
+       closing path through predecoder B saved 6 fJ for its load, so it is not built,
+       and the bitlines still swing fully (design notes).
+     - `make energy-split` and the document 'Read energy by block', read_energy
+   * - T2
+     - The high bitline's drop after SAE is the input pair's inversion charge, and a
+       quarter of the gate area takes the offset over its limit.
+     - serious
+     - The input pair keeps its 2.4/0.5 um devices. A smaller tail and cross-coupled NMOS
+       saved 45 fC and took the offset sigma to 11.2 mV at ff_hot, so they were not kept.
+       Only the output precharge devices shrank, from 0.84 to 0.6 um.
+     - sa_offset at every corner, the energy split
+   * - T3
+     - Trim at tt with eight active cells on today's RBL doubles the split a femtofarad.
+     - serious
+     - RBL spans the eight cells only. Units of 1.7 um missed trim_span at ff_hot, so
+       they are 1.8 by 1.8 um (7.9 fF), about 50 mV a code, and the SAE buffer's second
+       stage (4.3/1.08 um) sets code 0 below the target while split_tracking holds at
+       ff_hot. With the test amplifier's threshold raised, the typical die picks code 4,
+       and dies with mismatch pick codes 3 to 7. One ff_hot die meets TRIM_OK at no
+       code, which the trim over process and mismatch must mend (signoff/pending).
+     - trim bench at five corners with five dies, trim_window, trim_window_dies,
+       trim_failed_dies, trim_span
+   * - T4
+     - The access fault on a changed cell.
+     - serious
+     - The bitcell's devices did not change, so the patch applies as it was and the
+       fault is still aimed at read_snm.
+     - faults check of sram16x8
+   * - T6
+     - A longer access device adds gate charge on every wordline.
+     - moderate
+     - Not taken. The row still closes through WLEN, so the low bitline swings fully
+       whatever the access strength (its least value is -14 mV at tt), and a longer
+       device would only add its gate charge.
+     - energy split with timing probes at tt
+   * - T8
+     - The threshold's inputs, cell-current sigma and the weakest of 16, move with the cell.
+     - moderate
+     - The cell's devices did not change. The cell-current bench again gave a sigma of
+       11.9 uA on 146.4 uA (8.1%). The threshold was measured again in the whole macro,
+       and the test amplifier's offset device was widened from 0.7 to 0.85 um, since
+       the lighter bitlines of the turned pitch let dies with mismatch trim too low.
+     - cell_current bench (30 samples at tt), threshold bench, test_offset
+   * - T11
+     - The energy bench's measured cycle decoded nothing.
+     - serious
+     - The energy deck reads rows 0, 15 and 0 and integrates the read of row 15, whose
+       address and data differ from the last read's in every bit, and whose next address
+       is decoded inside the window. It gave 3.927 pJ against 3.659 pJ for the old cycle
+       on the same tree.
+     - read_energy, and both tables in the document 'Read energy by block'

@@ -9,10 +9,10 @@ SPLIT_MIN_MV = 120.0
 # Worst split at a corner's supply and temperature against the same process at 1.8 V
 # and 27 C, at code 3, from split_ratio_supply_temp of
 # "signoff sim signoff/sram16x8.toml ratio" at the five corners (sf_hot)
-SPLIT_RATIO_WORST = 0.8068
+SPLIT_RATIO_WORST = 0.785
 # Worst offset sigma of 30 samples, from
-# "signoff sim signoff/sram16x8.toml offset --samples 30" (sf_hot)
-OFFSET_SIGMA_MV = 10.05
+# "signoff sim signoff/sram16x8.toml offset --samples 30" at the five corners (ff_hot)
+OFFSET_SIGMA_MV = 10.32
 
 # The split at the chosen code must still reach SPLIT_MIN_MV at the worst supply and
 # temperature, less four sigma of sense-amplifier offset.

@@ -93,6 +93,7 @@ The other targets draw the core, or run what is too long for CI and write its re
 | `make threshold` | the TRIM_OK threshold bench at 1.8 V and 27 C on each process | doc/threshold.md |
 | `make repeat-read` | the repeat bench on two dies with mismatch at ff_hot and at ss_cold | doc/repeat_read.md |
 | `make model-sweep` | the model bench and five trim dies at tt, then 1,000 dies through the real-number model | doc/model_sweep.md |
+| `make energy-split` | the energy deck at tt with a source in each block's supply, at the typical die's code | the section 'Current design' of doc/energy_by_block.md |
 | `make flow` | the stock OpenROAD flow of sram_ctrl alone, into build/flow | the flow's reports |
 
 ## Sign-off

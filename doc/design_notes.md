@@ -1,7 +1,70 @@
 # Design notes
 
-Each note records a design failure met while bringing up the design, with its cause and the fix. The notes of the retimed sense path and the drawn replica core come first. Reads named 'in a scratch folder' were one read of row 15 at the corner, on the tree of that moment.
+Each note records a design failure met while bringing up the design, with its cause and the fix. The notes of the read-energy work come first, then those of the retimed sense path and the drawn replica core. Reads named 'in a scratch folder' were one read of row 15 at the corner, on the tree of that moment. The energy figures of each step are in the document 'Read energy by block'.
 
+
+## Dies with mismatch trimmed too low on the eight-cell replica
+
+The replica column now has eight active cells on an RBL that spans only them, on a replica cell turned so that its bitlines cross its 2.32 um side, with 1.8 by 1.8 um trim units and one RWL driver, and the array's estimated wire follows that pitch (5.57 fF a bitline against 11.6 fF, 6.52 fF a wordline against 3.13 fF). With the test amplifier as it was, the typical die picked code 2 and the read took 2.911 pJ there, but dies with mismatch missed the specification's split row at ff_hot. Five dies read from 79.8 to 216.1 mV at their TRIM_OK codes, two of them below 120 mV (`signoff sim signoff/sram16x8.toml trim --corner ff_hot --samples 5` in a copy of the tree). The units give about 50 mV a code, and the weakest die's data split sat far under its test split. On ff sample 3 the data split followed 0.87 times the test split less 50 mV over the codes, so TRIM_OK passed at code 1 with 119 mV of data split at 1.8 V and 27 C, which fell to 79.8 mV at ff_hot.
+
+The test amplifier's offset device is now 0.85 um wide rather than 0.7 um, which raises the threshold and moves every die about two codes up. The five ff_hot dies then read at least 129.4 mV, and the typical die picks code 4 (the trim bench at five corners with five dies, in a copy of the tree). One ff_hot die (sample 2) now meets TRIM_OK at no code, so it is flagged and read at code 7, where it splits 266 mV, and the project's row trim_failed_dies stands in signoff/pending. With a 1.0 um device the same die still failed and the others moved up to codes 4 to 6. A netlist change draws every die with mismatch anew, since ngspice draws the devices in netlist order, so these are other dies than the last CI run's. With the latch change alone the draw already gave one ff_hot die that failed its trim and one tt die at code 7, so the spread of TRIM_OK against the data split is the trim's weakness and not the replica's.
+
+## Units of about 5 fF moved sense enable too little
+
+With eight cells the plan asked for units of about 5 fF. The MIM generator draws units below its 2 um default, and 1.7 by 1.7 um units (about 7.1 fF) were DRC clean, but code 7 then came only 20.7 ps after code 0 at ff_hot against the 20 ps of trim_span (`signoff sim signoff/replica_core.toml delay` at five corners, in a copy of the tree). Units of 1.8 by 1.8 um (about 7.9 fF) gave 23.5 ps there, and about 50 mV of split a code at tt on the turned pitch.
+
+## The eight-cell lead over-cancelled on the turned pitch
+
+With eight cells and one RWL driver, RWL with half the gates rose sooner and the row wordline with its longer wire later, so code 0 read 50 mV at tt. Slower second stages of the SAE buffer lengthened the path after RWL, and raised code 0 and the tracking at ff_hot together (trim bench at tt and ratio bench at ff_hot, in copies of the tree).
+
+| Second stage, PMOS/NMOS (um) | Code 0 at tt (mV) | TRIM_OK code | split_tracking at ff_hot |
+|---|---|---|---|
+| 5.04/1.26 | 114 | 4 | 0.541 |
+| 4.8/1.2 | 157 | 2 | 0.648 |
+| 4.41/1.1 | 162 | 2 | 0.606 |
+| 4.3/1.08 | 173 | 2 | 0.621 |
+
+The 4.8/1.2 um line ran on the tree with the timing-control changes below, the others without them. Tracking at ff_hot passed only with code 0 close to the target, which put the typical die at code 2. Twelve cells with 2.2 um units tracked at 0.681, but code 0 then read 256 mV, above the 189 mV target. A 1.075 um NMOS in the layout script put its drain via half a grid step off its contact and LVS failed, so the script takes widths whose half lies on the 5 nm grid.
+
+## Closing the row from SAE through predecoder B did not pay
+
+Predecoder B was given a fourth stack device and a pull-up on each output, both on an inverted copy of SAE made inside the predecoder, so that the selected output turned off five gates after SAE rather than seven through WLEN. No device fought the output PMOS. The row wordline then fell 294 ps after SAE at tt against 671 ps, and the low bitline stopped at 0.17 V rather than 0 V, which saved 40 fC of bitline precharge. The inverted SAE with its four foot devices and four pull-ups cost 37 fC a read, so read energy moved only from 3.756 to 3.750 pJ, and the fourth stack device made the row wordline rise 14 ps later (energy split at tt with timing probes, in a copy of the tree). A single foot shared by the four stacks and narrower pull-ups cut the cost, but the pull-up then also charged the shared foot, and the row fell 364 ps after SAE. That version gave 3.725 pJ against 3.696 pJ for the same tree without the closing path, so neither was kept.
+
+The cause is the bitline's fall after SAE. The cell current and the sense amplifier's input pair together pull the low bitline down at about 6 mV/ps, from 1.23 V 30 ps after SAE to 0.26 V 230 ps after it, so any closing path of five gates arrives when most of the swing is spent. A saving worth its load needs the row to close within about 150 ps of SAE, which no static path from SAE gives. RWL falls about 480 ps after SAE, but RBL is already at 0 V 130 ps after SAE, so closing RWL sooner saves nothing either.
+
+## A lighter WLEN moved the trim curve
+
+Moving the dummy wordline's predecoder copy from WLEN to WDEN took about 13 fF off WLEN, and the row wordline rose 31 ps sooner at tt while RWL moved by 4 ps. The split at every code rose by about 120 mV (217 mV at code 0 and 492 mV at code 7, against 98 and 362 mV), and the typical die picked code 2 rather than 5 (`signoff sim signoff/sram16x8.toml trim --corner tt --samples 0` on each tree). Code 0 then met the target by itself, which leaves the trim window no room on the low side. The NAND3 stacks of the gated predecoder were narrowed from 1.26 to 0.84 um and the WLEN driver from 1.5/3 to 1/2 um, which puts the row wordline 127 ps behind RWL at tt against 132 ps before, and takes further charge off WLEN and the address latches. The curve at tt then ran from 119 mV at code 0 to 387 mV at code 7, and the typical die picked code 4 (the same trim command).
+
+## The dummy wordline on writes only
+
+The dummy wordline's predecoder copy first took WE_Q on its A0 input and drove the dummy row from Y1, which kept it on WLEN, and its unused Y0 output then fired unloaded on every read. On WDEN it draws nothing on a read and leaves WLEN about 13 fF lighter. WDEN falls a little after WLEN at the end of a write, so the dummy wordline falls later than before and the precharge margin grew at every corner (0.308 to 0.363 ns at ff_hot, the least of the five, `signoff sim signoff/sram16x8.toml write` at each corner). The write time rose from 0.077 to 0.081 ns at ss_cold, since WDEN now also drives the copy.
+
+## ABC opened the data latches too late at ss_cold
+
+With the gate written as `!(CLK | HOLD) & CS & WE`, ABC mapped it to one nor4bb_1, whose four PMOS in series drove the eight latch gates. For a write after a read, with WE rising 1.0 ns before the edge, the gate rose only 0.15 ns before the edge at ss_cold, and DIN_Q never took the new data, so the write would have stored the old word. At fs_cold DIN_Q settled 7 ps before the edge. With the select in a nand3b_1 and a NOR2 on CLK, DIN_Q settled 0.12 ns (nor2_1) and 0.28 ns (nor2_2) before the edge at ss_cold, against 0.66 ns for the old transparent latch, whose data passed D to Q alone (a deck of sram_ctrl alone at ss_cold, fs_cold and tt, in a scratch folder). Removing cells from ABC's library gave an AND2 or a NOR2B after the clock NOR2 instead, which adds a gate to the close, so the NOR2 is placed by hand. The latch_setup bench now runs the case on the committed netlist.
+
+| Corner | DIN_Q settled before the edge (ns) | Data latches closed after CLK (ns) |
+|---|---|---|
+| ss_cold | 0.323 | 0.054 |
+| fs_cold | 0.477 | 0.056 |
+| tt | 0.592 | 0.046 |
+| ff_hot | 0.691 | 0.040 |
+| sf_hot | 0.655 | 0.040 |
+
+The table comes from `signoff sim signoff/sram16x8.toml latch_setup --corner ss_cold,fs_cold,tt,ff_hot,sf_hot -j 2`.
+
+## The flow inferred a clock-gating check on the write select
+
+OpenSTA takes the NOR2 of CLK and write_closed for a clock gate and asks for the select before CLK falls. The select may arrive 1.0 ns before the rising edge, inside the low phase, so the flow's worst setup slack fell to -4.2 ns at both corners. `set_disable_inferred_clock_gating` on the cell held in the first stage only, since the flow writes the SDC again after each step and drops the command. The SDC now makes the setup side of that check false with `set_false_path -setup -to write_gate/B`, which the written SDC keeps, and the hold side stays. STA cannot time the select's path through a latch gate to DIN_Q, so the latch_setup bench measures it on transistors.
+
+## A clock tree on CLK's two sinks cost hold slack
+
+With two NOR2 gates on CLK the stock TritonCTS built a tree of three clkbuf_8, and the hold slack at the slow corner fell to -0.039 ns (with a nor4bb gate, -0.57 ns). A dont_touch on CLK, or on the two NOR2 instances, stopped the step with ODB-0372 and ODB-0370. TritonCTS skips a net of one sink, so CTS_ARGS now names write_closed, and the flow builds no tree, as before, when CLK had one sink. The flow bench then gave a hold slack of 0.224 ns against 0.279 ns before.
+
+## Smaller sense-amplifier devices
+
+The sense amplifiers draw 0.43 pC a read against a budget of 0.38 pC. A tail of 1.5 um and cross-coupled NMOS of 2 um took their charge to 0.388 pC, but the offset sigma of 30 samples rose from 10.0 to 11.2 mV at ff_hot against 12 mV (`signoff sim signoff/sram16x8.toml energy_split --corner tt` and `offset --corner ff_hot --samples 30`, in a copy of the tree), so it was not kept. Cross-coupled PMOS of 0.6 um saved only 8 fC, and were not kept either. Output precharge devices of 0.6 um rather than 0.84 um took some load off SAE and stay. The sigma of 30 samples is then 8.9 to 10.3 mV over the five corners (offset bench in a copy of the tree). The devices restore OUT and OUTB for the whole low phase, more than 4 ns, where the 0.42 um devices of the note below reached only 1.39 V in 1 ns at ss_cold, and the pattern at ss_cold read all 256 bits with them.
 ## The test amplifier's threshold followed the live bitline
 
 The first test amplifier was the data amplifier with an unequal input pair on the live test bitlines. A wider BL device kicked BL down as the tail fired, and width alone gave no more than 77 mV of offset with held inputs at tt. A shorter BL device gave 286 mV with held inputs (L = 0.3 um), yet in the whole macro TRIM_OK already passed at 112 mV of split at SAE's 50% point, and channels from 0.15 to 0.3 um moved that by little (threshold bench at tt on each, in scratch copies of the tree). The latch decides about 100 ps after SAE, and the test bitline falls some 3 mV/ps meanwhile, so any built-in offset is met by the bitline itself before the latch commits. The amplifier now holds its inputs through PMOS switches that open as SAE rises and fires its latch from SAE delayed by two inverters.

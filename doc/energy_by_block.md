@@ -67,3 +67,36 @@ The honest cycle, rows 0, 15 and 0, on the same tree. Written by benches/energy_
 | replica_row | 0.1148 |
 | replica | 0.3867 |
 | dummy | 0.0963 |
+
+## Steps
+
+Each step below was measured with the energy split at tt (`signoff sim signoff/sram16x8.toml energy_split --corner tt`, at the trim code that the line gives). The data latches, the replica core and the timing control ran each on their own from the tree "Before any change", in copies of the tree, and the last line is the design as built. Charges are in pC a read.
+
+| Step | Code | Read energy (pJ) | Blocks that moved (pC) |
+|---|---|---|---|
+| Before any change | 5 | 3.927 | |
+| Data latches clocked only for a write | 5 | 3.806 | input latches 0.172 to 0.102, timing control 0.254 to 0.257 |
+| Dummy wordline from WE_Q through its predecoder copy's Y1 | 5 | 3.756 | dummy wordline 0.096 to 0.021, timing control 0.254 to 0.234 |
+| Dummy wordline's copy on WDEN instead of WLEN | 5 | 3.696 | dummy wordline 0.021 to 0.000, timing control 0.234 to 0.218 |
+| Static NAND2 predecoder A, narrower hold and write-enable gates | 5 | 3.652 | predecoders 0.156 to 0.134, timing control 0.218 to 0.215 |
+| WLEN driver 1/2 um | 5 | 3.640 | timing control 0.215 to 0.210 |
+| Gated predecoder stacks at 0.84 um | 5 | 3.620 | predecoders 0.134 to 0.127, timing control 0.210 to 0.207 |
+| Eight replica cells and one RWL driver, on the old pitch (replica alone) | 3 | 3.694 | replica core 0.387 to 0.323, replica wordline 0.115 to 0.058 |
+| The replica cell turned, and the array's wire from its pitch (replica alone) | 3 | 3.544 | replica core 0.323 to 0.320, replica wordline 0.058 to 0.053 |
+| 1.8 um trim units and a slower SAE buffer (replica alone) | 2 | 3.409 | replica core 0.320 to 0.250, bitlines 0.330 to 0.246 |
+| All of the above, with the SAE buffer at 4.3/1.08 um | 2 | 2.981 | |
+| A smaller DOUT driver, precharge pull-ups and sense-amplifier output precharge | 2 | 2.911 | output latches 0.166 to 0.154, sense amplifiers 0.427 to 0.416, replica core 0.251 to 0.243, timing control 0.205 to 0.200 |
+| A wider offset device in the test amplifier, so the typical die picks code 4 | 4 | 2.968 | replica core 0.243 to 0.267, sense amplifiers 0.416 to 0.422 |
+
+The last line is the design as built, and its table is the section "Current design". Each code of the trim adds about 13 fC, the charge of one 7.9 fF unit at 1.8 V.
+
+## Steps that were not kept
+
+| Change | Read energy (pJ) | Why it was not kept |
+|---|---|---|
+| Row closed from SAE through predecoder B, five gates after SAE | 3.750 against 3.756 | the inverted SAE and its gates cost 37 fC against 40 fC of bitline charge saved |
+| Sense amplifier with a 1.5 um tail and 2 um cross-coupled NMOS | 3.828 against 3.927 | its offset sigma rose from 10.0 to 11.2 mV at ff_hot, against 12 mV |
+
+## Where the design misses its budget
+
+Read energy is 2.968 pJ against the specification's 3.0 pJ, which it meets by 1%, and against the plan's aim of 2.88 pJ, which it misses by 0.09 pJ. Against the plan's budget the bitlines are 0.075 pC over (0.245 against 0.17 pC), the sense amplifiers 0.04 pC and the input latches 0.02 pC, while the replica core with RWL, timing control, the output latches, the dummy wordline and the decoders line are within theirs. The bitlines still swing fully, because the row closes seven gates after SAE, and no static closing path reached the bitline before it had fallen. The next levers are the sense amplifier's tail and cross-coupled pair, which cost offset margin, and a cut of the low bitline's swing.
