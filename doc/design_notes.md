@@ -152,6 +152,8 @@ These traps of the kit's device generators were met while drawing replica_core.
 - At l = 0.15 any nf above 1 makes the generator alternate the gate contacts between top and bottom, so the plate-lift pair is two single-finger devices.
 - The N and P gate pads of one gate came 0.075 um apart, a poly spacing error though they are one net. Poly across the gap joins them.
 
+The turned cells are placed with Magic's 90 degree orientation, and the script maps cell points into the column with its own transform, so the vias, labels and straps of each cell are drawn in the column. The first turned column showed seven nwell spacing errors (nwell.2a in KLayout and Magic), because the PMOS generator draws each pull-up's own well 0.13 um past the cell's drawn well, which left notches between neighbouring cells. The column's well strip now covers the pull-ups' wells. With both bitline contacts on one line across the turned cell, BLB jogs 0.6 um in metal1 to its via, and RBL and the VDD bitline run 0.6 um apart in metal2.
+
 ## Metastable load cells drew static current
 
 The first energy run at tt gave 6.8 pJ a read. The extra bitcells that give RWL and the dummy wordline the gate load of a row had free storage nodes, and the operating point left them (and every array row that the bench did not preset) at about 0.79 V on both sides, where each cell conducts from VDD to VSS. A noise-free transient never leaves that point. The load cells now have their storage tied to their own bitlines (Q and BL to VSS, QB and BLB to VDD), so no access transistor conducts, and every whole-macro deck presets all 256 storage nodes with `.ic`.
