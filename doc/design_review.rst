@@ -163,9 +163,10 @@ Second round: the revised sense timing and the test column
        to fall, so every die picked code 0 and split_tracking held only because the
        bitline saturated.
      - serious
-     - RWL skips the gated predecoder stage that the row passes and has two row drivers,
-       so it leads the row by about 130 ps at tt. All 16 replica cells are active and the
-       SAE buffer is sized up, so the lead cancels little more than the gates after RWL.
+     - RWL skips the gated predecoder stage that the row passes, so it leads the row
+       by about 130 ps at tt. The SAE buffer's second stage is sized so that the lead
+       cancels little more than the gates after RWL (one RWL driver and eight replica
+       cells since T3).
        The typical die's split meets the target from code 3, and the split at code 3
        stays within 0.69 to 1.42 of its typical value (ratio bench at five corners,
        extracted core). At 1.62 V and
@@ -178,7 +179,7 @@ Second round: the revised sense timing and the test column
        device alone discharged RBL.
      - serious
      - Each active cell keeps Q as a node on its own pull-down, with QB tied to VDD. The
-       layout labels RBL and Q0 to Q15 in its top cell.
+       layout labels RBL and Q0 to Q7 in its top cell.
      - LVS of replica_core in signoff/replica_core.toml, the fault
        replica_storage_wrong_rail
    * - R3
@@ -209,8 +210,9 @@ Second round: the revised sense timing and the test column
      - serious
      - The trip inverter's output crosses 50% only once RBL is down to 0.15 to 0.35 V, and
        the drawn RBL carries 21.9 fF of wire, so the plan's eight cells and 7 fF units gave
-       far too much split. All 16 cells are active and the units are 3 by 2 um MIM
-       capacitors (about 12.5 fF), which gives 87 to 350 mV over the codes at tt.
+       far too much split. All 16 cells were made active with 3 by 2 um MIM units
+       (about 12.5 fF), which gave 87 to 350 mV over the codes at tt. The third round
+       went back to eight cells on a shorter RBL with 1.8 um units (T3).
      - trim bench curve at tt, the datasheet's sweep, trim_window
    * - R6
      - CI time with three or four start-ups in each trim run.
@@ -297,7 +299,8 @@ Third round: read energy by structure
      - The cell's devices did not change. The cell-current bench again gave a sigma of
        11.9 uA on 146.4 uA (8.1%). The threshold was measured again in the whole macro,
        and the test amplifier's offset device was widened from 0.7 to 0.85 um, since
-       the lighter bitlines of the turned pitch let dies with mismatch trim too low.
+       dies with mismatch at ff_hot trimmed too low. The threshold is then 309 mV at tt
+       and runs from 259 mV (fs) to 398 mV (sf).
      - cell_current bench (30 samples at tt), threshold bench, test_offset
    * - T11
      - The energy bench's measured cycle decoded nothing.

@@ -8,7 +8,7 @@ The address is decoded by two 2-to-4 predecoders into 16 NAND2 row drivers. Pred
 
 Sense enable comes from a replica column of eight cells, all of them active, whose bitline RBL falls when the replica wordline RWL rises. Each replica cell is an array cell with QB tied to VDD, so it discharges RBL through the same access and pull-down stack as a cell being read. A skewed inverter trips on the falling RBL and a two-stage buffer drives SAE. The trim code TRIM[2:0] switches 1, 2 and 4 MIM units of 1.8 by 1.8 um (about 7.9 fF each) onto RBL, which delays SAE and widens the split. RWL is driven from RWLEN by one row driver without the gated predecoder stage that a row wordline passes, so RWL leads the row by about the fixed delay of the replica path after RWL. The split at sense enable is then mostly RBL's fall, which follows the cell current over process, supply and temperature. On a write a dummy wordline, enabled by WDEN, passes its own copy of the gated predecoder stage and a row driver with the load of a row, so it falls with the selected row and tells timing_control when the wordlines are off. On a read SAE has closed the row long before CLK falls, so the dummy wordline stays low.
 
-A ninth bitline pair, the test column, lets a tester see the split. Its 16 cells sit on the row wordlines and store 0, each an array cell with only QB tied to VDD, so Q sits on its own pull-down. The column has its own precharge, which is on only while TEST is high, a write driver held off as a load, a test sense amplifier fired by the common SAE, and an output latch that drives TRIM_OK. The test amplifier holds its inputs through PMOS switches that open as SAE rises and fires its latch from SAE delayed by two inverters. Its built-in offset is the overlap of a 0.7 um NMOS that couples the delayed SAE onto the held bitline input. TRIM_OK is high when the test column's split at SAE beats that offset. With TEST low the test bitlines stay discharged through the test cells and draw no charge on a read.
+A ninth bitline pair, the test column, lets a tester see the split. Its 16 cells sit on the row wordlines and store 0, each an array cell with only QB tied to VDD, so Q sits on its own pull-down. The column has its own precharge, which is on only while TEST is high, a write driver held off as a load, a test sense amplifier fired by the common SAE, and an output latch that drives TRIM_OK. The test amplifier holds its inputs through PMOS switches that open as SAE rises and fires its latch from SAE delayed by two inverters. Its built-in offset is the overlap of a 0.85 um NMOS that couples the delayed SAE onto the held bitline input. TRIM_OK is high when the test column's split at SAE beats that offset. With TEST low the test bitlines stay discharged through the test cells and draw no charge on a read.
 
 The replica core (the replica column, trim loads and switches, trip inverter and SAE buffer) is drawn in Magic from the kit's device generators (layout/replica_core.tcl). Its replica cell is 4.83 um along the wordline by 2.32 um along the bitline, and the block is 15.3 um by 42.2 um. The array, the test column and the periphery are still schematic, and their estimated wire loads follow the drawn cell's pitch. Every bench simulates the core as extracted by Magic (capacitance only).
 
@@ -50,37 +50,39 @@ With TEST high a read also senses the test cell of the open row, and TRIM_OK rep
 
 The trim is set once per die on a tester at 1.8 V and 27 C. With TEST high, the tester reads any word at each of the eight codes in turn, after one read that it leaves out, and strobes TRIM_OK in each cycle. The code is the lowest at which TRIM_OK is high. TRIM_OK must then stay high at every higher code, and a die whose result falls again is rejected. A die on which TRIM_OK is high at no code is flagged as failed (trim_failed) and runs at code 7. sram/trim.py holds this search (search_pin).
 
-The threshold is set so that a die trimmed on TRIM_OK meets the trim target on its weakest data column. The target is 120 mV over the worst ratio of the split at a corner's supply and temperature to its value at 1.8 V and 27 C on the same process (0.807 at sf_hot, ratio bench), plus four sigma of the data sense amplifier's offset, which gives 189 mV. The threshold adds to it, in the whole macro at 1.8 V and 27 C on the typical die:
+The threshold is set so that a die trimmed on TRIM_OK meets the trim target on its weakest data column. The target is 120 mV over the worst ratio of the split at a corner's supply and temperature to its value at 1.8 V and 27 C on the same process (0.785 at sf_hot, ratio bench), plus four sigma of the data sense amplifier's offset (10.32 mV at ff_hot), which gives 194 mV. The threshold adds to it, in the whole macro at 1.8 V and 27 C on the typical die:
 
 | Term | Value | Source |
 |---|---|---|
-| Trim target | 189 mV | ratio and offset benches at five corners |
+| Trim target | 194 mV | ratio and offset benches at five corners |
 | Test split over data split, codes 3 to 5 | 0.89 | trim bench search at tt |
 | Weakest of 16 data cells below a typical cell | 14.4% | 1.77 sigma of an 8.1% cell-current spread, cell_current bench, 30 samples at tt |
-| Test amplifier spread | 4 x 10 mV | the project's test_offset row |
-| Threshold needed, split at SAE's 50% point | 236 mV | 189 x 0.89 / (1 - 0.144) + 40 |
-| Threshold built | 248 mV | threshold bench at tt (`make threshold`) |
+| Test amplifier spread | 4 x 9.4 mV | the project's test_offset row |
+| Threshold needed, split at SAE's 50% point | 239 mV | 194 x 0.89 / (1 - 0.144) + 37.6 |
+| Threshold built | 309 mV | threshold bench at tt (`signoff sim signoff/sram16x8.toml threshold --corner tt`) |
+
+The threshold is built well above the need. With the 0.7 um offset device the threshold bench gave 238.6 mV at tt, but at ff_hot two of five dies with mismatch then trimmed at codes whose split fell below 120 mV, because their test cell ran further ahead of their weakest data column than the 14.4% gap allows (design notes). The 0.85 um device moves every die up by about two codes.
 
 The threshold bench brings the test bitline out as a port and steps a bench current on it in the whole macro, coarse then fine, and reports the split at SAE's 50% point where TRIM_OK flips. Across the processes it gives the following, all at 1.8 V and 27 C (`make threshold`, recorded in the document 'TRIM_OK threshold at 1.8 V and 27 C').
 
 | Process | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|
-| Threshold (mV) | 248 | 245 | 236 | 218 | 279 |
-| Resolution of the search (mV) | 7.8 | 8.8 | 6.5 | 6.9 | 9.1 |
+| Threshold (mV) | 309 | 317 | 268 | 259 | 398 |
+| Resolution of the search (mV) | 10.8 | 12.8 | 8.6 | 9.4 | 13.1 |
 
-On the fs process the threshold sits 18 mV below the 236 mV needed, so an fs die trims at a lower code than the budget plans, and the split row at fs_cold on five dies with mismatch is the check on it. On the sf process it sits 43 mV above, which costs access but no split.
+The threshold moves with the process by 139 mV, from fs to sf, against 61 mV on the design with 16 replica cells and the 0.7 um device. The sf dies of the CI run still picked codes 2 to 5. Making the threshold follow the data split over process is the next step of the trim.
 
-The trim bench reads the die's data split and TRIM_OK at all eight codes in one deck, then reads the die at the corner's supply and temperature at its TRIM_OK code. It prints, for each die, the code from the split (the lowest code whose split meets the target) and the code from TRIM_OK side by side. The split, access and stretch rows are judged at the TRIM_OK code. The typical die without mismatch reads the curve below (`signoff sim signoff/sram16x8.toml trim --corner tt,ff_hot,ss_cold --samples 0`, extracted core).
+The trim bench reads the die's data split and TRIM_OK at all eight codes in one deck, then reads the die at the corner's supply and temperature at its TRIM_OK code. It prints, for each die, the code from the split (the lowest code whose split meets the target) and the code from TRIM_OK side by side. The split, access and stretch rows are judged at the TRIM_OK code. The typical die without mismatch reads the curve below (`signoff sim signoff/sram16x8.toml trim --corner tt --samples 5`, extracted core).
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Data split at SAE (mV) | 98 | 129 | 172 | 205 | 256 | 290 | 331 | 362 |
-| Test split at SAE (mV) | 95 | 121 | 158 | 185 | 229 | 256 | 290 | 316 |
-| TRIM_OK | low | low | low | low | low | high | high | high |
+| Data split at SAE (mV) | 162 | 206 | 271 | 314 | 389 | 433 | 487 | 526 |
+| Test split at SAE (mV) | 154 | 192 | 246 | 282 | 346 | 383 | 430 | 465 |
+| TRIM_OK | low | low | low | low | high | high | high | high |
 
-Its split meets the 189 mV target from code 3, and TRIM_OK passes from code 5, so the die runs at code 5. The same run picked code 6 for the ff die (split from code 4) and code 4 for the ss die (split from code 2).
+Its split meets the 194 mV target from code 1, and TRIM_OK passes from code 4, so the die runs at code 4. The nominal dies at the other corners picked code 4 (ff and fs) and code 3 (ss and sf). Each code adds one 7.9 fF unit, about 50 mV of split at tt.
 
-The repeat bench reads the die again at 1.8 V and 27 C at its code after the corner read, and checks that the split repeats within 1 mV, which shows that the search and the corner read are one die (`make repeat-read`, recorded in the document 'Repeated trim read').
+The repeat bench reads the die again at 1.8 V and 27 C at its code after the corner read, and checks that the split repeats within 1 mV, which shows that the search and the corner read are one die (`make repeat-read`, recorded in the document 'Repeated trim read'). The record below is of the design with 16 replica cells and was not run again.
 
 | Die | Code | Search split (mV) | Repeated split (mV) | Difference (mV) |
 |---|---|---|---|---|
@@ -105,11 +107,11 @@ The model bench runs the blocks of the read path at the corner through signoff's
 
 | Parameter | Value at tt |
 |---|---|
-| t_CLK-RWL | 0.275 ns |
-| t_CLK-WL | 0.406 ns |
-| Bitline slope S | 5844 mV/ns |
-| t_RWL-SAE, code 0 to 7 | 0.159, 0.165, 0.173, 0.179, 0.187, 0.193, 0.200, 0.205 ns |
-| t_SAE-DOUT | 0.353 ns |
+| t_CLK-RWL | 0.247 ns |
+| t_CLK-WL | 0.405 ns |
+| Bitline slope S | 7560 mV/ns |
+| t_RWL-SAE, code 0 to 7 | 0.188, 0.194, 0.203, 0.209, 0.218, 0.223, 0.230, 0.235 ns |
+| t_SAE-DOUT | 0.381 ns |
 
 doc/model_sweep.md holds a sweep of 1,000 dies through the model with spreads fitted to five trim dies (`make model-sweep`).
 
@@ -119,80 +121,87 @@ The logic bench runs sram_ctrl inside the real-number model in Icarus. It writes
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` on a clean clone of the commit that added the test column, the model, the logic benches and the flow, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml (the README names it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
+The figures below come from one CI run, `.ci/run` on a clean clone of the commit that built the eight-cell replica core and the read-energy changes, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml (the README names it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
 
 | Parameter | tt | ss_cold | ff_hot | fs_cold | sf_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to valid DOUT (ns) | 0.824 | 1.237 | 0.641 | 1.020 | 0.734 | at most 4 | transistors, trim bench |
-| Split at SAE, least of five dies with mismatch (mV) | 168 | 205 | 156 | 191 | 167 | at least 120 | transistors, trim bench |
-| Split at SAE, die without mismatch (mV) | 269 | 327 | 213 | 313 | 256 | | transistors, trim bench |
-| TRIM_OK code, die without mismatch | 5 | 4 | 6 | 6 | 5 | | transistors, trim bench |
-| TRIM_OK codes, five dies with mismatch | 3 to 4 | 3 | 4 to 5 | 4 | 3 to 4 | | transistors, trim bench |
-| Code from the split, die without mismatch | 3 | 2 | 4 | 4 | 2 | | transistors, trim bench |
-| Split at code 3 over its tt value | 1 | 1.419 | 0.708 | 1.033 | 0.961 | 0.6 to 1.8 | transistors, ratio bench |
-| Write, storage nodes cross after the wordline's 50% point (ns) | 0.054 | 0.077 | 0.044 | 0.075 | 0.044 | at most 1 | transistors, write bench |
-| Sense-amplifier offset sigma, 30 samples (mV) | | | | | 10.05 (worst) | at most 12 | schematic, offset bench |
+| Read access, CLK to valid DOUT (ns) | 0.854 | 1.287 | 0.654 | 1.046 | 0.753 | at most 4 | transistors, trim bench |
+| Split at SAE, least of five dies with mismatch (mV) | 197 | 280 | 129 | 234 | 182 | at least 120 | transistors, trim bench |
+| Split at SAE, die without mismatch (mV) | 349 | 400 | 230 | 338 | 286 | | transistors, trim bench |
+| TRIM_OK code, die without mismatch | 4 | 3 | 4 | 4 | 3 | | transistors, trim bench |
+| TRIM_OK codes, five dies with mismatch | 3 to 6 | 3 to 5 | 3 to 7 | 4 to 7 | 2 to 5 | | transistors, trim bench |
+| Code from the split, die without mismatch | 1 | 1 | 2 | 2 | 0 | | transistors, trim bench |
+| Split at code 3 over its tt value | 1 | 1.445 | 0.665 | 0.965 | 1.031 | 0.6 to 1.8 | transistors, ratio bench |
+| Write, storage nodes cross after the wordline's 50% point (ns) | 0.059 | 0.086 | 0.047 | 0.082 | 0.047 | at most 1 | transistors, write bench |
+| Sense-amplifier offset sigma, 30 samples (mV) | | | 10.32 (worst) | | | at most 12 | schematic, offset bench |
 | Checkerboard and inverse read back (bits) | 256 | 256 | 256 | 256 | 256 | 256 | transistors, pattern bench |
-| Latch hold margin (ns) | 0.147 | 0.266 | 0.103 | 0.191 | 0.116 | at least 0 | transistors, pattern bench |
-| Model access at code 3 (ns) | 0.806 | 1.204 | 0.627 | 0.979 | 0.720 | | model, model bench |
-| Transistor access at code 3 (ns) | 0.811 | 1.221 | 0.630 | 0.989 | 0.724 | | transistors, model bench |
-| Model access error (%) | 0.55 | 1.35 | 0.51 | 1.05 | 0.50 | at most 10 | model bench |
-| Model split error (%) | 1.17 | 1.10 | 0.55 | 0.55 | 0.09 | | model bench |
+| Latch hold margin (ns) | 0.269 | 0.465 | 0.178 | 0.326 | 0.233 | at least 0 | transistors, pattern bench |
+| New data at DIN_Q before the edge, write after a read (ns) | 0.592 | 0.323 | 0.691 | 0.477 | 0.655 | at least 0 | transistors, latch_setup bench |
+| Model access at code 3 (ns) | 0.837 | 1.263 | 0.643 | 1.016 | 0.746 | | model, model bench |
+| Transistor access at code 3 (ns) | 0.845 | 1.287 | 0.649 | 1.033 | 0.753 | | transistors, model bench |
+| Model access error (%) | 0.94 | 1.88 | 0.94 | 1.65 | 0.92 | at most 10 | model bench |
+| Model split error (%) | 7.43 | 5.44 | 12.91 | 6.18 | 10.70 | | model bench |
+
+At ff_hot and fs_cold one die with mismatch read at code 7. The ff_hot die (sample 2) met TRIM_OK at no code, so it was flagged and read at code 7, where it split 266 mV. It stands in signoff/pending. The fs_cold die met TRIM_OK at code 7.
 
 The other rows of the same run are single figures.
 
 | Parameter | Figure | Where | Limit | Source |
 |---|---|---|---|---|
-| Energy per read cycle, TEST low, code 5 | 3.66 pJ (missed) | tt | at most 3 pJ | transistors, energy bench |
+| Energy per read cycle, TEST low, code 4 | 2.968 pJ | tt | at most 3 pJ | transistors, energy bench |
 | Read static noise margin at 1.98 V | 378 mV | ff_hot, 105 C | at least 150 mV | schematic, snm bench |
-| Test amplifier offset sigma, 30 samples | 9.19 mV | tt | at most 10 mV (the project's) | schematic, test_offset bench |
-| Split at 1.62 V and -40 C (stretch) | 292 mV | ff_hot | at least 150 mV | transistors, trim bench |
+| Test amplifier offset sigma, 30 samples | 9.39 mV | tt | at most 10 mV (the project's) | schematic, test_offset bench |
+| Split at 1.62 V and -40 C (stretch) | 338 mV | fs_cold | at least 150 mV | transistors, trim bench |
 | Words disturbed by a reset in mid-write | 0 | tt | 0 (the project's) | transistors, reset bench |
-| Logic bench, failed checks | 0 of 3006 | Icarus | 0 | model with sram_ctrl, logic bench |
+| Logic bench, failed checks | 0 | Icarus | 0 | model with sram_ctrl, logic bench |
 | Reset test, unknown outputs | 0 | Icarus | 0 | model with sram_ctrl, logic bench |
 | Flow, routed DRC, antenna and unrouted nets | 0 | slow and fast | 0 | OpenROAD, flow bench |
 | Flow, worst setup slack with 5% derate | 0.000 ns | slow and fast | at least 0 | OpenROAD, flow bench |
-| Flow, worst hold slack with 5% derate | 0.279 ns | slow and fast | at least 0 | OpenROAD, flow bench |
-| Model access at code 3 with the first cut's budget | 1.204 ns | ss_cold | at most 1.39 ns (the project's) | model bench |
-| Code 7 minus code 0, RWL to SAE, replica_core alone | 26.2 ps | ff_hot | at least 20 ps (the project's) | extracted core |
+| Flow, worst hold slack with 5% derate | 0.224 ns | slow and fast | at least 0 | OpenROAD, flow bench |
+| Model access at code 3 with the first cut's budget | 1.263 ns | ss_cold | at most 1.39 ns (the project's) | model bench |
+| Code 7 minus code 0, RWL to SAE, replica_core alone | 23.5 ps | ff_hot | at least 20 ps (the project's) | extracted core |
 
-The worst setup slack of 0 ns sits at a latch's D pin, where the flow lets the latch borrow the time, and the ports keep 0.029 ns at the slow corner. The specification's sense-amplifier offset row runs 30 samples at every corner, from 8.80 mV to 10.05 mV. Read energy stands in signoff/pending with its attempts.
+The worst setup slack of 0 ns sits at a latch's D pin, where the flow lets the latch borrow the time. The specification's sense-amplifier offset row runs 30 samples at every corner, from 8.95 mV to 10.32 mV. The read energy by block is in the document 'Read energy by block'.
 
-At 1.62 V and 105 C, a crossing of the specification's ranges that no corner holds, two of ten dies with mismatch read less than 120 mV at their TRIM_OK codes (117.8 and 119.4 mV on ff dies, `signoff sim signoff/sram16x8.toml trim --corner ff_hot,ss_cold --at vdd=1.62 --at temp=105 --samples 5 -j 4`). It stands in signoff/pending. The planted faults were all caught in the same CI run.
+At 1.62 V and 105 C, a crossing of the specification's ranges that no corner holds, two of ten dies with mismatch read less than 120 mV at their TRIM_OK codes on the design with 16 replica cells (117.8 and 119.4 mV on ff dies, `signoff sim signoff/sram16x8.toml trim --corner ff_hot,ss_cold --at vdd=1.62 --at temp=105 --samples 5 -j 4`). It was not run again on the eight-cell replica, and it stands in signoff/pending. The planted faults were all caught in the same CI run.
 
 | Fault | Caught by | Figure |
 |---|---|---|
 | access_wider_than_pulldown, cell access wider than its pull-down | read_snm | 102 mV at ff_hot, 105 C |
-| replica_storage_wrong_rail, replica cells tied to the wrong rail in schematic and layout | access | no read completes at any corner |
-| sense_tail_long_channel, sense tail 1.5 um long | model_access_budget | 1.587 ns at ss_cold |
-| write_enable_wrong_phase, write-enable latch open on the wrong phase | logic_bench | 476 failed checks |
+| replica_storage_wrong_rail, replica cells tied to the wrong rail in schematic and layout | trim_span of replica_core | no delay at any corner |
+| sense_tail_long_channel, sense tail 1.5 um long | model_access_budget | 1.793 ns at ss_cold |
+| write_enable_wrong_phase, write-enable latch open on the wrong phase | logic_bench | 471 failed checks |
 | replica_rbl_label_dropped, RBL label missing in the layout | LVS of replica_core | no port RBL |
 
 ## Curves
 
-The sweep of the trim code at tt (`make plots`, which runs `signoff sim signoff/sram16x8.toml sweep model --corner tt -j 2`) gives the curve below, from the transistors with the extracted replica core, with the model's curve at tt from the same command beside it. Each code is a read of rows 15 and 14, and the split is the lesser of the two reads, so it sits a few mV below the search's curve, which leaves out the first read after start-up.
+The sweep of the trim code at tt (`make plots`, which runs `signoff sim signoff/sram16x8.toml sweep model --corner tt -j 2`) gives the curve below, from the transistors with the extracted replica core, with the model's curve at tt from the same command beside it. Each code is a read of rows 15 and 14, and the split is the lesser of the two reads, the first of which comes straight after start-up, so it sits 28 to 43 mV below the search's curve, which leaves that first read out. The model's split sits 21 to 32 mV below the transistors'.
 
 | Code | Split, transistors (mV) | Split, model (mV) | Access, transistors (ns) | Access, model (ns) |
 |---|---|---|---|---|
-| 0 | 83 | 75 | 0.793 | 0.787 |
-| 1 | 112 | 109 | 0.798 | 0.793 |
-| 2 | 154 | 155 | 0.806 | 0.801 |
-| 3 | 186 | 188 | 0.811 | 0.806 |
-| 4 | 235 | 239 | 0.819 | 0.815 |
-| 5 | 269 | 271 | 0.824 | 0.821 |
-| 6 | 308 | 311 | 0.831 | 0.827 |
-| 7 | 339 | 341 | 0.836 | 0.832 |
+| 0 | 134 | 102 | 0.825 | 0.817 |
+| 1 | 174 | 148 | 0.831 | 0.823 |
+| 2 | 235 | 214 | 0.839 | 0.831 |
+| 3 | 277 | 256 | 0.845 | 0.837 |
+| 4 | 349 | 328 | 0.854 | 0.846 |
+| 5 | 392 | 368 | 0.859 | 0.852 |
+| 6 | 445 | 418 | 0.866 | 0.858 |
+| 7 | 483 | 455 | 0.871 | 0.863 |
 
 ![Split and access against trim code at tt](trim_curve.png)
 
-![Reads of rows 15 and 14 at tt, trim code 0](read_cycle.png)
+The read waveform below is the sweep's reads of rows 15 and 14 at code 4, the typical die's code. The low bitline still falls to 0 V before the row closes, and RBL swings fully, which the document 'Read energy by block' counts.
+
+![Reads of rows 15 and 14 at tt, trim code 4](read_cycle.png)
 
 ## Not run
 
-- The crossings of the specification's ranges (doc/crossings.md) ran on the tree before the test column and with codes from the split. Only the hot low-supply crossing ran again with TRIM_OK codes.
+- The crossings of the specification's ranges (doc/crossings.md) ran on the tree before the test column and with codes from the split. Only the hot low-supply crossing ran again with TRIM_OK codes, on the design with 16 replica cells, and it was not run on the eight-cell replica.
 - Read energy ran with TEST low only. Energy in test mode was not run.
 - The threshold bench ran at 1.8 V and 27 C only, since the trim reads TRIM_OK there, and the test amplifier's offset ran 30 samples at tt only.
+- The repeat bench (`make repeat-read`) and the model sweep (`make model-sweep`) were not run again on the eight-cell replica, and their records are of the design with 16 replica cells.
 - No bench reads DOUT after the SAE pulse that a TRIM step fires in precharge.
 - The array, the test column and the periphery are not drawn, so they have no DRC, LVS or extraction, and their wire loads are estimates.
+- The top level's estimated wires across the columns (PRE_N and WDEN) still take 27 um for the nine columns, where the turned cell's pitch of 4.83 um gives 43 um. The 2 fF more on PRE_N would add about 7 fJ to a read.
 - The model holds no offset, no mismatch of the test cell of its own and no weakest-of-16 gap, and its sweep runs at tt only.
 - The 16-bit word with its column mux is later work and is not built.

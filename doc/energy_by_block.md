@@ -2,7 +2,39 @@
 
 The read energy is all charge drawn from VDD over one 10 ns read cycle at tt (1.8 V, 27 C), precharge included, with TEST low and the trim code of the typical die. The energy deck reads rows 0, 15 and 0 and integrates the read of row 15, whose address differs from the last read's in all four bits and whose data differs in every bit, so every DOUT toggles and the next address is decoded in the measured cycle's low phase, as in a stream of reads. The energy_split bench runs the same deck on a copy of the top level in which each block takes its supply through its own zero-volt source, and `make energy-split` writes its table into the section "Current design" below. The supplies add up to the total within 0.5%, or the table is not written.
 
-The budget is the plan's, 1.60 pC (2.88 pJ) in all. The sections below keep each measured step, oldest first.
+The budget is the plan's, 1.60 pC (2.88 pJ) in all. The section 'Current design' is the design as built, and the sections after it keep each measured step, oldest first.
+
+## Current design
+
+Written by benches/energy_table.py from the run of `make energy-split`, 2.968 pJ in all at 1.8 V.
+
+| Block | Charge (pC) | Energy (pJ) | Budget (pC) |
+|---|---|---|---|
+| Bitlines and precharge | 0.245 | 0.441 | 0.17 |
+| Replica core with RWL and the SAE buffer | 0.320 | 0.576 | 0.36 |
+| Sense amplifiers | 0.422 | 0.759 | 0.38 |
+| Timing control | 0.200 | 0.360 | 0.20 |
+| Output latches and DOUT | 0.153 | 0.276 | 0.17 |
+| Input latches | 0.102 | 0.184 | 0.08 |
+| Dummy wordline | 0.000 | 0.000 | 0.02 |
+| Decoders, row wordlines, test column, write drivers and array | 0.206 | 0.371 | 0.22 |
+| Total | 1.649 | 2.968 | 1.60 |
+
+| Supply | Charge (pC) |
+|---|---|
+| latches | 0.1025 |
+| timing | 0.2003 |
+| predecoders | 0.1274 |
+| rows | 0.0530 |
+| array | 0.0000 |
+| precharge | 0.2448 |
+| write | -0.0000 |
+| sense | 0.4218 |
+| output | 0.1535 |
+| test | 0.0255 |
+| replica_row | 0.0530 |
+| replica | 0.2673 |
+| dummy | 0.0001 |
 
 ## Before the bench change
 
@@ -99,4 +131,4 @@ The last line is the design as built, and its table is the section "Current desi
 
 ## Where the design misses its budget
 
-Read energy is 2.968 pJ against the specification's 3.0 pJ, which it meets by 1%, and against the plan's aim of 2.88 pJ, which it misses by 0.09 pJ. Against the plan's budget the bitlines are 0.075 pC over (0.245 against 0.17 pC), the sense amplifiers 0.04 pC and the input latches 0.02 pC, while the replica core with RWL, timing control, the output latches, the dummy wordline and the decoders line are within theirs. The bitlines still swing fully, because the row closes seven gates after SAE, and no static closing path reached the bitline before it had fallen. The next levers are the sense amplifier's tail and cross-coupled pair, which cost offset margin, and a cut of the low bitline's swing.
+Read energy is 2.968 pJ against the specification's 3.0 pJ, which it meets by 1%, and against the plan's aim of 2.88 pJ, which it misses by 0.09 pJ. Against the plan's budget the bitlines are 0.075 pC over (0.245 against 0.17 pC), the sense amplifiers 0.04 pC and the input latches 0.02 pC, while the replica core with RWL, timing control, the output latches, the dummy wordline and the decoders line are within theirs. The bitlines still swing fully, because the row closes seven gates after SAE, and no static closing path reached the bitline before it had fallen. The next levers are the sense amplifier's tail and cross-coupled pair, which cost offset margin, and a cut of the low bitline's swing. The top level's estimated PRE_N wire still takes 27 um for the nine columns, where the turned pitch gives 43 um, and the 2 fF more would add about 7 fJ a read.
