@@ -108,4 +108,4 @@ A whole-macro cycle costs about 7.3 s of one thread at tt on the first cut. With
 
 The CI run above took 29 min 7 s on 8 cores, of which the spec check took 1638 s and the faults 94 s. The sweep and model runs of `make plots` shared the machine with it for its first 11 minutes, so the time is an upper bound. The runs before it took 41 min 33 s and 44 min 46 s, with the faults at 675 s and 663 s, because replica_storage_wrong_rail reran the trim bench at five corners. That fault is now aimed at the replica core's own trim_span row and took 5 s of replica_core's run. The budget is about 30 minutes.
 
-Read energy by block at tt, before and after each change, is in doc/energy_by_block.md (`make energy-split`).
+Read energy by block at tt, before and after each change, is in the document 'Read energy by block' (`make energy-split`).
