@@ -62,6 +62,10 @@ OpenSTA takes the NOR2 of CLK and write_closed for a clock gate and asks for the
 
 With two NOR2 gates on CLK the stock TritonCTS built a tree of three clkbuf_8, and the hold slack at the slow corner fell to -0.039 ns (with a nor4bb gate, -0.57 ns). A dont_touch on CLK, or on the two NOR2 instances, stopped the step with ODB-0372 and ODB-0370. TritonCTS skips a net of one sink, so CTS_ARGS now names write_closed, and the flow builds no tree, as before, when CLK had one sink. The flow bench then gave a hold slack of 0.224 ns against 0.279 ns before.
 
+## The first energy split shorted its supplies
+
+The first energy_split deck gave 104 pJ a read, with 28 pC on the precharge and test-column supplies and none on the sense amplifiers. The generator had moved each block's supply ports to the end of the subcircuit's port list while the instances kept them in VDD's place, so supplies met VSS. The supplies now take VDD's place in both, and the supplies add up to the total within 0.5% or the table is not written (`signoff sim signoff/sram16x8.toml energy_split --corner tt`, 3.927 pJ against 3.927 pJ for the energy deck).
+
 ## Smaller sense-amplifier devices
 
 The sense amplifiers draw 0.43 pC a read against a budget of 0.38 pC. A tail of 1.5 um and cross-coupled NMOS of 2 um took their charge to 0.388 pC, but the offset sigma of 30 samples rose from 10.0 to 11.2 mV at ff_hot against 12 mV (`signoff sim signoff/sram16x8.toml energy_split --corner tt` and `offset --corner ff_hot --samples 30`, in a copy of the tree), so it was not kept. Cross-coupled PMOS of 0.6 um saved only 8 fC, and were not kept either. Output precharge devices of 0.6 um rather than 0.84 um took some load off SAE and stay. The sigma of 30 samples is then 8.9 to 10.3 mV over the five corners (offset bench in a copy of the tree). The devices restore OUT and OUTB for the whole low phase, more than 4 ns, where the 0.42 um devices of the note below reached only 1.39 V in 1 ns at ss_cold, and the pattern at ss_cold read all 256 bits with them.
