@@ -136,3 +136,8 @@ energy-split: deps all
 # Stock OpenROAD flow of sram_ctrl alone
 flow:
 	flow/run.sh build/flow
+
+# Simulation time by bench of the last signoff run of sram16x8, from ngspice's accounting
+.PHONY: cost
+cost:
+	python3 benches/cost.py build/signoff/sram16x8/spec

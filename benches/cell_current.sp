@@ -10,5 +10,6 @@ xcell bl blb wl q qb vdd 0 bitcell
 op
 let read_ua = -1e6 * i(vbl)
 echo "read_ua = $&read_ua"
+rusage all
 .endc
 .end

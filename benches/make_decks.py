@@ -11,6 +11,11 @@ INPUT_DELAY_NS = 0.5
 SAMPLE_NS = 9.0
 ROWS, BITS = 16, 8
 TRIM_CODE = 3
+# Largest step away from the timing grid; the writes and reads set their own steps.
+MAX_STEP_NS = 0.5
+# The margins are read on a 20 ps grid. With a 0.5 ns largest step alone the hold margin
+# read 33 ps low at tt, and with the old 0.1 ns step 8 ps low, against a 10 ps grid.
+MARGIN_GRID_PS = 20
 # the code that the trim bench picks for a typical die
 TYPICAL_DIE_CODE = 4
 # the measured read; its data and address are the inverse of row 0's
@@ -63,6 +68,14 @@ def static_inputs(cs, we, address, data):
     return lines
 
 
+def margin_grid(windows):
+    """A source whose corners force a timepoint every MARGIN_GRID_PS through each (start, stop) in ns."""
+    times = [time for start, stop in windows
+             for time in range(round(start * 1000), round(stop * 1000) + 1, MARGIN_GRID_PS)]
+    corners = [f"{time}p {k % 2}m" for k, time in enumerate(times)]
+    return ["Vgrid GRID 0 pwl(" + "\n+ ".join(" ".join(corners[k:k + 16]) for k in range(0, len(corners), 16)) + ")"]
+
+
 def pattern_deck():
     sequence = pattern_cycles()
     stop = edge(len(sequence) - 1) + PERIOD_NS
@@ -78,9 +91,19 @@ def pattern_deck():
     lines += [f"V{name.lower()} {name}_SRC 0 pwl({pwl(levels)})" for name, levels in inputs.items()]
     lines += ["", "* the array starts in the inverse of what is first written, so every write flips every bit"]
     lines += presets(1)
-    lines += ["", f".tran 0.1n {stop:g}n", ""]
+    # Save only what the figures read, since every vector of the whole macro at each of
+    # about 9,000 timepoints held some 700 MB.
+    lines += ["", ".save v(vdd) " + " ".join(f"v(dout{k})" for k in range(BITS)) + " v(xmem.wlen) v(xmem.pa0) v(xmem.wl15)"
+              " v(xmem.wden) v(xmem.hold)"]
     reads = [(n, c[2], checkerboard(c[2], 1 if n > len(sequence) // 2 else 0)) for n, c in enumerate(sequence) if c[0] and not c[1]]
     first = edge(reads[0][0])
+    # Loosen the truncation tolerance, since the bits are read 9 ns after each edge and the
+    # margins on the grid below. At tt that took 4,571 timepoints rather than 6,493 and moved
+    # the margins by 0.2 ps. The read decks keep the default, under which their splits hold.
+    lines += [".option trtol=20"]
+    lines += ["* timepoints through the falling edge after the last write and the first read's rise of WLEN"]
+    lines += margin_grid([(first - PERIOD_NS / 2, first - PERIOD_NS / 4), (first, first + 0.8)])
+    lines += [f".tran 0.1n {stop:g}n 0 {MAX_STEP_NS:g}n", ""]
     lines += [
         "* wordline-enable margin at the first read, where the address goes from 15 to 0",
         f".meas tran t_wlen when v(xmem.wlen)={{vdd/2}} rise=1 td={first - 1:g}n",
@@ -101,7 +124,7 @@ def pattern_deck():
         index = round((edge(n) + SAMPLE_NS) / 0.1)
         for k, bit in enumerate(bits):
             lines.append(f"let correct_bits = correct_bits + (abs(v(dout{k})[{index}] - {bit}*v(vdd)[0]) lt 0.1*v(vdd)[0])")
-    lines += ["print correct_bits", "quit", ".endc", ".end"]
+    lines += ["print correct_bits", "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -131,7 +154,7 @@ def reset_deck():
         wrong = " + ".join(f"(abs(v(xmem.xarray.q_r{row}_c{k})[{index}] - {bit}*v(vdd)[0]) gt 0.5*v(vdd)[0])"
                            for k, bit in enumerate(checkerboard(row, 0)))
         lines.append(f"let disturbed_words = disturbed_words + (({wrong}) gt 0)")
-    lines += ["print disturbed_words", "quit", ".endc", ".end"]
+    lines += ["print disturbed_words", "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -142,6 +165,8 @@ def write_deck():
         "sram16x8 write of row 15", GENERATED, ".include macro.spice", f".param trim_code={TRIM_CODE}", "",
         f"Vclk CLK_SRC 0 {clock(first)}", "Vrst RST_SRC 0 {vdd}",
         *static_inputs(1, 1, 15, checkerboard(15, 1)), "", *presets(0), "",
+        ".save v(xmem.wl15) v(xmem.pre_n) v(xmem.xarray.q_r15_c7) v(xmem.xarray.qb_r15_c7) v(xmem.xarray.q_r15_c6)"
+        " v(xmem.xarray.qb_r15_c6)",
         "* 10 ps largest step, as in the energy deck",
         f".tran 0.05n {first + 7:g}n 0 10p", "",
         "* far cell, both directions",

@@ -5,8 +5,8 @@ import pathlib
 import subprocess
 import sys
 
-from readcycle import (BITS, EDGE_NS, PERIOD_NS, RESET_NS, ROOT, ROWS, TRIM_STEP_NS, ReadFailed, edge_ns, simulate,
-                       stepped, stored, timepoint_grid, two_reads)
+from readcycle import (ACCESS_GRID_PS, BITS, EDGE_NS, GRID_PS, MAX_STEP_NS, PERIOD_NS, RESET_NS, ROOT, ROWS, TRIM_STEP_NS,
+                       ReadFailed, edge_ns, largest_step, simulate, stepped, stored, timepoint_grid, two_reads)
 
 from sram.model import (
     CODES,
@@ -26,8 +26,6 @@ TYPICAL_CODE = 3
 # Columns 0 and 1 hold opposite values in each row, so DOUT rises in one and falls in the other.
 FULL_COLUMNS = (0, 1)
 STEP_NS = 0.2
-# DOUT settles up to 1.26 ns after the edge at ss_cold, past the 0.9 ns grid of the whole-macro reads.
-PATH_GRID_WINDOW_NS = 1.8
 
 # From the top level, the blocks of the read path and the loads on their outputs
 TOP_INSTANCES = ["Xtiming", "Xpredecode_b", "Xrow12", "Xrow13", "Xrow14", "Xrow15", "Xreplica_row",
@@ -97,9 +95,10 @@ def path_deck(header, netlist, waves):
     ics += [f"v(xcolumn{c}.xlatch.set)={{{1 - stored(READ_ROWS[0], c)}*vdd}} "
             f"v(xcolumn{c}.xlatch.reset)={{{stored(READ_ROWS[0], c)}*vdd}}" for c in FULL_COLUMNS]
     lines += [".ic " + line for line in ics]
-    lines.append(timepoint_grid(range(len(CODES)), window_ns=PATH_GRID_WINDOW_NS))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP_NS:g}n {stop:g}n uic",
-              f"wrdata {waves} {' '.join(PROBES)}", "quit", ".endc", ".end"]
+    lines.append(timepoint_grid(range(len(CODES)), access=True))
+    lines += [".control", f"save {' '.join(PROBES)}", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP_NS:g}n {stop:g}n 0 {MAX_STEP_NS:g}n uic",
+              f"wrdata {waves} {' '.join(PROBES)}", "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -116,7 +115,15 @@ def path_stages(waves, vdd):
                 named[f"v({net}_{c})"] = columns[f"v({net}{c})"]
         start = (edge_ns(cycle) - 1.0) * 1e-9
         stop = (edge_ns(cycle) + PERIOD_NS / 2) * 1e-9
-        stages.append(read_stages(time, named, vdd, code, start, stop, {c: stored(row, c) for c in FULL_COLUMNS}))
+        stage = read_stages(time, named, vdd, code, start, stop, {c: stored(row, c) for c in FULL_COLUMNS})
+        # The stage times are read only where the timepoint grids hold the step.
+        if largest_step(time, stage.clk, stage.clk + stage.sense_enable) > GRID_PS * 1.001e-12:
+            raise ModelError(f"code {code}: sense enable fired {stage.sense_enable * 1e9:.3f} ns after the edge, "
+                             f"outside the {GRID_PS} ps timepoint grid")
+        if largest_step(time, stage.clk, stage.clk + stage.dout) > ACCESS_GRID_PS * 1.001e-12:
+            raise ModelError(f"code {code}: DOUT settled {stage.dout * 1e9:.3f} ns after the edge, "
+                             f"outside the {ACCESS_GRID_PS} ps timepoint grid")
+        stages.append(stage)
     return stages
 
 
@@ -209,7 +216,8 @@ def main():
 
     # one transistor read of the whole macro at the typical code
     try:
-        split, access = two_reads(folder, "macro_read", header, netlist, vdd, TYPICAL_CODE)
+        split, access = two_reads(folder, "macro_read", header, netlist, vdd, TYPICAL_CODE,
+                                  os.environ["SIGNOFF_PROCESS"])
     except ReadFailed as error:
         print(f"transistor read failed: {error}")
         return 1

@@ -21,10 +21,26 @@ RESET_NS = 1.0
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
 STEP_NS = 0.05
+# Precharge and the rest of a cycle are quiet, and a largest step of 50 ps spent about
+# 200 timepoints a cycle there. The grids below set the step where a figure is read.
+MAX_STEP_NS = 0.5
 GRID_PS = 10
 # Start the grid at the edge, because one that started 0.25 ns later read 22 to 27 mV
-# more split at tt. Sense enable fired at most 0.70 ns after the edge in every read of CI.
+# more split at tt. Below 1.8 V sense enable fired up to 0.72 ns after the edge in CI.
 GRID_WINDOW_NS = 0.9
+# At 1.8 V and 27 C it fired at most 0.42 (ff), 0.50 (tt, sf, fs) and 0.61 ns (ss) after the
+# edge on CI's dies, and sooner at 1.98 V and 105 C, so from 1.8 V up the grid ends about
+# 0.1 ns past that.
+FULL_SUPPLY = 1.8
+FULL_SUPPLY_GRID_WINDOW_NS = {"ff": 0.55, "tt": 0.6, "sf": 0.6, "fs": 0.6, "ss": 0.7}
+# A coarser grid carries DOUT to its 10% point. With the largest step alone the access at
+# ss_cold read 18 ps late against a 5 ps step, and 1.8 ps late with this grid.
+ACCESS_GRID_PS = 50
+ACCESS_GRID_NS = 1.7
+# Every node but the presets starts at 0 V, and the first read depends on how the first
+# nanosecond under reset is stepped. With the largest step alone there the first read's
+# split at ff_hot came 1.25 mV low against a 5 ps step, and within 0.15 mV with this grid.
+START_GRID_PS = 50
 # TRIM steps this long after CLK falls, once precharge is on, so RBL and the trim
 # plates settle for about 4 ns before the next edge.
 TRIM_STEP_NS = 1.0
@@ -64,17 +80,32 @@ def header_at(header_text, vdd=None, temp=None):
     return text
 
 
+def grid_window_ns(process, vdd):
+    """How long the fine grid runs after each edge, for a read on the process and supply given."""
+    if vdd < FULL_SUPPLY - 1e-6:
+        return GRID_WINDOW_NS
+    try:
+        return FULL_SUPPLY_GRID_WINDOW_NS[process]
+    except KeyError:
+        raise RuntimeError(f"no grid window for process {process!r}") from None
+
+
 def edge_ns(cycle):
     return FIRST_EDGE_NS + cycle * PERIOD_NS
 
 
-def timepoint_grid(cycles, window_ns=GRID_WINDOW_NS):
-    """A source whose corners force a timepoint every GRID_PS through the reads of the cycles given."""
-    corners = []
+def timepoint_grid(cycles, window_ns=GRID_WINDOW_NS, access=False):
+    """A source whose corners force a timepoint every START_GRID_PS under reset, every GRID_PS
+    through the reads of the cycles given, and with access every ACCESS_GRID_PS after that
+    until ACCESS_GRID_NS."""
+    times = list(range(START_GRID_PS, round(RESET_NS * 1000) + 1, START_GRID_PS))
     for n in cycles:
         edge_ps = round(edge_ns(n) * 1000)
-        for k in range(round(window_ns * 1000 / GRID_PS) + 1):
-            corners.append(f"{edge_ps + k * GRID_PS}p {k % 2}m")
+        read = [edge_ps + k * GRID_PS for k in range(round(window_ns * 1000 / GRID_PS) + 1)]
+        if access:
+            read += range(read[-1] + ACCESS_GRID_PS, edge_ps + round(ACCESS_GRID_NS * 1000) + 1, ACCESS_GRID_PS)
+        times += read
+    corners = [f"{time}p {k % 2}m" for k, time in enumerate(times)]
     rows = [" ".join(corners[k:k + 16]) for k in range(0, len(corners), 16)]
     return "Vgrid GRID 0 pwl(" + "\n+ ".join(rows) + ")"
 
@@ -90,7 +121,8 @@ def stepped(levels, after_edge_ns):
     return "pwl(" + " ".join(points) + ")"
 
 
-def read_deck(header_text, netlist, reads, waveforms, access=True, warmup=0, extra="", test=False, probes=()):
+def read_deck(header_text, netlist, reads, waveforms, access=True, warmup=0, extra="", test=False, probes=(),
+              window_ns=GRID_WINDOW_NS):
     """Deck reading one Read a cycle. Without access it stops once the last cycle has sensed.
 
     With test, the pin TEST is high and the test column and TRIM_OK are saved too, and
@@ -133,20 +165,22 @@ def read_deck(header_text, netlist, reads, waveforms, access=True, warmup=0, ext
     lines += [".ic " + line for line in presets]
     # With the .tran step alone the solver crossed a bitline edge in one 47 ps step,
     # and the split read between the points came out 40 to 150 mV off.
-    lines.append(timepoint_grid(range(warmup, len(reads))))
+    lines.append(timepoint_grid(range(warmup, len(reads)), window_ns, access))
     probes = PROBES + (TEST_PROBES if test else []) + list(probes)
     # Start from the presets with every other node at 0 V (uic) and settle under reset
     # before the first edge. The operating point with the presets took from 1.5 to over
     # 25 minutes a die.
-    lines += [extra, ".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP_NS:g}n {stop:g}n uic",
-              f"wrdata {waveforms} {' '.join(probes)}", "quit", ".endc", ".end"]
+    lines += [extra, ".control", f"save {' '.join(probes)}", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP_NS:g}n {stop:g}n 0 {MAX_STEP_NS:g}n uic",
+              f"wrdata {waveforms} {' '.join(probes)}", "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def deck(header_text, netlist, code, cycles, waveforms, extra="", probes=()):
+def deck(header_text, netlist, code, cycles, waveforms, extra="", probes=(), window_ns=GRID_WINDOW_NS):
     """One read of row 15 at code, or two with row 14 after it and the access of both."""
     reads = [Read(row, code) for row in READ_ROWS[:cycles]]
-    return read_deck(header_text, netlist, reads, waveforms, access=cycles > 1, extra=extra, probes=probes)
+    return read_deck(header_text, netlist, reads, waveforms, access=cycles > 1, extra=extra, probes=probes,
+                     window_ns=window_ns)
 
 
 def simulate(folder, name, text):
@@ -177,6 +211,12 @@ def _window(waves, cycle):
     return time, columns, start, min(stop, time[-1])
 
 
+def largest_step(time, start, stop):
+    """Largest timestep from the first sample after start to the first at or after stop."""
+    first, last = np.searchsorted(time, start, side="right"), np.searchsorted(time, stop)
+    return float(np.diff(time[first:last + 1]).max(initial=0.0))
+
+
 def _cycle_split(waves, vdd, cycle, pairs):
     """Least split in mV over pairs {name: (bl, blb, stored)} when SAE rises through vdd/2 in the cycle."""
     time, columns, start, stop = _window(waves, cycle)
@@ -188,6 +228,11 @@ def _cycle_split(waves, vdd, cycle, pairs):
     # A later cycle's sense enable must not stand in for one that never fired.
     if split.time > stop:
         raise ReadFailed(f"cycle {cycle + 1}: sense enable did not rise before {stop:g} s")
+    # One picosecond of the race is worth up to 8 mV, so the split is read only on the grid.
+    edge = edge_ns(cycle) * 1e-9
+    if largest_step(time, edge, split.time) > GRID_PS * 1.001e-12:
+        raise ReadFailed(f"cycle {cycle + 1}: sense enable fired {(split.time - edge) * 1e9:.3f} ns after the edge, "
+                         f"outside the {GRID_PS} ps timepoint grid")
     return split.split * 1e3
 
 
@@ -221,9 +266,14 @@ def cycle_access(waves, vdd, cycle, row):
     time, columns, start, stop = _window(waves, cycle)
     bits = {f"DOUT{c}": (columns[f"v(dout{c})"], stored(row, c)) for c in range(BITS)}
     try:
-        return access_time(time, columns["v(clk)"], bits, vdd, start=start, stop=stop).access * 1e9
+        found = access_time(time, columns["v(clk)"], bits, vdd, start=start, stop=stop)
     except MeasureError as error:
         raise ReadFailed(f"cycle {cycle + 1}: {error}") from None
+    settled = found.clock_time + found.access
+    if largest_step(time, found.clock_time, settled) > ACCESS_GRID_PS * 1.001e-12:
+        raise ReadFailed(f"cycle {cycle + 1}: {found.bit} settled {found.access * 1e9:.3f} ns after the edge, "
+                         f"outside the {ACCESS_GRID_PS} ps timepoint grid")
+    return found.access * 1e9
 
 
 def measure(waveforms, vdd, cycles):
@@ -234,8 +284,8 @@ def measure(waveforms, vdd, cycles):
     return min(splits), max(accesses, default=float("nan"))
 
 
-def two_reads(folder, name, header_text, netlist, vdd, code):
+def two_reads(folder, name, header_text, netlist, vdd, code, process):
     """(least split in mV, greatest access in ns) of rows 15 and 14 read at code, with TEST low."""
     waves = pathlib.Path(folder) / f"{name}.txt"
-    simulate(folder, name, deck(header_text, netlist, code, 2, waves))
+    simulate(folder, name, deck(header_text, netlist, code, 2, waves, window_ns=grid_window_ns(process, vdd)))
     return measure(waves, vdd, 2)

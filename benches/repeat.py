@@ -4,7 +4,7 @@ import os
 import pathlib
 import sys
 
-from readcycle import Read, cycle_split, header_at, read_deck, read_waves, simulate
+from readcycle import Read, cycle_split, grid_window_ns, header_at, read_deck, read_waves, simulate
 from trim import SEARCH_ROW, SEARCH_TEMP, SEARCH_VDD, WARMUP, corner_read, trim_die
 
 from sram.trim import CODES
@@ -18,15 +18,17 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    result, splits = trim_die(folder, header, netlist)
+    process = os.environ["SIGNOFF_PROCESS"]
+    result, splits = trim_die(folder, header, netlist, process)
     print(f"code = {result.code}")
-    corner_read(folder, header, netlist, vdd, result.code)
+    corner_read(folder, header, netlist, vdd, result.code, process)
 
     # The repeat reads as the search did, in test mode after one warm-up read at code 0.
     reads = (Read(SEARCH_ROW, CODES[0]),) * WARMUP + (Read(SEARCH_ROW, result.code),)
     waves = folder / "repeat.txt"
     search_header = header_at(header, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
-    simulate(folder, "repeat", read_deck(search_header, netlist, reads, waves, access=False, warmup=WARMUP, test=True))
+    simulate(folder, "repeat", read_deck(search_header, netlist, reads, waves, access=False, warmup=WARMUP, test=True,
+                                                window_ns=grid_window_ns(process, SEARCH_VDD)))
     repeat = cycle_split(read_waves(waves, test=True), SEARCH_VDD, WARMUP, SEARCH_ROW)
     difference = repeat - splits[result.code]
     print(f"search_split_mv = {splits[result.code]:.2f}")

@@ -23,6 +23,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata butterfly.txt v(q_left) v(qb_right)
+rusage all
 .endc
 
 .end

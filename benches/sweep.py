@@ -4,7 +4,7 @@ import os
 import pathlib
 import sys
 
-from readcycle import deck, measure, simulate
+from readcycle import deck, grid_window_ns, measure, simulate
 
 from sram.trim import CODES
 
@@ -19,7 +19,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     for code in CODES:
         waves = folder / f"code{code}.txt"
-        simulate(folder, f"code{code}", deck(header, netlist, code, 2, waves, probes=WAVEFORM_PROBES))
+        window = grid_window_ns(os.environ["SIGNOFF_PROCESS"], vdd)
+        simulate(folder, f"code{code}", deck(header, netlist, code, 2, waves, probes=WAVEFORM_PROBES, window_ns=window))
         split, access = measure(waves, vdd, 2)
         print(f"split_code{code}_mv = {split:.2f}")
         print(f"access_code{code}_ns = {access:.4f}")

@@ -58,5 +58,6 @@ end
 let offset = 1000 * ($low + $high) / 2
 echo "offset_mv = $&offset"
 echo "bitline_drop_mv = $kick"
+rusage all
 .endc
 .end

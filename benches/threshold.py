@@ -4,8 +4,8 @@ import os
 import pathlib
 import sys
 
-from readcycle import (EDGE_NS, PERIOD_NS, ROOT, TRIM_STEP_NS, Read, ReadFailed, cycle_test_split, cycle_trim_ok,
-                       edge_ns, header_at, read_deck, read_waves, simulate)
+from readcycle import (EDGE_NS, PERIOD_NS, ROOT, TRIM_STEP_NS, Read, ReadFailed, cycle_test_split, cycle_trim_ok, edge_ns,
+                       grid_window_ns, header_at, read_deck, read_waves, simulate)
 
 VDD, TEMP = 1.8, 27
 CODE = 3
@@ -48,7 +48,8 @@ def scan(folder, name, header, netlist, currents_ua):
     levels = [currents_ua[0]] * WARMUP + list(currents_ua)
     reads = [Read(ROW, CODE)] * len(levels)
     waves = folder / f"{name}.txt"
-    text = read_deck(header, netlist, reads, waves, access=False, warmup=WARMUP, test=True, extra=current_source(levels))
+    text = read_deck(header, netlist, reads, waves, access=False, warmup=WARMUP, test=True, extra=current_source(levels),
+                     window_ns=grid_window_ns(os.environ["SIGNOFF_PROCESS"], VDD))
     text = text.replace(f'.include "{ROOT}/netlist/sram16x8.spice"', f'.include "{top}"')
     text = text.replace("TRIM_OK VDD VSS sram16x8", "TRIM_OK BLT_PROBE VDD VSS sram16x8")
     simulate(folder, name, text)

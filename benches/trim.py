@@ -4,8 +4,8 @@ import os
 import pathlib
 import sys
 
-from readcycle import (Read, ReadFailed, cycle_split, cycle_test_split, cycle_trim_ok, header_at, read_deck, read_waves,
-                       simulate, two_reads)
+from readcycle import (Read, ReadFailed, cycle_split, cycle_test_split, cycle_trim_ok, grid_window_ns, header_at, read_deck,
+                       read_waves, simulate, two_reads)
 
 from sram.trim import CODES, TARGET_MV, Trim, TrimError, search_code, search_pin
 
@@ -18,17 +18,18 @@ WARMUP = 1
 SEARCH_READS = (Read(SEARCH_ROW, CODES[0]),) * WARMUP + tuple(Read(SEARCH_ROW, code) for code in CODES)
 
 
-def search_deck(header, netlist, waves):
-    return read_deck(header, netlist, SEARCH_READS, waves, access=False, warmup=WARMUP, test=True)
+def search_deck(header, netlist, waves, process):
+    return read_deck(header, netlist, SEARCH_READS, waves, access=False, warmup=WARMUP, test=True,
+                     window_ns=grid_window_ns(process, SEARCH_VDD))
 
 
-def search_reads(folder, header, netlist):
+def search_reads(folder, header, netlist, process):
     """Data split in mV, test column split in mV and TRIM_OK at each code, from one deck in test mode.
 
     A cycle that did not read gives None in all three.
     """
     waves = folder / "search.txt"
-    simulate(folder, "search", search_deck(header, netlist, waves))
+    simulate(folder, "search", search_deck(header, netlist, waves, process))
     table = read_waves(waves, test=True)
     splits, test_splits, passes = [], [], []
     for cycle, read in enumerate(SEARCH_READS[WARMUP:], start=WARMUP):
@@ -49,12 +50,12 @@ def search_reads(folder, header, netlist):
     return splits, test_splits, passes
 
 
-def trim_die(folder, header, netlist):
+def trim_die(folder, header, netlist, process):
     """The die's code from TRIM_OK at 1.8 V and 27 C, and its data splits by code.
 
     Raises TrimError for a die whose TRIM_OK falls again at a higher code.
     """
-    splits, _, passes = search_reads(folder, header_at(header, vdd=SEARCH_VDD, temp=SEARCH_TEMP), netlist)
+    splits, _, passes = search_reads(folder, header_at(header, vdd=SEARCH_VDD, temp=SEARCH_TEMP), netlist, process)
     print(f"target_mv = {TARGET_MV:.2f}")
     if None in passes:
         # A die that cannot be read at 1.8 V and 27 C is flagged and read at the top code.
@@ -70,10 +71,10 @@ def trim_die(folder, header, netlist):
     return search_pin(passes), splits
 
 
-def corner_read(folder, header, netlist, vdd, code):
+def corner_read(folder, header, netlist, vdd, code, process):
     """Split and access of the die at the corner, in normal operation (TEST low)."""
     try:
-        split, access = two_reads(folder, "corner_read", header, netlist, vdd, code)
+        split, access = two_reads(folder, "corner_read", header, netlist, vdd, code, process)
     except ReadFailed as error:
         # No split or access is printed, so signoff reports both rows as not measured.
         print(f"corner read failed: {error}")
@@ -89,19 +90,20 @@ def main():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    process = os.environ["SIGNOFF_PROCESS"]
 
     # The search and the corner read share the netlist and the header's seed, so
     # they are one die. Only supply and temperature differ between them, and TEST,
     # which is high for the search only.
     try:
-        result, _ = trim_die(folder, header, netlist)
+        result, _ = trim_die(folder, header, netlist, process)
     except TrimError as error:
         # A rejected die has no code, so nothing more is printed and the rows fail.
         print(f"search on TRIM_OK rejected: {error}")
         return 1
     print(f"code = {result.code}")
     print(f"trim_failed = {result.trim_failed}")
-    corner_read(folder, header, netlist, vdd, result.code)
+    corner_read(folder, header, netlist, vdd, result.code, process)
     return 0
 
 

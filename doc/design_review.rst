@@ -293,6 +293,19 @@ Third round: read energy by structure
        whatever the access strength (its least value is -14 mV at tt), and a longer
        device would only add its gate charge.
      - energy split with timing probes at tt
+   * - T7
+     - CI time with the 16-bit macro. The cost of a whole-macro cycle must fall to about 0.4
+       of the read-energy design's.
+     - moderate
+     - A profile of one pattern run and one trim run at tt put the cost in forced timepoints
+       (a 10 ps grid through 0.9 ns of each read, 4.4 timepoints each 10 ps), in a 50 ps
+       largest step through quiet time, and in Sparse's factor, and put no cost in the
+       extracted core (design notes, 'Where a run's time went'). KLU, a 0.5 ns largest step
+       outside the grids, grids that end about 0.1 ns after the latest sense enable of each
+       process, saving only what the figures read, and a looser truncation tolerance in the
+       pattern deck alone cut a read with its grid from about 20 to 10 s and a pattern cycle
+       from 6.4 to 2.9 s at tt, with every figure within its step error of before.
+     - CI time and the CPU-minutes by bench in the README (`make cost`)
    * - T8
      - The threshold's inputs, cell-current sigma and the weakest of 16, move with the cell.
      - moderate
@@ -310,3 +323,23 @@ Third round: read energy by structure
        is decoded inside the window. It gave 3.927 pJ against 3.659 pJ for the old cycle
        on the same tree.
      - read_energy, and both tables in the document 'Read energy by block'
+
+Fourth round: the split over the whole range
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - U10
+     - CI time with all 16 rows read at ff_hot and at the hot low-supply crossing: about 234
+       more whole-macro cycles at about 21 s each.
+     - moderate
+     - The cost of a cycle is cut first (T7). The all-row reads at the crossing and the
+       recorded all-row read at ff_hot are not built yet.
+     - CI time in the README

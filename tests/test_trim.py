@@ -19,7 +19,7 @@ from sram.trim import (
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import readcycle  # noqa: E402
 import trim as trim_bench  # noqa: E402
-from readcycle import ReadFailed, cycle_split  # noqa: E402
+from readcycle import ReadFailed, cycle_access, cycle_split  # noqa: E402
 
 # codes the bisection reads for each smallest code that meets the target
 BISECTION = {0: [3, 1, 0], 1: [3, 1, 0], 2: [3, 1, 2], 3: [3, 1, 2], 4: [3, 5, 4], 5: [3, 5, 4], 6: [3, 5, 6]}
@@ -229,7 +229,7 @@ def pwl_corners(text, name):
 @pytest.fixture(scope="module")
 def search_text(tmp_path_factory):
     folder = tmp_path_factory.mktemp("search")
-    return trim_bench.search_deck(".temp 27\n.param vdd=1.8\n", folder / "cells.spice", folder / "search.txt")
+    return trim_bench.search_deck(".temp 27\n.param vdd=1.8\n", folder / "cells.spice", folder / "search.txt", "tt")
 
 
 def test_search_reads_every_code_after_warmup():
@@ -259,16 +259,19 @@ def test_search_reads_row_fifteen_throughout(search_text):
 
 def test_search_deck_stops_after_last_sense(search_text):
     last = readcycle.edge_ns(len(SEARCH_READS) - 1)
-    assert f"tran {readcycle.STEP_NS:g}n {last + readcycle.PERIOD_NS / 2:g}n uic" in search_text
+    assert f"tran {readcycle.STEP_NS:g}n {last + readcycle.PERIOD_NS / 2:g}n 0 {readcycle.MAX_STEP_NS:g}n uic" in search_text
 
 
 def test_grid_through_every_measured_read(search_text):
     times = [time for time, _ in pwl_corners(search_text, "Vgrid")]
-    per_read = round(readcycle.GRID_WINDOW_NS * 1000 / readcycle.GRID_PS) + 1
-    assert len(times) == len(CODES) * per_read
+    per_read = round(readcycle.FULL_SUPPLY_GRID_WINDOW_NS["tt"] * 1000 / readcycle.GRID_PS) + 1
+    start = [time for time in times if time <= readcycle.RESET_NS]
+    assert start == pytest.approx([readcycle.START_GRID_PS * (k + 1) / 1000 for k in range(len(start))])
+    assert start[-1] == pytest.approx(readcycle.RESET_NS)
+    assert len(times) == len(start) + len(CODES) * per_read
     for cycle in range(WARMUP, len(SEARCH_READS)):
         edge = readcycle.edge_ns(cycle)
-        window = [time for time in times if edge <= time <= edge + readcycle.GRID_WINDOW_NS + 1e-9]
+        window = [time for time in times if edge <= time <= edge + readcycle.FULL_SUPPLY_GRID_WINDOW_NS["tt"] + 1e-9]
         assert len(window) == per_read
         assert max(b - a for a, b in zip(window, window[1:])) == pytest.approx(readcycle.GRID_PS / 1000)
 
@@ -276,7 +279,20 @@ def test_grid_through_every_measured_read(search_text):
 def test_corner_deck_holds_one_code(tmp_path):
     text = readcycle.deck(".temp 27\n.param vdd=1.8\n", tmp_path / "cells.spice", 5, 2, tmp_path / "read.txt")
     assert [source_lines(text, f"Vtrim{bit}").split()[-1] for bit in range(3)] == ["{1*vdd}", "{0*vdd}", "{1*vdd}"]
-    assert "tran 0.05n 23n uic" in text
+    assert "tran 0.05n 23n 0 0.5n uic" in text
+
+
+def test_corner_deck_grid_carries_dout_to_its_band(tmp_path):
+    text = readcycle.deck(".temp 27\n.param vdd=1.8\n", tmp_path / "cells.spice", 5, 2, tmp_path / "read.txt")
+    times = [time for time, _ in pwl_corners(text, "Vgrid")]
+    for cycle in range(2):
+        edge = readcycle.edge_ns(cycle)
+        read = [round((time - edge) * 1000) for time in times if edge - 1e-9 <= time <= edge + 2.0]
+        fine = round(readcycle.GRID_WINDOW_NS * 1000)
+        assert read[0] == 0 and fine in read and read[-1] == round(readcycle.ACCESS_GRID_NS * 1000)
+        steps = [b - a for a, b in zip(read, read[1:])]
+        assert set(steps[:read.index(fine)]) == {readcycle.GRID_PS}
+        assert set(steps[read.index(fine):]) == {readcycle.ACCESS_GRID_PS}
 
 
 # Splits of the search deck's cycles, on synthetic waveforms
@@ -317,6 +333,21 @@ def test_cycle_without_sense_enable_fails():
     with pytest.raises(ReadFailed, match="cycle 5"):
         cycle_split(waves, 1.8, 4, 15)
     assert cycle_split(waves, 1.8, 5, 15) == pytest.approx(250.0, abs=0.5)
+
+
+def coarsened(waves, after_ns, step_ns):
+    """The waveforms with the samples thinned to step_ns from after_ns on, as a run without the grid there."""
+    time, columns = waves
+    keep = (time < after_ns * 1e-9) | (np.round(time * 1e12) % round(step_ns * 1000) == 0)
+    return time[keep], {name: values[keep] for name, values in columns.items()}
+
+
+def test_split_read_past_the_grid_fails():
+    # SAE fires 1.0 ns after each edge; in cycle 3 the samples are 50 ps apart from 0.9 ns on
+    waves = coarsened(synthetic_search(set(CODES)), readcycle.edge_ns(3) + 0.9, 0.05)
+    with pytest.raises(ReadFailed, match="cycle 4: sense enable fired 1.000 ns after the edge, outside the 10 ps"):
+        cycle_split(waves, 1.8, 3, 15)
+    assert cycle_split(waves, 1.8, 2, 15) == pytest.approx(160.0, abs=0.5)
 
 
 def test_last_cycle_without_sense_enable_fails():
@@ -401,3 +432,54 @@ def test_flip_without_one_rise_fails(passes):
     found = [(k, 100.0 + 50.0 * k, passed) for k, passed in enumerate(passes)]
     with pytest.raises(ReadFailed):
         threshold_bench.flip(found)
+
+
+# Access of the corner read, on synthetic waveforms
+
+def synthetic_corner_read(vdd=1.8):
+    """Rows 15 and 14 read in turn: each DOUT bit ramps to its rail from 1.0 to 1.2 ns after the edge."""
+    time = np.arange(0.0, readcycle.edge_ns(2), 0.01) * 1e-9
+    clk = np.zeros_like(time)
+    columns = {}
+    for n in range(2):
+        edge = readcycle.edge_ns(n) * 1e-9
+        clk += vdd * np.clip((time - edge) / 0.1e-9 + 0.5, 0, 1) * (time < edge + 5e-9)
+    for c in range(readcycle.BITS):
+        level = np.full_like(time, vdd * (1 - readcycle.stored(15, c)))
+        for n, row in enumerate(readcycle.READ_ROWS):
+            edge = readcycle.edge_ns(n) * 1e-9
+            ramp = np.clip((time - edge - 1.0e-9) / 0.2e-9, 0, 1)
+            after = time >= edge
+            start = level[np.searchsorted(time, edge) - 1]
+            level[after] = start + (vdd * readcycle.stored(row, c) - start) * ramp[after]
+        columns[f"v(dout{c})"] = level
+    columns["v(clk)"] = clk
+    return time, columns
+
+
+def test_access_of_each_read():
+    waves = synthetic_corner_read()
+    assert cycle_access(waves, 1.8, 0, 15) == pytest.approx(1.18, abs=0.005)
+    assert cycle_access(waves, 1.8, 1, 14) == pytest.approx(1.18, abs=0.005)
+
+
+def test_access_read_past_the_grid_fails():
+    waves = coarsened(synthetic_corner_read(), readcycle.edge_ns(1) + 0.9, 0.1)
+    with pytest.raises(ReadFailed, match="cycle 2: DOUT[0-7] settled .* outside the 50 ps"):
+        cycle_access(waves, 1.8, 1, 14)
+
+
+def test_search_grid_follows_the_process(tmp_path):
+    for process, window in readcycle.FULL_SUPPLY_GRID_WINDOW_NS.items():
+        text = trim_bench.search_deck(".temp 27\n.param vdd=1.8\n", tmp_path / "cells.spice", tmp_path / "search.txt", process)
+        edge = readcycle.edge_ns(WARMUP)
+        times = [time for time, _ in pwl_corners(text, "Vgrid") if edge <= time < edge + 2.0]
+        assert times[-1] - edge == pytest.approx(window)
+    with pytest.raises(RuntimeError, match="xx"):
+        readcycle.grid_window_ns("xx", 1.8)
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.79])
+def test_grid_below_full_supply_runs_longest(vdd):
+    assert readcycle.grid_window_ns("ff", vdd) == readcycle.GRID_WINDOW_NS
+    assert readcycle.grid_window_ns("ff", 1.98) == readcycle.FULL_SUPPLY_GRID_WINDOW_NS["ff"]

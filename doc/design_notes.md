@@ -1,7 +1,69 @@
 # Design notes
 
-Each note records a design failure met while bringing up the design, with its cause and the fix. The notes of the read-energy work come first, then those of the retimed sense path and the drawn replica core. Reads named 'in a scratch folder' were one read of row 15 at the corner, on the tree of that moment. The energy figures of each step are in the document 'Read energy by block'.
+Each note records a design failure met while bringing up the design, with its cause and the fix. The notes on the cost of a run come first, then those of the read-energy work, the retimed sense path and the drawn replica core. Reads named 'in a scratch folder' were one read of row 15 at the corner, on the tree of that moment. The energy figures of each step are in the document 'Read energy by block'.
 
+
+## Where a run's time went
+
+The read-energy design's CI run spent 227 CPU-minutes in simulation, 151 of them in the 35 trim runs. We profiled one pattern run and one trim run at tt on that design with ngspice's accounting: `signoff sim` on a copy of signoff/sram16x8.toml whose spice options added `acct`, with `--corner tt --samples 0`, and then each deck of the runs again by ngspice alone with `rusage all` before its `quit`, since a control block that ends in `quit` prints no accounting. The write and model benches were profiled the same way. All of them ran with Sparse, the default solver.
+
+| Deck at tt | Timepoints | Rejected | Newton iterations | Analysis (s) | Device load (s) | Factor (s) | Solve (s) |
+|---|---|---|---|---|---|---|---|
+| Pattern, 65 cycles | 9,396 | 706 | 38,742 | 418.0 | 263.4 | 87.2 | 33.4 |
+| Trim search, nine reads | 5,116 | 43 | 16,360 | 175.7 | 106.1 | 35.9 | 14.7 |
+| Trim corner read, two reads | 1,293 | 8 | 4,214 | 47.0 | 28.1 | 9.4 | 4.1 |
+| Write, one cycle | 918 | 0 | 3,010 with KLU | 113.0 | | | |
+| Model bench's read path, eight reads | 7,084 | 33 | 20,822 | 41.4 | 28.1 | 4.7 | 2.5 |
+
+The whole macro is 10,631 equations, and a timepoint of it took about 34 ms, of which the devices' load took 60%, the LU factor 20% and the solve 8%. The extracted replica core adds 128 capacitors, which cost nothing next to the kit's transistors. Each deck spent about 6 s before its first timepoint, 5 s of it expanding subcircuits. The read decks start from the presets with `uic`, and the 4 ns before the first edge, the first of them under reset, took 106 timepoints. The pattern deck's initial operating point took 9 s, but the write deck's took 79 of its 113 s, because it starts with reset high and precharge on, and Sparse factored the matrix at every gmin step.
+
+Most timepoints were forced. In the search deck the 10 ps grid through 0.9 ns after each of the eight read edges held 3,207 of the 5,072 accepted timepoints, 4.4 for each 10 ps. After every breakpoint ngspice cuts the step to a tenth of the gap and restarts at first order, so each 10 ps took steps of about 1, 2, 4 and 3 ps. The rest of each 10 ns cycle took about 205 timepoints, nearly all at the 50 ps largest step, while nothing moved. The pattern deck took 100 to 150 timepoints a cycle at its 0.1 ns largest step. Every deck also kept every vector of the macro at every timepoint, which took the pattern run from 1.6 to 1.95 GB.
+
+## What each cut did
+
+Each cut was judged on the same deck before and after it, with the figures that it could move. The reads were the trim bench's decks on CI's dies (the nominal die at tt and ss_cold, and ff_hot sample 3), each run in a scratch folder by ngspice alone, often beside other runs, so the times compare within a row.
+
+| Cut | Deck | Before | After | Figures |
+|---|---|---|---|---|
+| KLU in place of Sparse | search at tt | 175.7 s | 142.6 s | splits and TRIM_OK at every code equal to 0.01 mV |
+| KLU in place of Sparse | write at tt | 113.0 s, 79 s of it the operating point | 29.0 s, 7 s | write_ns 0.05882 ns, precharge margin 0.4745 ns, both equal |
+| KLU and saving only what the figures read | pattern at tt | 418.0 s | 260.3 s | correct_bits 256, hold margin 0.2685 ns, WLEN margin 3.742 ns, all equal |
+| 0.5 ns largest step outside the grids | search at tt, Sparse | 5,116 timepoints, 175.7 s | 3,937, 165.1 s | splits within 0.25 mV |
+| Search grid ending 0.7 ns after the edge, with the two cuts above | search at tt | 5,116, 175.7 s | 3,232, 90.4 s | splits within 0.25 mV |
+| KLU, 0.5 ns largest step and a 50 ps grid from 0.9 to 1.7 ns | corner read at ss_cold, code 4 | 1,284 timepoints, 58.2 s | 1,113, 31.8 s | access 1.3013 and 1.2960 ns, split 495.63 and 496.02 mV |
+| 10 ps grid to 0.9 ns and 50 ps to 1.7 ns, from 10 ps to 1.8 ns, with KLU | model bench's path at tt | 7,084, 41.4 s | 4,358, 25.1 s | stage times within 0.1 ps, slope 7559.9 and 7559.4 mV/ns |
+| All three, with a 0.5 ns largest step and a 20 ps grid through the margins | pattern at tt | 418.0 s | 187.0 s | hold margin 0.2685 and 0.2761 ns, WLEN margin 3.742 and 3.806 ns |
+| A 50 ps grid through the first nanosecond under reset, with the cuts above | corner read at ff_hot, sample 3, code 3 | 1,111 timepoints, first read 128.13 mV | 1,178, 129.51 mV | the old deck read 129.39 mV and a 5 ps largest step 129.38 mV |
+| Search grid ending about 0.1 ns after the latest sense enable of each process, 0.6 ns at tt in place of 0.7 ns | search at tt, with the grid through the first nanosecond | 3,305 timepoints | 2,871 | splits within 0.14 mV, test splits within 0.2 mV, TRIM_OK equal |
+| Truncation tolerance trtol=20 in the pattern deck alone | pattern at tt, the two runs side by side | 6,493 timepoints, 761 rejected, 244.1 s | 4,571, 107 rejected, 190.4 s | correct_bits 256, hold margin 0.27615 and 0.27629 ns, WLEN margin 3.8055 ns in both |
+
+At the trim's 1.8 V and 27 C, sense enable fired at most 0.42 ns after the edge on the ff process, 0.50 ns on tt, sf and fs, and 0.61 ns on ss, over the nominal die and five dies with mismatch of each (the trim bench at every corner). The search grid ends 0.55, 0.6 and 0.7 ns after the edge on those processes, and the ratio bench's reads at 1.8 V and 27 C take the same windows. Past sense enable the step matters little: with 10 ps to 0.5 ns and 20 ps on to 0.7 ns the splits and TRIM_OK at tt were equal to 0.02 mV. Sense enable fired sooner at 1.98 V and 105 C than at 1.8 V and 27 C on both fast processes (0.37 against 0.42 ns on ff, 0.43 against 0.50 ns on sf), so every read at 1.8 V or more takes the window of its process, and the reads below 1.8 V keep 0.9 ns, since sense enable fired up to 0.72 ns after the edge at ss_cold. A split is read only where the step from the edge to sense enable stayed within the grid's 10 ps, and an access only where it stayed within 50 ps to the last DOUT bit's band, otherwise the read fails.
+
+The first read after the start from the presets also needs its steps. Every node but the presets starts at 0 V, and with the 0.5 ns largest step through the first nanosecond under reset the first read of ff_hot sample 3 split 1.25 mV less than the old deck and the 5 ps reference, while its second read agreed. A 50 ps grid through that nanosecond alone mends it, and one from 1 to 4 ns alone does not.
+
+The access and the margins moved more than the splits, because the old steps were too coarse for them. The corner read at ss_cold and code 3, the nominal die's code there, gave 1.2873 ns before and 1.2778 ns after, and a reference run with a 5 ps largest step throughout gave 1.2761 ns, so the old 50 ps step read 11 ps late and the new grid 1.7 ps late. At code 4 the reference gave 1.2942 ns, and the 0.5 ns largest step without the access grid read 1.3123 ns. The model bench's agreement at ss_cold moved with the transistor access, from 1.884% to 1.095%. The pattern's margins against a 10 ps grid through both windows (0.2764 and 3.806 ns at tt with a 0.5 ns and with a 0.1 ns largest step) show that the old 0.1 ns step read the hold margin 8 ps low and the WLEN margin 65 ps low, and that a 0.5 ns step without the grid read them 33 ps low and 48 ps low.
+
+## Cuts that did not hold the split
+
+The split is a race of the replica path against the row, and a picosecond of it is worth up to 8 mV, so these were not kept. Each was the search deck at tt with KLU and the 0.5 ns largest step, against the 10 ps grid from the edge to 0.7 ns, whose splits a 5 ps grid had matched within 0.5 mV. A row that names other settings was compared with the same deck under them.
+
+| Attempt | Timepoints | Splits against the 10 ps grid |
+|---|---|---|
+| 20 ps grid, with Sparse and the 50 ps largest step, against the 10 ps grid of that deck | 3,533 | -1.7 to +2.5 mV |
+| 15 ps grid | 2,426 | -1.8 to +1.1 mV |
+| Grid from 0.1 ns after the edge | 2,883 | -0.3 to +1.0 mV |
+| Grid from 0.15 ns after the edge | 2,716 | +18 to +22 mV |
+| 20 ps to 0.3 ns, then 10 ps, with the grid through the first nanosecond | 2,795 | +0.7 to +1.5 mV |
+| 10 ps to 0.3 ns, then 20 ps | 2,597 | -3.1 to +1.3 mV, test split up to +2.8 mV |
+| 10 ps to 0.5 ns and nothing after, on tt, whose latest sense enable came at 0.49 ns | 2,637 | code 7 +0.31 mV, test split +0.72 mV |
+| No grid, trtol=1 in place of 7, with Sparse and the 50 ps largest step | 3,087 | -3.4 to -15.9 mV |
+| Truncation tolerance trtol=20 in place of 7, against the same deck with 7 | 2,758 | +1.0 to +1.1 mV, test split +0.85 to +1.0 mV |
+| Device bypass (bypass=1), grid to 0.65 ns, against the same deck without it | 3,048 | -0.5 to -1.8 mV, test split up to +2.1 mV |
+| An XSPICE square source whose edges set temporary breakpoints every 5 ps, in place of the grid | 4,860 | +0.4 to +4.4 mV |
+| A sine of 40 ps period across a 1 pF capacitor through each window, whose truncation error holds the step, in place of the grid | 2,421, 543 of them rejected | -0.3 to +1.1 mV, test split up to +1.3 mV |
+| The same with a 20 ps period | 3,884, 998 of them rejected | -0.4 to +0.4 mV |
+
+The grid from 0.15 ns shows where the race is decided: the clock buffers and the fork of the replica and row paths switch in the first 150 ps after the edge. The square source's temporary breakpoints avoid the cut to a tenth of the gap, but every step then runs at first order, and 943 steps were rejected. The sine holds the step without breakpoints and at second order, and a 5 ps largest step throughout had matched the grid within 0.2 mV, but the step control overshot the sine and threw away a quarter of its steps, so the period that held the split cost more than the grid. Starting the write deck under reset so that its operating point would be easier made that operating point slower (37 s against 29 s with KLU), and the write figures did not move, so it was not kept either.
 
 ## Dies with mismatch trimmed too low on the eight-cell replica
 
