@@ -5,8 +5,9 @@ import pathlib
 import subprocess
 import sys
 
-from readcycle import (ACCESS_GRID_PS, BITS, EDGE_NS, GRID_PS, MAX_STEP_NS, PERIOD_NS, RESET_NS, ROOT, ROWS, TRIM_STEP_NS,
-                       ReadFailed, edge_ns, largest_step, simulate, stepped, stored, timepoint_grid, two_reads)
+from readcycle import (ACCESS_GRID_NS, ACCESS_GRID_PS, BITS, EDGE_NS, GRID_PS, GRID_WINDOW_NS, MAX_STEP_NS, PERIOD_NS,
+                       RESET_NS, ROOT, ROWS, TRIM_STEP_NS, WIDE_ACCESS_GRID_NS, WIDE_GRID_WINDOW_NS, OffGrid, ReadFailed,
+                       edge_ns, largest_step, simulate, stepped, stored, timepoint_grid, two_reads)
 
 from sram.model import (
     CODES,
@@ -49,7 +50,7 @@ def preset(row, column):
     return f"v(q_r{row}_c{column})={{{stored(row, column)}*vdd}} v(qb_r{row}_c{column})={{{1 - stored(row, column)}*vdd}}"
 
 
-def path_deck(header, netlist, waves):
+def path_deck(header, netlist, waves, window_ns=GRID_WINDOW_NS, access_ns=ACCESS_GRID_NS):
     """The read path at each code in turn: control, rows 14 and 15, the replica and two full columns."""
     top = (ROOT / "netlist/sram16x8.spice").read_text()
     array = (ROOT / "netlist/array.spice").read_text()
@@ -95,7 +96,7 @@ def path_deck(header, netlist, waves):
     ics += [f"v(xcolumn{c}.xlatch.set)={{{1 - stored(READ_ROWS[0], c)}*vdd}} "
             f"v(xcolumn{c}.xlatch.reset)={{{stored(READ_ROWS[0], c)}*vdd}}" for c in FULL_COLUMNS]
     lines += [".ic " + line for line in ics]
-    lines.append(timepoint_grid(range(len(CODES)), access=True))
+    lines.append(timepoint_grid(range(len(CODES)), window_ns, access_ns))
     lines += [".control", f"save {' '.join(PROBES)}", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP_NS:g}n {stop:g}n 0 {MAX_STEP_NS:g}n uic",
               f"wrdata {waves} {' '.join(PROBES)}", "rusage all", "quit", ".endc", ".end"]
@@ -118,11 +119,11 @@ def path_stages(waves, vdd):
         stage = read_stages(time, named, vdd, code, start, stop, {c: stored(row, c) for c in FULL_COLUMNS})
         # The stage times are read only where the timepoint grids hold the step.
         if largest_step(time, stage.clk, stage.clk + stage.sense_enable) > GRID_PS * 1.001e-12:
-            raise ModelError(f"code {code}: sense enable fired {stage.sense_enable * 1e9:.3f} ns after the edge, "
-                             f"outside the {GRID_PS} ps timepoint grid")
+            raise OffGrid(f"code {code}: sense enable fired {stage.sense_enable * 1e9:.3f} ns after the edge, "
+                          f"outside the {GRID_PS} ps timepoint grid")
         if largest_step(time, stage.clk, stage.clk + stage.dout) > ACCESS_GRID_PS * 1.001e-12:
-            raise ModelError(f"code {code}: DOUT settled {stage.dout * 1e9:.3f} ns after the edge, "
-                             f"outside the {ACCESS_GRID_PS} ps timepoint grid")
+            raise OffGrid(f"code {code}: DOUT settled {stage.dout * 1e9:.3f} ns after the edge, "
+                          f"outside the {ACCESS_GRID_PS} ps timepoint grid")
         stages.append(stage)
     return stages
 
@@ -197,7 +198,13 @@ def main():
     # block run of the read path at the eight codes
     waves = folder / "path.txt"
     simulate(folder, "path", path_deck(header, netlist, waves))
-    stages = path_stages(waves, vdd)
+    try:
+        stages = path_stages(waves, vdd)
+    except OffGrid as error:
+        print(f"path: {error}; read again on the wide grids")
+        waves = folder / "path_wide.txt"
+        simulate(folder, "path_wide", path_deck(header, netlist, waves, WIDE_GRID_WINDOW_NS, WIDE_ACCESS_GRID_NS))
+        stages = path_stages(waves, vdd)
     slope, start = bitline_line([stage.sense_enable for stage in stages], [stage.split for stage in stages])
     parameters = model_parameters(stages, slope, start)
     for name, value in parameters.items():

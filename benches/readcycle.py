@@ -41,6 +41,11 @@ ACCESS_GRID_NS = 1.7
 # nanosecond under reset is stepped. With the largest step alone there the first read's
 # split at ff_hot came 1.25 mV low against a 5 ps step, and within 0.15 mV with this grid.
 START_GRID_PS = 50
+# A read whose sense enable or DOUT falls past these grids, as on a slow die or under a
+# planted fault, is simulated again with the fine grid through 1.5 ns and the access grid
+# through the specification's 4 ns, so that it is judged by its figure.
+WIDE_GRID_WINDOW_NS = 1.5
+WIDE_ACCESS_GRID_NS = 4.0
 # TRIM steps this long after CLK falls, once precharge is on, so RBL and the trim
 # plates settle for about 4 ns before the next edge.
 TRIM_STEP_NS = 1.0
@@ -94,16 +99,16 @@ def edge_ns(cycle):
     return FIRST_EDGE_NS + cycle * PERIOD_NS
 
 
-def timepoint_grid(cycles, window_ns=GRID_WINDOW_NS, access=False):
+def timepoint_grid(cycles, window_ns=GRID_WINDOW_NS, access_ns=None):
     """A source whose corners force a timepoint every START_GRID_PS under reset, every GRID_PS
-    through the reads of the cycles given, and with access every ACCESS_GRID_PS after that
-    until ACCESS_GRID_NS."""
+    through window_ns after the edges of the cycles given, and every ACCESS_GRID_PS after
+    that until access_ns, if given."""
     times = list(range(START_GRID_PS, round(RESET_NS * 1000) + 1, START_GRID_PS))
     for n in cycles:
         edge_ps = round(edge_ns(n) * 1000)
         read = [edge_ps + k * GRID_PS for k in range(round(window_ns * 1000 / GRID_PS) + 1)]
-        if access:
-            read += range(read[-1] + ACCESS_GRID_PS, edge_ps + round(ACCESS_GRID_NS * 1000) + 1, ACCESS_GRID_PS)
+        if access_ns:
+            read += range(read[-1] + ACCESS_GRID_PS, edge_ps + round(access_ns * 1000) + 1, ACCESS_GRID_PS)
         times += read
     corners = [f"{time}p {k % 2}m" for k, time in enumerate(times)]
     rows = [" ".join(corners[k:k + 16]) for k in range(0, len(corners), 16)]
@@ -122,7 +127,7 @@ def stepped(levels, after_edge_ns):
 
 
 def read_deck(header_text, netlist, reads, waveforms, access=True, warmup=0, extra="", test=False, probes=(),
-              window_ns=GRID_WINDOW_NS):
+              window_ns=GRID_WINDOW_NS, access_ns=ACCESS_GRID_NS):
     """Deck reading one Read a cycle. Without access it stops once the last cycle has sensed.
 
     With test, the pin TEST is high and the test column and TRIM_OK are saved too, and
@@ -165,7 +170,7 @@ def read_deck(header_text, netlist, reads, waveforms, access=True, warmup=0, ext
     lines += [".ic " + line for line in presets]
     # With the .tran step alone the solver crossed a bitline edge in one 47 ps step,
     # and the split read between the points came out 40 to 150 mV off.
-    lines.append(timepoint_grid(range(warmup, len(reads)), window_ns, access))
+    lines.append(timepoint_grid(range(warmup, len(reads)), window_ns, access_ns if access else None))
     probes = PROBES + (TEST_PROBES if test else []) + list(probes)
     # Start from the presets with every other node at 0 V (uic) and settle under reset
     # before the first edge. The operating point with the presets took from 1.5 to over
@@ -176,11 +181,12 @@ def read_deck(header_text, netlist, reads, waveforms, access=True, warmup=0, ext
     return "\n".join(lines) + "\n"
 
 
-def deck(header_text, netlist, code, cycles, waveforms, extra="", probes=(), window_ns=GRID_WINDOW_NS):
+def deck(header_text, netlist, code, cycles, waveforms, extra="", probes=(), window_ns=GRID_WINDOW_NS,
+         access_ns=ACCESS_GRID_NS):
     """One read of row 15 at code, or two with row 14 after it and the access of both."""
     reads = [Read(row, code) for row in READ_ROWS[:cycles]]
     return read_deck(header_text, netlist, reads, waveforms, access=cycles > 1, extra=extra, probes=probes,
-                     window_ns=window_ns)
+                     window_ns=window_ns, access_ns=access_ns)
 
 
 def simulate(folder, name, text):
@@ -196,6 +202,10 @@ def simulate(folder, name, text):
 
 class ReadFailed(Exception):
     """The circuit did not complete a read: sense enable never fired, or a DOUT bit never settled."""
+
+
+class OffGrid(ReadFailed):
+    """Sense enable or DOUT fell where the timepoint grids did not hold the step."""
 
 
 def read_waves(waveforms, test=False):
@@ -231,8 +241,8 @@ def _cycle_split(waves, vdd, cycle, pairs):
     # One picosecond of the race is worth up to 8 mV, so the split is read only on the grid.
     edge = edge_ns(cycle) * 1e-9
     if largest_step(time, edge, split.time) > GRID_PS * 1.001e-12:
-        raise ReadFailed(f"cycle {cycle + 1}: sense enable fired {(split.time - edge) * 1e9:.3f} ns after the edge, "
-                         f"outside the {GRID_PS} ps timepoint grid")
+        raise OffGrid(f"cycle {cycle + 1}: sense enable fired {(split.time - edge) * 1e9:.3f} ns after the edge, "
+                      f"outside the {GRID_PS} ps timepoint grid")
     return split.split * 1e3
 
 
@@ -271,8 +281,8 @@ def cycle_access(waves, vdd, cycle, row):
         raise ReadFailed(f"cycle {cycle + 1}: {error}") from None
     settled = found.clock_time + found.access
     if largest_step(time, found.clock_time, settled) > ACCESS_GRID_PS * 1.001e-12:
-        raise ReadFailed(f"cycle {cycle + 1}: {found.bit} settled {found.access * 1e9:.3f} ns after the edge, "
-                         f"outside the {ACCESS_GRID_PS} ps timepoint grid")
+        raise OffGrid(f"cycle {cycle + 1}: {found.bit} settled {found.access * 1e9:.3f} ns after the edge, "
+                      f"outside the {ACCESS_GRID_PS} ps timepoint grid")
     return found.access * 1e9
 
 
@@ -288,4 +298,11 @@ def two_reads(folder, name, header_text, netlist, vdd, code, process):
     """(least split in mV, greatest access in ns) of rows 15 and 14 read at code, with TEST low."""
     waves = pathlib.Path(folder) / f"{name}.txt"
     simulate(folder, name, deck(header_text, netlist, code, 2, waves, window_ns=grid_window_ns(process, vdd)))
+    try:
+        return measure(waves, vdd, 2)
+    except OffGrid as error:
+        print(f"{name}: {error}; read again on the wide grids")
+    waves = pathlib.Path(folder) / f"{name}_wide.txt"
+    simulate(folder, f"{name}_wide", deck(header_text, netlist, code, 2, waves, window_ns=WIDE_GRID_WINDOW_NS,
+                                          access_ns=WIDE_ACCESS_GRID_NS))
     return measure(waves, vdd, 2)

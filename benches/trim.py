@@ -4,8 +4,8 @@ import os
 import pathlib
 import sys
 
-from readcycle import (Read, ReadFailed, cycle_split, cycle_test_split, cycle_trim_ok, grid_window_ns, header_at, read_deck,
-                       read_waves, simulate, two_reads)
+from readcycle import (WIDE_GRID_WINDOW_NS, OffGrid, Read, ReadFailed, cycle_split, cycle_test_split, cycle_trim_ok,
+                       grid_window_ns, header_at, read_deck, read_waves, simulate, two_reads)
 
 from sram.trim import CODES, TARGET_MV, Trim, TrimError, search_code, search_pin
 
@@ -18,9 +18,28 @@ WARMUP = 1
 SEARCH_READS = (Read(SEARCH_ROW, CODES[0]),) * WARMUP + tuple(Read(SEARCH_ROW, code) for code in CODES)
 
 
-def search_deck(header, netlist, waves, process):
-    return read_deck(header, netlist, SEARCH_READS, waves, access=False, warmup=WARMUP, test=True,
-                     window_ns=grid_window_ns(process, SEARCH_VDD))
+def search_deck(header, netlist, waves, window_ns):
+    return read_deck(header, netlist, SEARCH_READS, waves, access=False, warmup=WARMUP, test=True, window_ns=window_ns)
+
+
+def read_search(folder, name, header, netlist, window_ns):
+    """(data split in mV, test split in mV, TRIM_OK or a failure) at each code, from one deck in test mode.
+
+    Raises OffGrid for a read that fell past the grid.
+    """
+    waves = folder / f"{name}.txt"
+    simulate(folder, name, search_deck(header, netlist, waves, window_ns))
+    table = read_waves(waves, test=True)
+    found = []
+    for cycle, read in enumerate(SEARCH_READS[WARMUP:], start=WARMUP):
+        try:
+            found.append((cycle_split(table, SEARCH_VDD, cycle, read.row), cycle_test_split(table, SEARCH_VDD, cycle),
+                          cycle_trim_ok(table, SEARCH_VDD, cycle)))
+        except OffGrid:
+            raise
+        except ReadFailed as error:
+            found.append(error)
+    return found
 
 
 def search_reads(folder, header, netlist, process):
@@ -28,25 +47,23 @@ def search_reads(folder, header, netlist, process):
 
     A cycle that did not read gives None in all three.
     """
-    waves = folder / "search.txt"
-    simulate(folder, "search", search_deck(header, netlist, waves, process))
-    table = read_waves(waves, test=True)
+    try:
+        found = read_search(folder, "search", header, netlist, grid_window_ns(process, SEARCH_VDD))
+    except OffGrid as error:
+        print(f"search: {error}; read again on the wide grid")
+        found = read_search(folder, "search_wide", header, netlist, WIDE_GRID_WINDOW_NS)
     splits, test_splits, passes = [], [], []
-    for cycle, read in enumerate(SEARCH_READS[WARMUP:], start=WARMUP):
-        try:
-            split = cycle_split(table, SEARCH_VDD, cycle, read.row)
-            test_split = cycle_test_split(table, SEARCH_VDD, cycle)
-            trim_ok = cycle_trim_ok(table, SEARCH_VDD, cycle)
-        except ReadFailed as error:
-            print(f"search read failed at code {read.code}: {error}")
-            split = test_split = trim_ok = None
+    for code, read in zip(CODES, found):
+        if isinstance(read, ReadFailed):
+            print(f"search read failed at code {code}: {read}")
+            read = (None, None, None)
         else:
-            print(f"search_split_code{read.code}_mv = {split:.2f}")
-            print(f"search_test_split_code{read.code}_mv = {test_split:.2f}")
-            print(f"search_trim_ok_code{read.code} = {int(trim_ok)}")
-        splits.append(split)
-        test_splits.append(test_split)
-        passes.append(trim_ok)
+            print(f"search_split_code{code}_mv = {read[0]:.2f}")
+            print(f"search_test_split_code{code}_mv = {read[1]:.2f}")
+            print(f"search_trim_ok_code{code} = {int(read[2])}")
+        splits.append(read[0])
+        test_splits.append(read[1])
+        passes.append(read[2])
     return splits, test_splits, passes
 
 

@@ -229,7 +229,8 @@ def pwl_corners(text, name):
 @pytest.fixture(scope="module")
 def search_text(tmp_path_factory):
     folder = tmp_path_factory.mktemp("search")
-    return trim_bench.search_deck(".temp 27\n.param vdd=1.8\n", folder / "cells.spice", folder / "search.txt", "tt")
+    return trim_bench.search_deck(".temp 27\n.param vdd=1.8\n", folder / "cells.spice", folder / "search.txt",
+                                  readcycle.grid_window_ns("tt", 1.8))
 
 
 def test_search_reads_every_code_after_warmup():
@@ -471,7 +472,8 @@ def test_access_read_past_the_grid_fails():
 
 def test_search_grid_follows_the_process(tmp_path):
     for process, window in readcycle.FULL_SUPPLY_GRID_WINDOW_NS.items():
-        text = trim_bench.search_deck(".temp 27\n.param vdd=1.8\n", tmp_path / "cells.spice", tmp_path / "search.txt", process)
+        text = trim_bench.search_deck(".temp 27\n.param vdd=1.8\n", tmp_path / "cells.spice", tmp_path / "search.txt",
+                                      readcycle.grid_window_ns(process, 1.8))
         edge = readcycle.edge_ns(WARMUP)
         times = [time for time, _ in pwl_corners(text, "Vgrid") if edge <= time < edge + 2.0]
         assert times[-1] - edge == pytest.approx(window)
@@ -483,3 +485,52 @@ def test_search_grid_follows_the_process(tmp_path):
 def test_grid_below_full_supply_runs_longest(vdd):
     assert readcycle.grid_window_ns("ff", vdd) == readcycle.GRID_WINDOW_NS
     assert readcycle.grid_window_ns("ff", 1.98) == readcycle.FULL_SUPPLY_GRID_WINDOW_NS["ff"]
+
+
+# Reads that fall past the grids are simulated again on the wide grids
+
+def test_search_off_the_grid_is_read_again_on_the_wide_grid(monkeypatch, tmp_path, capsys):
+    windows = []
+
+    def read_search(folder, name, header, netlist, window_ns):
+        windows.append((name, window_ns))
+        if name == "search":
+            raise readcycle.OffGrid("cycle 9: sense enable fired 0.650 ns after the edge, outside the 10 ps timepoint grid")
+        return [(100.0 + 30 * code, 90.0 + 30 * code, code >= 4) for code in CODES]
+
+    monkeypatch.setattr(trim_bench, "read_search", read_search)
+    splits, test_splits, passes = trim_bench.search_reads(tmp_path, "* header", "cells.spice", "tt")
+    assert windows == [("search", readcycle.grid_window_ns("tt", 1.8)), ("search_wide", readcycle.WIDE_GRID_WINDOW_NS)]
+    assert splits == [100.0 + 30 * code for code in CODES]
+    assert passes == [code >= 4 for code in CODES]
+    assert "read again on the wide grid" in capsys.readouterr().out
+
+
+def test_corner_read_off_the_grid_is_read_again_on_the_wide_grids(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(readcycle, "simulate", lambda folder, name, text: decks.append((name, text)))
+    results = iter([readcycle.OffGrid("cycle 2: DOUT3 settled 1.863 ns after the edge, outside the 50 ps timepoint grid"),
+                    (250.0, 1.863)])
+
+    def measure(waves, vdd, cycles):
+        result = next(results)
+        if isinstance(result, Exception):
+            raise result
+        return result
+
+    monkeypatch.setattr(readcycle, "measure", measure)
+    assert readcycle.two_reads(tmp_path, "corner_read", ".param vdd=1.8\n", "cells.spice", 1.8, 3, "ss") == (250.0, 1.863)
+    assert [name for name, _ in decks] == ["corner_read", "corner_read_wide"]
+    last = max(time for time, _ in pwl_corners(decks[1][1], "Vgrid"))
+    assert last == pytest.approx(readcycle.edge_ns(1) + readcycle.WIDE_ACCESS_GRID_NS)
+
+
+def test_a_read_off_the_wide_grids_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(readcycle, "simulate", lambda folder, name, text: None)
+
+    def measure(waves, vdd, cycles):
+        raise readcycle.OffGrid("cycle 1: sense enable fired 1.700 ns after the edge, outside the 10 ps timepoint grid")
+
+    monkeypatch.setattr(readcycle, "measure", measure)
+    with pytest.raises(ReadFailed, match="1.700 ns"):
+        readcycle.two_reads(tmp_path, "corner_read", ".param vdd=1.8\n", "cells.spice", 1.8, 3, "ss")
