@@ -303,8 +303,10 @@ Third round: read energy by structure
        extracted core (design notes, 'Where a run's time went'). KLU, a 0.5 ns largest step
        outside the grids, grids that end about 0.1 ns after the latest sense enable of each
        process, saving only what the figures read, and a looser truncation tolerance in the
-       pattern deck alone cut a read with its grid from about 20 to 10 s and a pattern cycle
-       from 6.4 to 2.9 s at tt, with every figure within its step error of before.
+       pattern deck alone cut a search read at tt from 26 to 9.5 s and a pattern cycle from
+       8.0 to 3.0 s, both trees run side by side, with every figure within the step error
+       of the runs before. CI's simulation fell from 227 to 116.3 CPU-minutes, still over
+       the 100 that the plan sets (signoff/pending).
      - CI time and the CPU-minutes by bench in the README (`make cost`)
    * - T8
      - The threshold's inputs, cell-current sigma and the weakest of 16, move with the cell.

@@ -32,46 +32,46 @@ The datasheet in doc/datasheet.md describes the ports, the operation and the res
 
 ## Results
 
-The figures come from one CI run of `.ci/run` on a clean clone of the commit that built the eight-cell replica core and the read-energy changes, with a copy of shared/ beside it, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml. The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the test column, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. The verdict for replica_core was SIGNOFF PASS (zero DRC errors, an LVS match, its row met at five corners and both of its faults caught). The verdict for sram16x8 was SIGNOFF OPEN: one die with mismatch at ff_hot failed its trim and stands in signoff/pending, every other row is met, the lock matched, and all three planted faults were caught.
+The figures come from one CI run of `.ci/run` on a clean clone of the commit that cut the simulation cost of a run, with a copy of shared/ beside it, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml. The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the test column, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. The verdict for replica_core was SIGNOFF PASS (zero DRC errors, an LVS match, its row met at five corners and both of its faults caught). The verdict for sram16x8 was SIGNOFF OPEN: one die with mismatch at ff_hot failed its trim and stands in signoff/pending, every other row is met, the lock matched, and all three planted faults were caught.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Checkerboard and inverse read back, typical corner | at least 256 bits | 256 bits | tt |
 | Checkerboard and inverse read back, every corner | at least 256 bits | 256 bits | all five corners |
-| Read access, clock to valid DOUT, per-die TRIM_OK code | at most 4 ns | 1.287 ns | ss_cold |
-| Bitline split at sense enable, every die, at its TRIM_OK code | at least 120 mV | 129 mV | ff_hot, sample 3 |
-| Split at one fixed code over its typical value | 0.6 to 1.8 | 0.665 to 1.445 | ff_hot, ss_cold |
+| Read access, clock to valid DOUT, per-die TRIM_OK code | at most 4 ns | 1.278 ns | ss_cold |
+| Bitline split at sense enable, every die, at its TRIM_OK code | at least 120 mV | 129.5 mV | ff_hot, sample 3 |
+| Split at one fixed code over its typical value | 0.6 to 1.8 | 0.664 to 1.448 | ff_hot, ss_cold |
 | Sense-amplifier offset sigma | at most 12 mV | 10.32 mV | ff_hot, 30 samples |
 | Read static noise margin at 1.98 V | at least 150 mV | 378 mV | ff_hot, 105 C |
 | Write time after the wordline's 50% point | at most 1 ns | 0.086 ns | ss_cold |
 | Energy per read cycle at 1.8 V, 27 C, TEST low, code 4 | at most 3 pJ | 2.968 pJ | tt |
-| Real-number model against transistors, access | at most 10% | 1.88% | ss_cold |
+| Real-number model against transistors, access | at most 10% | 1.13% | fs_cold |
 | Logic bench, failed checks | 0 | 0 | Icarus |
 | Reset test, unknown outputs | 0 | 0 | Icarus |
 | Flow, routed DRC, antenna and unrouted nets | 0 | 0 | slow and fast |
 | Flow, worst setup slack, 5% derate | at least 0 ns | 0 ns | slow and fast |
 | Flow, worst hold slack, 5% derate | at least 0 ns | 0.224 ns | slow and fast |
-| Read access at most 3 ns (stretch) | at most 3 ns | 1.287 ns | ss_cold |
-| Split at 1.62 V and -40 C (stretch) | at least 150 mV | 338 mV | fs_cold |
+| Read access at most 3 ns (stretch) | at most 3 ns | 1.278 ns | ss_cold |
+| Split at 1.62 V and -40 C (stretch) | at least 150 mV | 339 mV | fs_cold |
 | Words disturbed by a reset in mid-write (the project's own row) | 0 words | 0 words | tt |
-| Latches closed until the wordline and write enable fall (the project's own row) | at least 0 ns | 0.178 ns | ff_hot |
+| Latches closed until the wordline and write enable fall (the project's own row) | at least 0 ns | 0.193 ns | ff_hot |
 | New data through the write-only data latches before the edge (the project's own row) | at least 0 ns | 0.323 ns | ss_cold |
 | Trim code of the typical die (the project's own row) | 2 to 5 | 4 | tt |
 | Trim code of five dies with mismatch (the project's own row) | 1 to 6 | 3 to 6 | tt |
 | Dies without mismatch that fail their trim (the project's own row) | 0 | 0 | every corner |
 | Dies with mismatch that fail their trim (the project's own row, missed, pending) | 0 | 1 | ff_hot, sample 2 |
-| Test amplifier offset sigma (the project's own row) | at most 10 mV | 9.39 mV | tt, 30 samples |
-| Model access at code 3 within the first cut's worst (the project's own row) | at most 1.39 ns | 1.263 ns | ss_cold |
+| Test amplifier offset sigma (the project's own row) | at most 10 mV | 9.37 mV | tt, 30 samples |
+| Model access at code 3 within the first cut's worst (the project's own row) | at most 1.39 ns | 1.264 ns | ss_cold |
 | Code 7 minus code 0, RWL to SAE, replica_core alone | at least 20 ps | 23.5 ps | ff_hot |
 
-The pattern bench runs with a 100 ps largest step, so the latch margin is resolved more coarsely than the write time, which the write bench reads with 10 ps. The benches also print the timing margins below, from the same run.
+The benches read every figure on timepoints no more than 10 ps apart where it is decided (20 ps for the pattern bench's margins and 50 ps for DOUT's last 10%), and a read that falls past those grids is simulated again on wider ones, so no figure comes from the coarse steps between them. The design notes, 'What each cut did', compare each figure with the runs before. The benches also print the timing margins below, from the same run.
 
 | Margin | Worst | Where |
 |---|---|---|
-| Address decoded before WLEN rises (pattern bench) | 2.94 ns | ss_cold |
+| Address decoded before WLEN rises (pattern bench) | 3.00 ns | ss_cold |
 | Wordline off before precharge turns on (write bench) | 0.354 ns | ff_hot |
 
-The crossings of the specification's ranges outside the five corners are in doc/crossings.md, run before the test column. At 1.62 V and 105 C the split of two dies with mismatch out of ten fell below 120 mV at their TRIM_OK codes (117.8 and 119.4 mV, both ff), which stands in signoff/pending with its run.
+The crossings of the specification's ranges outside the five corners are in doc/crossings.md, run before the test column. At 1.62 V and 105 C the split of two dies with mismatch out of ten falls below 120 mV at their TRIM_OK codes, 73.3 and 108.0 mV on ff dies (`signoff sim signoff/sram16x8.toml trim --corner ff_hot,ss_cold --at vdd=1.62 --at temp=105 --samples 5` on this design), which stands in signoff/pending.
 
 ## Commands
 
@@ -97,6 +97,7 @@ The other targets draw the core, or run what is too long for CI and write its re
 | `make model-sweep` | the model bench and five trim dies at tt, then 1,000 dies through the real-number model | doc/model_sweep.md |
 | `make energy-split` | the energy deck at tt with a source in each block's supply, at the typical die's code | the section 'Current design' of doc/energy_by_block.md |
 | `make flow` | the stock OpenROAD flow of sram_ctrl alone, into build/flow | the flow's reports |
+| `make cost` | ngspice's accounting in the logs of the last `signoff run` of sram16x8, summed by bench | a table on the terminal |
 
 ## Sign-off
 
@@ -104,8 +105,29 @@ The project needs the `signoff` command installed on the machine. It has two con
 
 ## Cost
 
-A whole-macro cycle costs about 7.3 s of one thread at tt on the first cut. With the test column the pattern bench at tt took 13 min 21 s alone on an idle machine, against 11 min 9 s for the tree before the column, and one trim run at tt 4 min 30 s against 3 min 59 s (`signoff sim` on each tree, run side by side).
+The CI run above took 17 min 31 s on 8 cores, of which sram16x8's spec check took 935 s and its faults 97 s, and replica_core's whole run under a minute. Its simulation took 116.3 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). The CI run before it, of the same reads on the commit before the wide grids, which failed its faults check (design notes, 'A planted fault fell past the access grid'), took 106.7 CPU-minutes, so the figure moves by about a tenth between runs of one tree. The read-energy design's CI run took 31.5 minutes alone on 8 cores and 227 CPU-minutes of simulation, from its run folders' times.
 
-The CI run above took 29 min 7 s on 8 cores, of which the spec check took 1638 s and the faults 94 s. The sweep and model runs of `make plots` shared the machine with it for its first 11 minutes, so the time is an upper bound. The runs before it took 41 min 33 s and 44 min 46 s, with the faults at 675 s and 663 s, because replica_storage_wrong_rail reran the trim bench at five corners. That fault is now aimed at the replica core's own trim_span row and took 5 s of replica_core's run. The budget is about 30 minutes.
+| Bench | Runs | Before (CPU-minutes) | After (CPU-minutes) |
+|---|---|---|---|
+| trim | 35 | 151 | 76.1 |
+| pattern | 5 | 41 | 19.1 |
+| model | 5 | 9 | 6.4 |
+| ratio | 5 | 8 | 5.0 |
+| write | 5 | 11 | 4.2 |
+| offset, test_offset, snm, energy, latch_setup and reset | 189 | 7 | 5.5 |
+| Total | 244 | 227 | 116.3 |
+
+That is still over the 100 CPU-minutes that the plan sets before the hot low-supply row is added, and it stands in signoff/pending. On 2 cores the simulation alone would take about an hour. The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
+
+A whole-macro cycle at tt, with both trees run side by side on the same machine (`signoff sim signoff/sram16x8.toml pattern trim --corner tt --samples 0` on each), cost these times of one thread. The tree before prints no accounting, so its times come from when each deck was written and its log closed.
+
+| Run at tt | Before (s) | After (s) |
+|---|---|---|
+| Pattern, 65 cycles | 522 | 196 |
+| Pattern, one write or read cycle | 8.0 | 3.0 |
+| Trim search, nine reads at 1.8 V and 27 C | 236 | 85 |
+| Trim corner read, two reads | 62 | 31 |
+
+The first cut's cycle cost about 7.3 s. The sweeps that need longer than CI allows stay make targets with their recorded results (`make plots`, `make crossings`, `make threshold`, `make repeat-read`, `make model-sweep` and `make energy-split`).
 
 Read energy by block at tt, before and after each change, is in the document 'Read energy by block' (`make energy-split`).

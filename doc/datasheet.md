@@ -121,26 +121,26 @@ The logic bench runs sram_ctrl inside the real-number model in Icarus. It writes
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` on a clean clone of the commit that built the eight-cell replica core and the read-energy changes, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml (the README names it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
+The figures below come from one CI run, `.ci/run` on a clean clone of the commit that cut the simulation cost of a run, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml (the README names it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
 
 | Parameter | tt | ss_cold | ff_hot | fs_cold | sf_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to valid DOUT (ns) | 0.854 | 1.287 | 0.654 | 1.046 | 0.753 | at most 4 | transistors, trim bench |
-| Split at SAE, least of five dies with mismatch (mV) | 197 | 280 | 129 | 234 | 182 | at least 120 | transistors, trim bench |
-| Split at SAE, die without mismatch (mV) | 349 | 400 | 230 | 338 | 286 | | transistors, trim bench |
+| Read access, CLK to valid DOUT (ns) | 0.855 | 1.278 | 0.655 | 1.041 | 0.754 | at most 4 | transistors, trim bench |
+| Split at SAE, least of five dies with mismatch (mV) | 197 | 281 | 130 | 235 | 183 | at least 120 | transistors, trim bench |
+| Split at SAE, die without mismatch (mV) | 350 | 401 | 230 | 339 | 285 | | transistors, trim bench |
 | TRIM_OK code, die without mismatch | 4 | 3 | 4 | 4 | 3 | | transistors, trim bench |
 | TRIM_OK codes, five dies with mismatch | 3 to 6 | 3 to 5 | 3 to 7 | 4 to 7 | 2 to 5 | | transistors, trim bench |
 | Code from the split, die without mismatch | 1 | 1 | 2 | 2 | 0 | | transistors, trim bench |
-| Split at code 3 over its tt value | 1 | 1.445 | 0.665 | 0.965 | 1.031 | 0.6 to 1.8 | transistors, ratio bench |
+| Split at code 3 over its tt value | 1 | 1.448 | 0.664 | 0.967 | 1.031 | 0.6 to 1.8 | transistors, ratio bench |
 | Write, storage nodes cross after the wordline's 50% point (ns) | 0.059 | 0.086 | 0.047 | 0.082 | 0.047 | at most 1 | transistors, write bench |
 | Sense-amplifier offset sigma, 30 samples (mV) | | | 10.32 (worst) | | | at most 12 | schematic, offset bench |
 | Checkerboard and inverse read back (bits) | 256 | 256 | 256 | 256 | 256 | 256 | transistors, pattern bench |
-| Latch hold margin (ns) | 0.269 | 0.465 | 0.178 | 0.326 | 0.233 | at least 0 | transistors, pattern bench |
+| Latch hold margin (ns) | 0.276 | 0.479 | 0.193 | 0.345 | 0.240 | at least 0 | transistors, pattern bench |
 | New data at DIN_Q before the edge, write after a read (ns) | 0.592 | 0.323 | 0.691 | 0.477 | 0.655 | at least 0 | transistors, latch_setup bench |
-| Model access at code 3 (ns) | 0.837 | 1.263 | 0.643 | 1.016 | 0.746 | | model, model bench |
-| Transistor access at code 3 (ns) | 0.845 | 1.287 | 0.649 | 1.033 | 0.753 | | transistors, model bench |
-| Model access error (%) | 0.94 | 1.88 | 0.94 | 1.65 | 0.92 | at most 10 | model bench |
-| Model split error (%) | 7.43 | 5.44 | 12.91 | 6.18 | 10.70 | | model bench |
+| Model access at code 3 (ns) | 0.837 | 1.264 | 0.643 | 1.017 | 0.746 | | model, model bench |
+| Transistor access at code 3 (ns) | 0.846 | 1.278 | 0.650 | 1.029 | 0.754 | | transistors, model bench |
+| Model access error (%) | 1.06 | 1.10 | 1.02 | 1.13 | 1.00 | at most 10 | model bench |
+| Model split error (%) | 7.53 | 5.64 | 12.98 | 6.28 | 10.60 | | model bench |
 
 At ff_hot and fs_cold one die with mismatch read at code 7. The ff_hot die (sample 2) met TRIM_OK at no code, so it was flagged and read at code 7, where it split 266 mV. It stands in signoff/pending. The fs_cold die met TRIM_OK at code 7.
 
@@ -150,32 +150,32 @@ The other rows of the same run are single figures.
 |---|---|---|---|---|
 | Energy per read cycle, TEST low, code 4 | 2.968 pJ | tt | at most 3 pJ | transistors, energy bench |
 | Read static noise margin at 1.98 V | 378 mV | ff_hot, 105 C | at least 150 mV | schematic, snm bench |
-| Test amplifier offset sigma, 30 samples | 9.39 mV | tt | at most 10 mV (the project's) | schematic, test_offset bench |
-| Split at 1.62 V and -40 C (stretch) | 338 mV | fs_cold | at least 150 mV | transistors, trim bench |
+| Test amplifier offset sigma, 30 samples | 9.37 mV | tt | at most 10 mV (the project's) | schematic, test_offset bench |
+| Split at 1.62 V and -40 C (stretch) | 339 mV | fs_cold | at least 150 mV | transistors, trim bench |
 | Words disturbed by a reset in mid-write | 0 | tt | 0 (the project's) | transistors, reset bench |
 | Logic bench, failed checks | 0 | Icarus | 0 | model with sram_ctrl, logic bench |
 | Reset test, unknown outputs | 0 | Icarus | 0 | model with sram_ctrl, logic bench |
 | Flow, routed DRC, antenna and unrouted nets | 0 | slow and fast | 0 | OpenROAD, flow bench |
 | Flow, worst setup slack with 5% derate | 0.000 ns | slow and fast | at least 0 | OpenROAD, flow bench |
 | Flow, worst hold slack with 5% derate | 0.224 ns | slow and fast | at least 0 | OpenROAD, flow bench |
-| Model access at code 3 with the first cut's budget | 1.263 ns | ss_cold | at most 1.39 ns (the project's) | model bench |
+| Model access at code 3 with the first cut's budget | 1.264 ns | ss_cold | at most 1.39 ns (the project's) | model bench |
 | Code 7 minus code 0, RWL to SAE, replica_core alone | 23.5 ps | ff_hot | at least 20 ps (the project's) | extracted core |
 
 The worst setup slack of 0 ns sits at a latch's D pin, where the flow lets the latch borrow the time. The specification's sense-amplifier offset row runs 30 samples at every corner, from 8.95 mV to 10.32 mV. The read energy by block is in the document 'Read energy by block'.
 
-At 1.62 V and 105 C, a crossing of the specification's ranges that no corner holds, two of ten dies with mismatch read less than 120 mV at their TRIM_OK codes on the design with 16 replica cells (117.8 and 119.4 mV on ff dies, `signoff sim signoff/sram16x8.toml trim --corner ff_hot,ss_cold --at vdd=1.62 --at temp=105 --samples 5 -j 4`). It was not run again on the eight-cell replica, and it stands in signoff/pending. The planted faults were all caught in the same CI run.
+At 1.62 V and 105 C, a crossing of the specification's ranges that no corner holds, two of ten dies with mismatch read less than 120 mV at their TRIM_OK codes, 73.3 mV (ff sample 3, code 3) and 108.0 mV (ff sample 4, code 4), reading rows 15 and 14 (`signoff sim signoff/sram16x8.toml trim --corner ff_hot,ss_cold --at vdd=1.62 --at temp=105 --samples 5` on this design). It stands in signoff/pending. The planted faults were all caught in the same CI run.
 
 | Fault | Caught by | Figure |
 |---|---|---|
 | access_wider_than_pulldown, cell access wider than its pull-down | read_snm | 102 mV at ff_hot, 105 C |
 | replica_storage_wrong_rail, replica cells tied to the wrong rail in schematic and layout | trim_span of replica_core | no delay at any corner |
-| sense_tail_long_channel, sense tail 1.5 um long | model_access_budget | 1.793 ns at ss_cold |
+| sense_tail_long_channel, sense tail 1.5 um long | model_access_budget | 1.803 ns at ss_cold, read again on the wide grids |
 | write_enable_wrong_phase, write-enable latch open on the wrong phase | logic_bench | 471 failed checks |
 | replica_rbl_label_dropped, RBL label missing in the layout | LVS of replica_core | no port RBL |
 
 ## Curves
 
-The sweep of the trim code at tt (`make plots`, which runs `signoff sim signoff/sram16x8.toml sweep model --corner tt -j 2`) gives the curve below, from the transistors with the extracted replica core, with the model's curve at tt from the same command beside it. Each code is a read of rows 15 and 14, and the split is the lesser of the two reads, the first of which comes straight after start-up, so it sits 28 to 43 mV below the search's curve, which leaves that first read out. The model's split sits 21 to 32 mV below the transistors'.
+The sweep of the trim code at tt (`make plots`, which runs `signoff sim signoff/sram16x8.toml sweep model --corner tt -j 2`, run on the design before the benches' cost was cut, which moved the reads at tt by under 1 mV and 1 ps) gives the curve below, from the transistors with the extracted replica core, with the model's curve at tt from the same command beside it. Each code is a read of rows 15 and 14, and the split is the lesser of the two reads, the first of which comes straight after start-up, so it sits 28 to 43 mV below the search's curve, which leaves that first read out. The model's split sits 21 to 32 mV below the transistors'.
 
 | Code | Split, transistors (mV) | Split, model (mV) | Access, transistors (ns) | Access, model (ns) |
 |---|---|---|---|---|

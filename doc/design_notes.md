@@ -43,6 +43,10 @@ The first read after the start from the presets also needs its steps. Every node
 
 The access and the margins moved more than the splits, because the old steps were too coarse for them. The corner read at ss_cold and code 3, the nominal die's code there, gave 1.2873 ns before and 1.2778 ns after, and a reference run with a 5 ps largest step throughout gave 1.2761 ns, so the old 50 ps step read 11 ps late and the new grid 1.7 ps late. At code 4 the reference gave 1.2942 ns, and the 0.5 ns largest step without the access grid read 1.3123 ns. The model bench's agreement at ss_cold moved with the transistor access, from 1.884% to 1.095%. The pattern's margins against a 10 ps grid through both windows (0.2764 and 3.806 ns at tt with a 0.5 ns and with a 0.1 ns largest step) show that the old 0.1 ns step read the hold margin 8 ps low and the WLEN margin 65 ps low, and that a 0.5 ns step without the grid read them 33 ps low and 48 ps low.
 
+## A planted fault fell past the access grid
+
+With the grids above and no way round them, the first CI run failed its faults check. Under the planted fault sense_tail_long_channel the read path's DOUT settled 1.863 ns after the edge at ss_cold, past the 1.7 ns access grid, so the model bench stopped with an error rather than a figure, and model_access_budget went from pass to no value rather than to a miss. A design that is slower but within the specification's 4 ns would have failed the same way. A read, a search or a model path whose sense enable or DOUT falls past its grids is now simulated again with the fine grid through 1.5 ns and the access grid through 4 ns, and only a read that falls past those fails. Under the fault the path was read again and the model's access at code 3 came to 1.803 ns against the budget's 1.39 ns (`signoff sim signoff/sram16x8.toml model --corner ss_cold` on a copy of the tree with the fault's patch). No read of the design itself fell past its grids in that CI run.
+
 ## Cuts that did not hold the split
 
 The split is a race of the replica path against the row, and a picosecond of it is worth up to 8 mV, so these were not kept. Each was the search deck at tt with KLU and the 0.5 ns largest step, against the 10 ps grid from the edge to 0.7 ns, whose splits a 5 ps grid had matched within 0.5 mV. A row that names other settings was compared with the same deck under them.
