@@ -22,10 +22,10 @@ def search_deck(header, netlist, waves, window_ns):
     return read_deck(header, netlist, SEARCH_READS, waves, access=False, warmup=WARMUP, test=True, window_ns=window_ns)
 
 
-def read_search(folder, name, header, netlist, window_ns):
-    """(data split in mV, test split in mV, TRIM_OK or a failure) at each code, from one deck in test mode.
+def read_search(folder, name, header, netlist, window_ns, wide=False):
+    """(data split in mV, test split in mV, TRIM_OK) or the failure at each code, from one deck in test mode.
 
-    Raises OffGrid for a read that fell past the grid.
+    Raises OffGrid for a read that fell past the grid, unless the grid is already the wide one.
     """
     waves = folder / f"{name}.txt"
     simulate(folder, name, search_deck(header, netlist, waves, window_ns))
@@ -35,9 +35,9 @@ def read_search(folder, name, header, netlist, window_ns):
         try:
             found.append((cycle_split(table, SEARCH_VDD, cycle, read.row), cycle_test_split(table, SEARCH_VDD, cycle),
                           cycle_trim_ok(table, SEARCH_VDD, cycle)))
-        except OffGrid:
-            raise
         except ReadFailed as error:
+            if isinstance(error, OffGrid) and not wide:
+                raise
             found.append(error)
     return found
 
@@ -51,7 +51,7 @@ def search_reads(folder, header, netlist, process):
         found = read_search(folder, "search", header, netlist, grid_window_ns(process, SEARCH_VDD))
     except OffGrid as error:
         print(f"search: {error}; read again on the wide grid")
-        found = read_search(folder, "search_wide", header, netlist, WIDE_GRID_WINDOW_NS)
+        found = read_search(folder, "search_wide", header, netlist, WIDE_GRID_WINDOW_NS, wide=True)
     splits, test_splits, passes = [], [], []
     for code, read in zip(CODES, found):
         if isinstance(read, ReadFailed):

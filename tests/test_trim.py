@@ -492,15 +492,16 @@ def test_grid_below_full_supply_runs_longest(vdd):
 def test_search_off_the_grid_is_read_again_on_the_wide_grid(monkeypatch, tmp_path, capsys):
     windows = []
 
-    def read_search(folder, name, header, netlist, window_ns):
-        windows.append((name, window_ns))
+    def read_search(folder, name, header, netlist, window_ns, wide=False):
+        windows.append((name, window_ns, wide))
         if name == "search":
             raise readcycle.OffGrid("cycle 9: sense enable fired 0.650 ns after the edge, outside the 10 ps timepoint grid")
         return [(100.0 + 30 * code, 90.0 + 30 * code, code >= 4) for code in CODES]
 
     monkeypatch.setattr(trim_bench, "read_search", read_search)
     splits, test_splits, passes = trim_bench.search_reads(tmp_path, "* header", "cells.spice", "tt")
-    assert windows == [("search", readcycle.grid_window_ns("tt", 1.8)), ("search_wide", readcycle.WIDE_GRID_WINDOW_NS)]
+    assert windows == [("search", readcycle.grid_window_ns("tt", 1.8), False),
+                       ("search_wide", readcycle.WIDE_GRID_WINDOW_NS, True)]
     assert splits == [100.0 + 30 * code for code in CODES]
     assert passes == [code >= 4 for code in CODES]
     assert "read again on the wide grid" in capsys.readouterr().out
@@ -534,3 +535,16 @@ def test_a_read_off_the_wide_grids_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(readcycle, "measure", measure)
     with pytest.raises(ReadFailed, match="1.700 ns"):
         readcycle.two_reads(tmp_path, "corner_read", ".param vdd=1.8\n", "cells.spice", 1.8, 3, "ss")
+
+
+def test_search_off_the_wide_grid_counts_as_a_failed_read(monkeypatch, tmp_path):
+    waves = coarsened(synthetic_search(set(CODES)), readcycle.edge_ns(3) + 0.9, 0.05)
+    monkeypatch.setattr(trim_bench, "simulate", lambda folder, name, text: None)
+    monkeypatch.setattr(trim_bench, "read_waves", lambda path, test=False: waves)
+    monkeypatch.setattr(trim_bench, "cycle_test_split", lambda table, vdd, cycle: 100.0)
+    monkeypatch.setattr(trim_bench, "cycle_trim_ok", lambda table, vdd, cycle: True)
+    with pytest.raises(readcycle.OffGrid):
+        trim_bench.read_search(tmp_path, "search", "* header", "cells.spice", 0.6)
+    found = trim_bench.read_search(tmp_path, "search_wide", "* header", "cells.spice", 1.5, wide=True)
+    assert isinstance(found[2], readcycle.OffGrid)
+    assert found[1][0] == pytest.approx(160.0, abs=0.5)
