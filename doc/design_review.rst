@@ -305,7 +305,7 @@ Third round: read energy by structure
        process, saving only what the figures read, and a looser truncation tolerance in the
        pattern deck alone cut a search read at tt from 26 to 9.5 s and a pattern cycle from
        8.0 to 3.0 s, both trees run side by side, with every figure within the step error
-       of the runs before. CI's simulation fell from 227 to 116.3 CPU-minutes, still over
+       of the runs before. CI's simulation fell from 227 to 103.2 CPU-minutes, still over
        the 100 that the plan sets (signoff/pending).
      - CI time and the CPU-minutes by bench in the README (`make cost`)
    * - T8

@@ -105,19 +105,19 @@ The project needs the `signoff` command installed on the machine. It has two con
 
 ## Cost
 
-The CI run above took 17 min 31 s on 8 cores, of which sram16x8's spec check took 935 s and its faults 97 s, and replica_core's whole run under a minute. Its simulation took 116.3 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). The CI run before it, of the same reads on the commit before the wide grids, which failed its faults check (design notes, 'A planted fault fell past the access grid'), took 106.7 CPU-minutes, so the figure moves by about a tenth between runs of one tree. The read-energy design's CI run took 31.5 minutes alone on 8 cores and 227 CPU-minutes of simulation, from its run folders' times.
+The CI run above took 15 min 21 s on 8 cores, of which sram16x8's spec check took 823 s and its faults 80 s, and replica_core's whole run under a minute. Its simulation took 103.2 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). Two CI runs before it, of the same reads, took 106.7 and 116.3 CPU-minutes, so the figure moves by about a tenth between runs of one tree. The first of them failed its faults check (design notes, 'A planted fault fell past the access grid'). The read-energy design's CI run took 31.5 minutes alone on 8 cores and 227 CPU-minutes of simulation, from its run folders' times.
 
 | Bench | Runs | Before (CPU-minutes) | After (CPU-minutes) |
 |---|---|---|---|
-| trim | 35 | 151 | 76.1 |
-| pattern | 5 | 41 | 19.1 |
-| model | 5 | 9 | 6.4 |
-| ratio | 5 | 8 | 5.0 |
-| write | 5 | 11 | 4.2 |
-| offset, test_offset, snm, energy, latch_setup and reset | 189 | 7 | 5.5 |
-| Total | 244 | 227 | 116.3 |
+| trim | 35 | 151 | 67.0 |
+| pattern | 5 | 41 | 17.0 |
+| model | 5 | 9 | 5.2 |
+| ratio | 5 | 8 | 5.1 |
+| write | 5 | 11 | 4.1 |
+| offset, test_offset, snm, energy, latch_setup and reset | 189 | 7 | 4.9 |
+| Total | 244 | 227 | 103.2 |
 
-That is still over the 100 CPU-minutes that the plan sets before the hot low-supply row is added, and it stands in signoff/pending. On 2 cores the simulation alone would take about an hour. The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
+That is still over the 100 CPU-minutes that the plan sets before the hot low-supply row is added, and it stands in signoff/pending. On 2 cores the simulation alone would take about 52 minutes. The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
 
 A whole-macro cycle at tt, with both trees run side by side on the same machine (`signoff sim signoff/sram16x8.toml pattern trim --corner tt --samples 0` on each), cost these times of one thread. The tree before prints no accounting, so its times come from when each deck was written and its log closed.
 
