@@ -91,8 +91,8 @@ def pattern_deck():
     lines += [f"V{name.lower()} {name}_SRC 0 pwl({pwl(levels)})" for name, levels in inputs.items()]
     lines += ["", "* the array starts in the inverse of what is first written, so every write flips every bit"]
     lines += presets(1)
-    # Save only what the figures read, since every vector of the whole macro at each of
-    # about 9,000 timepoints held some 700 MB.
+    # Save only what the figures read. Every vector of the whole macro at each of about
+    # 9,000 timepoints took the run from 1.6 to 1.95 GB.
     lines += ["", ".save v(vdd) " + " ".join(f"v(dout{k})" for k in range(BITS)) + " v(xmem.wlen) v(xmem.pa0) v(xmem.wl15)"
               " v(xmem.wden) v(xmem.hold)"]
     reads = [(n, c[2], checkerboard(c[2], 1 if n > len(sequence) // 2 else 0)) for n, c in enumerate(sequence) if c[0] and not c[1]]
