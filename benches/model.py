@@ -7,7 +7,7 @@ import sys
 
 from readcycle import (ACCESS_GRID_NS, ACCESS_GRID_PS, BITS, EDGE_NS, GRID_PS, GRID_WINDOW_NS, MAX_STEP_NS, PERIOD_NS,
                        RESET_NS, ROOT, ROWS, TRIM_STEP_NS, WIDE_ACCESS_GRID_NS, WIDE_GRID_WINDOW_NS, OffGrid, ReadFailed,
-                       edge_ns, largest_step, simulate, stepped, stored, timepoint_grid, two_reads)
+                       edge_ns, grid_window_ns, largest_step, simulate, stepped, stored, timepoint_grid, two_reads)
 
 from sram.model import (
     CODES,
@@ -197,7 +197,8 @@ def main():
 
     # block run of the read path at the eight codes
     waves = folder / "path.txt"
-    simulate(folder, "path", path_deck(header, netlist, waves))
+    process = os.environ["SIGNOFF_PROCESS"]
+    simulate(folder, "path", path_deck(header, netlist, waves, grid_window_ns(process, vdd)))
     try:
         stages = path_stages(waves, vdd)
     except OffGrid as error:
@@ -223,8 +224,7 @@ def main():
 
     # one transistor read of the whole macro at the typical code
     try:
-        split, access = two_reads(folder, "macro_read", header, netlist, vdd, TYPICAL_CODE,
-                                  os.environ["SIGNOFF_PROCESS"])
+        split, access = two_reads(folder, "macro_read", header, netlist, vdd, TYPICAL_CODE, process)
     except ReadFailed as error:
         print(f"transistor read failed: {error}")
         return 1

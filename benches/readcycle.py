@@ -1,5 +1,7 @@
 """Read cycles of the whole macro from preset storage nodes, and their split and access."""
 
+import fcntl
+import hashlib
 import os
 import pathlib
 import re
@@ -26,13 +28,19 @@ STEP_NS = 0.05
 MAX_STEP_NS = 0.5
 GRID_PS = 10
 # Start the grid at the edge, because one that started 0.25 ns later read 22 to 27 mV
-# more split at tt. Below 1.8 V sense enable fired up to 0.72 ns after the edge in CI.
+# more split at tt. The grid ends about 50 ps past the latest sense enable of each process
+# on CI's dies, which fired at most 0.42 (ff), 0.50 (tt, sf, fs) and 0.61 ns (ss) after the
+# edge at 1.8 V and 27 C, sooner at 1.98 V, and up to 0.48 (ff), 0.58 (tt), 0.59 (sf),
+# 0.60 (fs) and 0.72 ns (ss) below 1.8 V.
 GRID_WINDOW_NS = 0.9
-# At 1.8 V and 27 C it fired at most 0.42 (ff), 0.50 (tt, sf, fs) and 0.61 ns (ss) after the
-# edge on CI's dies, and sooner at 1.98 V and 105 C, so from 1.8 V up the grid ends about
-# 0.1 ns past that.
 FULL_SUPPLY = 1.8
-FULL_SUPPLY_GRID_WINDOW_NS = {"ff": 0.55, "tt": 0.6, "sf": 0.6, "fs": 0.6, "ss": 0.7}
+FULL_SUPPLY_GRID_WINDOW_NS = {"ff": 0.47, "tt": 0.55, "sf": 0.55, "fs": 0.56, "ss": 0.66}
+LOW_SUPPLY_GRID_WINDOW_NS = {"ff": 0.53, "tt": 0.63, "sf": 0.64, "fs": 0.65, "ss": 0.77}
+# In test mode the grid runs about 0.1 ns past sense enable, since the test amplifier
+# resolves after it. At a code whose test split sits on the threshold TRIM_OK followed the
+# step there: with the grid 50 ps past sense enable the nominal ss die's TRIM_OK at code 3
+# came out low, and the die's code moved from 3 to 4.
+TEST_GRID_WINDOW_NS = {"ff": 0.55, "tt": 0.6, "sf": 0.6, "fs": 0.6, "ss": 0.7}
 # A coarser grid carries DOUT to its 10% point. With the largest step alone the access at
 # ss_cold read 18 ps late against a 5 ps step, and 1.8 ps late with this grid.
 ACCESS_GRID_PS = 50
@@ -85,12 +93,17 @@ def header_at(header_text, vdd=None, temp=None):
     return text
 
 
-def grid_window_ns(process, vdd):
-    """How long the fine grid runs after each edge, for a read on the process and supply given."""
-    if vdd < FULL_SUPPLY - 1e-6:
-        return GRID_WINDOW_NS
+def grid_window_ns(process, vdd, test=False):
+    """How long the fine grid runs after each edge, for a read on the process and supply given.
+
+    Test mode is read at 1.8 V and 27 C only.
+    """
+    if test:
+        windows = TEST_GRID_WINDOW_NS
+    else:
+        windows = FULL_SUPPLY_GRID_WINDOW_NS if vdd >= FULL_SUPPLY - 1e-6 else LOW_SUPPLY_GRID_WINDOW_NS
     try:
-        return FULL_SUPPLY_GRID_WINDOW_NS[process]
+        return windows[process]
     except KeyError:
         raise RuntimeError(f"no grid window for process {process!r}") from None
 
@@ -189,10 +202,50 @@ def deck(header_text, netlist, code, cycles, waveforms, extra="", probes=(), win
                      window_ns=window_ns, access_ns=access_ns)
 
 
+def deck_key(folder, text):
+    """A digest of the deck with its run folder set aside, and of each file that it includes from that folder."""
+    names = sorted({str(folder), str(pathlib.Path(folder).resolve())}, key=len, reverse=True)
+    digest = hashlib.sha256()
+    for line in text.splitlines():
+        if not line.startswith("*"):
+            for name in names:
+                line = line.replace(name, "$RUN")
+            digest.update(line.encode() + b"\n")
+    for included in sorted(set(re.findall(r'(?mi)^\.(?:include|lib)\s+"?([^"\s]+)', text))):
+        if any(included.startswith(name + os.sep) for name in names):
+            digest.update(pathlib.Path(included).read_bytes())
+    return digest.hexdigest()
+
+
 def simulate(folder, name, text):
-    folder = pathlib.Path(folder)
+    """Runs the deck in the run folder, unless another run of the bench has simulated the same deck.
+
+    The runs of a bench share their parent folder, which signoff empties at the start of
+    each sign-off run. A die is searched at 1.8 V and 27 C whatever the corner's supply
+    and temperature, so a row taken at another supply and temperature repeats the
+    search of its corner's die. The first run to reach a deck simulates it and the others
+    copy its waveforms, which they wait for.
+    """
+    key = deck_key(folder, text)
+    folder = pathlib.Path(folder).resolve()
     path = folder / f"{name}.sp"
     path.write_text(text)
+    with open(folder.parent / f".deck_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = folder.parent / f".deck_{key}.run"
+        if record.exists():
+            earlier = pathlib.Path(record.read_text())
+            for output in re.findall(r"(?m)^wrdata (\S+)", text):
+                relative = pathlib.Path(output).resolve().relative_to(folder)
+                (folder / relative).write_bytes((earlier.parent / relative).read_bytes())
+            (folder / f"{name}.log").write_text(f"Not simulated: the same deck ran as {earlier}, "
+                                                 "and its waveforms are copied here.\n")
+            return
+        _run_ngspice(folder, name, path)
+        record.write_text(str(path))
+
+
+def _run_ngspice(folder, name, path):
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     failed = [line for line in done.stdout.splitlines() if re.match(r"\s*(Error|error:)|.*Timestep too small", line)]

@@ -28,7 +28,7 @@ def main():
     waves = folder / "repeat.txt"
     search_header = header_at(header, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
     simulate(folder, "repeat", read_deck(search_header, netlist, reads, waves, access=False, warmup=WARMUP, test=True,
-                                         window_ns=grid_window_ns(process, SEARCH_VDD)))
+                                         window_ns=grid_window_ns(process, SEARCH_VDD, test=True)))
     repeat = cycle_split(read_waves(waves, test=True), SEARCH_VDD, WARMUP, SEARCH_ROW)
     difference = repeat - splits[result.code]
     print(f"search_split_mv = {splits[result.code]:.2f}")

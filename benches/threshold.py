@@ -49,7 +49,7 @@ def scan(folder, name, header, netlist, currents_ua):
     reads = [Read(ROW, CODE)] * len(levels)
     waves = folder / f"{name}.txt"
     text = read_deck(header, netlist, reads, waves, access=False, warmup=WARMUP, test=True, extra=current_source(levels),
-                     window_ns=grid_window_ns(os.environ["SIGNOFF_PROCESS"], VDD))
+                     window_ns=grid_window_ns(os.environ["SIGNOFF_PROCESS"], VDD, test=True))
     text = text.replace(f'.include "{ROOT}/netlist/sram16x8.spice"', f'.include "{top}"')
     text = text.replace("TRIM_OK VDD VSS sram16x8", "TRIM_OK BLT_PROBE VDD VSS sram16x8")
     simulate(folder, name, text)

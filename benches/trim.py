@@ -48,7 +48,7 @@ def search_reads(folder, header, netlist, process):
     A cycle that did not read gives None in all three.
     """
     try:
-        found = read_search(folder, "search", header, netlist, grid_window_ns(process, SEARCH_VDD))
+        found = read_search(folder, "search", header, netlist, grid_window_ns(process, SEARCH_VDD, test=True))
     except OffGrid as error:
         print(f"search: {error}; read again on the wide grid")
         found = read_search(folder, "search_wide", header, netlist, WIDE_GRID_WINDOW_NS, wide=True)

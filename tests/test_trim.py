@@ -230,7 +230,7 @@ def pwl_corners(text, name):
 def search_text(tmp_path_factory):
     folder = tmp_path_factory.mktemp("search")
     return trim_bench.search_deck(".temp 27\n.param vdd=1.8\n", folder / "cells.spice", folder / "search.txt",
-                                  readcycle.grid_window_ns("tt", 1.8))
+                                  readcycle.grid_window_ns("tt", 1.8, test=True))
 
 
 def test_search_reads_every_code_after_warmup():
@@ -265,14 +265,14 @@ def test_search_deck_stops_after_last_sense(search_text):
 
 def test_grid_through_every_measured_read(search_text):
     times = [time for time, _ in pwl_corners(search_text, "Vgrid")]
-    per_read = round(readcycle.FULL_SUPPLY_GRID_WINDOW_NS["tt"] * 1000 / readcycle.GRID_PS) + 1
+    per_read = round(readcycle.TEST_GRID_WINDOW_NS["tt"] * 1000 / readcycle.GRID_PS) + 1
     start = [time for time in times if time <= readcycle.RESET_NS]
     assert start == pytest.approx([readcycle.START_GRID_PS * (k + 1) / 1000 for k in range(len(start))])
     assert start[-1] == pytest.approx(readcycle.RESET_NS)
     assert len(times) == len(start) + len(CODES) * per_read
     for cycle in range(WARMUP, len(SEARCH_READS)):
         edge = readcycle.edge_ns(cycle)
-        window = [time for time in times if edge <= time <= edge + readcycle.FULL_SUPPLY_GRID_WINDOW_NS["tt"] + 1e-9]
+        window = [time for time in times if edge <= time <= edge + readcycle.TEST_GRID_WINDOW_NS["tt"] + 1e-9]
         assert len(window) == per_read
         assert max(b - a for a, b in zip(window, window[1:])) == pytest.approx(readcycle.GRID_PS / 1000)
 
@@ -471,9 +471,9 @@ def test_access_read_past_the_grid_fails():
 
 
 def test_search_grid_follows_the_process(tmp_path):
-    for process, window in readcycle.FULL_SUPPLY_GRID_WINDOW_NS.items():
+    for process, window in readcycle.TEST_GRID_WINDOW_NS.items():
         text = trim_bench.search_deck(".temp 27\n.param vdd=1.8\n", tmp_path / "cells.spice", tmp_path / "search.txt",
-                                      readcycle.grid_window_ns(process, 1.8))
+                                      readcycle.grid_window_ns(process, 1.8, test=True))
         edge = readcycle.edge_ns(WARMUP)
         times = [time for time, _ in pwl_corners(text, "Vgrid") if edge <= time < edge + 2.0]
         assert times[-1] - edge == pytest.approx(window)
@@ -482,9 +482,11 @@ def test_search_grid_follows_the_process(tmp_path):
 
 
 @pytest.mark.parametrize("vdd", [1.62, 1.79])
-def test_grid_below_full_supply_runs_longest(vdd):
-    assert readcycle.grid_window_ns("ff", vdd) == readcycle.GRID_WINDOW_NS
-    assert readcycle.grid_window_ns("ff", 1.98) == readcycle.FULL_SUPPLY_GRID_WINDOW_NS["ff"]
+@pytest.mark.parametrize("process", ["tt", "ss", "ff", "fs", "sf"])
+def test_grid_below_full_supply_runs_longer(vdd, process):
+    assert readcycle.grid_window_ns(process, vdd) == readcycle.LOW_SUPPLY_GRID_WINDOW_NS[process]
+    assert readcycle.grid_window_ns(process, 1.98) == readcycle.FULL_SUPPLY_GRID_WINDOW_NS[process]
+    assert readcycle.grid_window_ns(process, 1.8) < readcycle.grid_window_ns(process, vdd) < readcycle.WIDE_GRID_WINDOW_NS
 
 
 # Reads that fall past the grids are simulated again on the wide grids
@@ -500,7 +502,7 @@ def test_search_off_the_grid_is_read_again_on_the_wide_grid(monkeypatch, tmp_pat
 
     monkeypatch.setattr(trim_bench, "read_search", read_search)
     splits, test_splits, passes = trim_bench.search_reads(tmp_path, "* header", "cells.spice", "tt")
-    assert windows == [("search", readcycle.grid_window_ns("tt", 1.8), False),
+    assert windows == [("search", readcycle.grid_window_ns("tt", 1.8, test=True), False),
                        ("search_wide", readcycle.WIDE_GRID_WINDOW_NS, True)]
     assert splits == [100.0 + 30 * code for code in CODES]
     assert passes == [code >= 4 for code in CODES]
@@ -548,3 +550,75 @@ def test_search_off_the_wide_grid_counts_as_a_failed_read(monkeypatch, tmp_path)
     found = trim_bench.read_search(tmp_path, "search_wide", "* header", "cells.spice", 1.5, wide=True)
     assert isinstance(found[2], readcycle.OffGrid)
     assert found[1][0] == pytest.approx(160.0, abs=0.5)
+
+
+# A deck that another run of the bench has simulated is not simulated again
+
+def reuse_deck(folder, comment="* tt"):
+    return (f"{comment}\n.include \"{folder}/cells.spice\"\n.temp 27\n.control\n"
+            f"wrdata {folder}/search.txt v(sae)\nquit\n.endc\n.end\n")
+
+
+def fake_ngspice(runs):
+    def run(folder, name, path):
+        runs.append(folder.name)
+        (folder / f"{name}.log").write_text("Circuit: * a deck\n")
+        (folder / f"{name}.txt").write_text(f"waveforms of {folder.name}\n")
+    return run
+
+
+def run_folders(tmp_path, *names, cells="Xmem a b sram16x8\n"):
+    folders = []
+    for name in names:
+        folder = tmp_path / "trim" / name
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(cells)
+        folders.append(folder)
+    return folders
+
+
+def test_a_deck_another_run_simulated_is_copied(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(readcycle, "_run_ngspice", fake_ngspice(runs))
+    first, second = run_folders(tmp_path, "tt", "tt_temp_-40_vdd_1.62")
+    readcycle.simulate(first, "search", reuse_deck(first))
+    readcycle.simulate(second, "search", reuse_deck(second, comment="* tt temp=-40 vdd=1.62"))
+    assert runs == ["tt"]
+    assert (second / "search.txt").read_text() == "waveforms of tt\n"
+    assert "Not simulated" in (second / "search.log").read_text()
+    assert (second / "search.sp").read_text() == reuse_deck(second, comment="* tt temp=-40 vdd=1.62")
+
+
+def test_a_deck_that_differs_is_simulated(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(readcycle, "_run_ngspice", fake_ngspice(runs))
+    first, second, third = run_folders(tmp_path, "tt", "tt_sample_1", "ss_cold")
+    (third / "cells.spice").write_text("Xmem a c sram16x8\n")
+    readcycle.simulate(first, "search", reuse_deck(first))
+    readcycle.simulate(second, "search", reuse_deck(second).replace(".temp 27", ".temp 28"))
+    readcycle.simulate(third, "search", reuse_deck(third))
+    assert runs == ["tt", "tt_sample_1", "ss_cold"]
+    assert (third / "search.txt").read_text() == "waveforms of ss_cold\n"
+
+
+def test_a_failed_simulation_is_not_reused(monkeypatch, tmp_path):
+    runs = []
+    simulated = fake_ngspice(runs)
+
+    def fails_first(folder, name, path):
+        simulated(folder, name, path)
+        if len(runs) == 1:
+            raise RuntimeError(f"ngspice failed on {path}")
+
+    monkeypatch.setattr(readcycle, "_run_ngspice", fails_first)
+    first, second = run_folders(tmp_path, "tt", "tt_temp_-40_vdd_1.62")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        readcycle.simulate(first, "search", reuse_deck(first))
+    readcycle.simulate(second, "search", reuse_deck(second))
+    assert runs == ["tt", "tt_temp_-40_vdd_1.62"]
+    assert (second / "search.txt").read_text() == "waveforms of tt_temp_-40_vdd_1.62\n"
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff", "fs", "sf"])
+def test_test_mode_grid_runs_past_the_read_grid(process):
+    assert readcycle.grid_window_ns(process, 1.8, test=True) > readcycle.grid_window_ns(process, 1.8)

@@ -36,12 +36,24 @@ Each cut was judged on the same deck before and after it, with the figures that 
 | A 50 ps grid through the first nanosecond under reset, with the cuts above | corner read at ff_hot, sample 3, code 3 | 1,111 timepoints, first read 128.13 mV | 1,178, 129.51 mV | the old deck read 129.39 mV and a 5 ps largest step 129.38 mV |
 | Search grid ending about 0.1 ns after the latest sense enable of each process, 0.6 ns at tt in place of 0.7 ns | search at tt, with the grid through the first nanosecond | 3,305 timepoints | 2,871 | splits within 0.14 mV, test splits within 0.2 mV, TRIM_OK equal |
 | Truncation tolerance trtol=20 in the pattern deck alone | pattern at tt, the two runs side by side | 6,493 timepoints, 761 rejected, 244.1 s | 4,571, 107 rejected, 190.4 s | correct_bits 256, hold margin 0.27615 and 0.27629 ns, WLEN margin 3.8055 ns in both |
+| A deck that another run of the bench has simulated is copied rather than simulated again | the trim bench at tt, its run for the corner and its run at 1.62 V and -40 C | the search simulated in both runs, 2,949 timepoints each | simulated once, its waveforms copied into the other run | every figure equal, from the same waveforms |
+| Grids of the reads with TEST low ending about 50 ps past the latest sense enable | corner read at tt, code 4 | 961 timepoints | 926 | split equal to 0.01 mV, access 0.8548 and 0.8556 ns |
+| The same | corner read at 1.62 V and -40 C on the tt die, code 4 | 1,178 | 979 | split equal to 0.01 mV, access 1.0500 and 1.0514 ns |
+| The same, and the model bench's path deck on the windows of the corner reads in place of 0.9 ns | model bench at tt and at ss_cold | path deck 4,427 and 4,468 timepoints | 3,418 and 4,070 | model access at tt 0.8369 and 0.8384 ns, stage splits within 0.74 mV, agreement 1.055 and 0.934% at tt, 1.099 and 0.989% at ss_cold |
 
-At the trim's 1.8 V and 27 C, sense enable fired at most 0.42 ns after the edge on the ff process, 0.50 ns on tt, sf and fs, and 0.61 ns on ss, over the nominal die and five dies with mismatch of each (the trim bench at every corner). The search grid ends 0.55, 0.6 and 0.7 ns after the edge on those processes, and the ratio bench's reads at 1.8 V and 27 C take the same windows. Past sense enable the step matters little: with 10 ps to 0.5 ns and 20 ps on to 0.7 ns the splits and TRIM_OK at tt were equal to 0.02 mV. Sense enable fired sooner at 1.98 V and 105 C than at 1.8 V and 27 C on both fast processes (0.37 against 0.42 ns on ff, 0.43 against 0.50 ns on sf), so every read at 1.8 V or more takes the window of its process, and the reads below 1.8 V keep 0.9 ns, since sense enable fired up to 0.72 ns after the edge at ss_cold. A split is read only where the step from the edge to sense enable stayed within the grid's 10 ps, and an access only where it stayed within 50 ps to the last DOUT bit's band, otherwise the read fails.
+At the trim's 1.8 V and 27 C, sense enable fired at most 0.42 ns after the edge on the ff process, 0.50 ns on tt, sf and fs, and 0.61 ns on ss, over the nominal die and five dies with mismatch of each (the trim bench at every corner). Sense enable fired sooner at 1.98 V and 105 C than at 1.8 V and 27 C on both fast processes (0.37 against 0.42 ns on ff, 0.43 against 0.50 ns on sf), and below 1.8 V it fired up to 0.48 ns after the edge on ff, 0.58 on tt, 0.59 on sf, 0.60 on fs and 0.72 ns on ss. The grid of a read with TEST low ends about 50 ps past the latest of its process at its supply: 0.47, 0.55, 0.55, 0.56 and 0.66 ns on ff, tt, sf, fs and ss from 1.8 V up, and 0.53, 0.63, 0.64, 0.65 and 0.77 ns below. A read in test mode keeps its grid about 0.1 ns past sense enable (0.55, 0.6, 0.6, 0.6 and 0.7 ns), since the test amplifier resolves after it (below, 'TRIM_OK followed the step past sense enable'). Past sense enable the step matters little to the split: with 10 ps to 0.5 ns and 20 ps on to 0.7 ns the splits and TRIM_OK at tt were equal to 0.02 mV. A split is read only where the step from the edge to sense enable stayed within the grid's 10 ps, and an access only where it stayed within 50 ps to the last DOUT bit's band, otherwise the read is simulated again on the wide grids.
 
 The first read after the start from the presets also needs its steps. Every node but the presets starts at 0 V, and with the 0.5 ns largest step through the first nanosecond under reset the first read of ff_hot sample 3 split 1.25 mV less than the old deck and the 5 ps reference, while its second read agreed. A 50 ps grid through that nanosecond alone mends it, and one from 1 to 4 ns alone does not.
 
 The access and the margins moved more than the splits, because the old steps were too coarse for them. The corner read at ss_cold and code 3, the nominal die's code there, gave 1.2873 ns before and 1.2778 ns after, and a reference run with a 5 ps largest step throughout gave 1.2761 ns, so the old 50 ps step read 11 ps late and the new grid 1.7 ps late. At code 4 the reference gave 1.2942 ns, and the 0.5 ns largest step without the access grid read 1.3123 ns. The model bench's agreement at ss_cold moved with the transistor access, from 1.884% to 1.095%. The pattern's margins against a 10 ps grid through both windows (0.2764 and 3.806 ns at tt with a 0.5 ns and with a 0.1 ns largest step) show that the old 0.1 ns step read the hold margin 8 ps low and the WLEN margin 65 ps low, and that a 0.5 ns step without the grid read them 33 ps low and 48 ps low.
+
+Five rows run the trim bench at another supply and temperature than their corner's (the stretch split at 1.62 V and -40 C, on each corner's nominal die), but a die is searched at 1.8 V and 27 C, so each of those runs searched its corner's die again. At ss_cold and fs_cold, whose corners are 1.62 V and -40 C, the whole run was the corner's own. Each deck of a command bench is now keyed by its text, with the run folder and the comment lines set aside, and by the files that it includes from the run folder. The first run to reach a deck simulates it while the others wait, then they copy its waveforms, and their log says so. The runs of a bench share their parent folder, which signoff empties at the start of every sign-off run, so nothing is carried from one sign-off run to the next. The ratio bench's typical reference, the same deck at every corner, is now simulated once rather than five times.
+
+The whole spec check with these cuts (`signoff run signoff/sram16x8.toml --only spec` on the working tree, 8 cores, 12 min 22 s) simulated for 94.6 CPU-minutes by `make cost`: trim 61.2 in the 33 of its 35 runs that simulated, pattern 18.7, model 4.0, write 3.6, ratio 2.7 and the rest 4.4. The pattern bench did not change, and its 18.7 against the CI run's 17.0 is the spread between runs. Every worst figure was that of the CI run before, to its printed digits, except two: the access at ss_cold came to 1.2764 ns against 1.2778 ns (a 5 ps step throughout gave 1.2761 ns), and the model's agreement to 1.134% at ff_hot against 1.13% at fs_cold.
+
+## TRIM_OK followed the step past sense enable
+
+The first cut of the shorter grids also ended the search's grids 50 ps past the latest sense enable. The nominal ss die's TRIM_OK at code 3 then came out low rather than high, so its code moved from 3 to 4, and its split at ss_cold from 400.8 to 496.5 mV and its access from 1.2778 to 1.2951 ns, while its test split at code 3 moved by under 0.01 mV (`signoff sim signoff/sram16x8.toml trim --corner ss_cold --samples 0` before and after). The test amplifier resolves after sense enable, and at a code whose test split sits on its threshold, as this die's does at code 3, the outcome follows the steps it takes there. Reads in test mode keep their grids about 0.1 ns past sense enable, where the search gave the same codes over CI's dies. That the nominal ss die sits on the threshold at code 3 is recorded for the test column's own work.
 
 ## A planted fault fell past the access grid
 
@@ -66,8 +78,12 @@ The split is a race of the replica path against the row, and a picosecond of it 
 | An XSPICE square source whose edges set temporary breakpoints every 5 ps, in place of the grid | 4,860 | +0.4 to +4.4 mV |
 | A sine of 40 ps period across a 1 pF capacitor through each window, whose truncation error holds the step, in place of the grid | 2,421, 543 of them rejected | -0.3 to +1.1 mV, test split up to +1.3 mV |
 | The same with a 20 ps period | 3,884, 998 of them rejected | -0.4 to +0.4 mV |
+| A Verilog-A device whose $bound_step holds the step to 5 ps through each window and to the time left before it outside, in place of the grid, against the same device at 2 ps | 1,987 against 3,637 | -0.3 to +0.6 mV, test split +0.6 to +0.9 mV |
+| The same with the step free outside the windows, so that the clock's ramp sets where each window is entered | 1,754 against 3,327 | -23.3 to +0.6 mV, test split -18.8 to +1.0 mV |
+| The same at 10 ps | 1,225 | -2.0 to +6.1 mV, test split +2.2 to +7.2 mV |
+| No grid through the first nanosecond under reset, whose reads the warm-up read absorbs, on tt, ff_hot sample 3 and ss_cold sample 2 | 2,880, 2,690 and 3,253 against 2,949, 2,759 and 3,328 | code 0 -0.12 to -0.20 mV, test split -0.14 to -0.61 mV, the other codes within 0.01 mV |
 
-The grid from 0.15 ns shows where the race is decided: the clock buffers and the fork of the replica and row paths switch in the first 150 ps after the edge. The square source's temporary breakpoints avoid the cut to a tenth of the gap, but every step then runs at first order, and 943 steps were rejected. The sine holds the step without breakpoints and at second order, and a 5 ps largest step throughout had matched the grid within 0.2 mV, but the step control overshot the sine and threw away a quarter of its steps, so the period that held the split cost more than the grid. Starting the write deck under reset so that its operating point would be easier made that operating point slower (37 s against 29 s with KLU), and the write figures did not move, so it was not kept either.
+The grid from 0.15 ns shows where the race is decided: the clock buffers and the fork of the replica and row paths switch in the first 150 ps after the edge. The square source's temporary breakpoints avoid the cut to a tenth of the gap, but every step then runs at first order, and 943 steps were rejected. The sine holds the step without breakpoints and at second order, and a 5 ps largest step throughout had matched the grid within 0.2 mV, but the step control overshot the sine and threw away a quarter of its steps, so the period that held the split cost more than the grid. The step bound holds the step without breakpoints, so the integration stays at second order, and the 2 ps bound agreed with the grid within 0.7 mV (but 3.6 mV at code 1). The first 5 ps form spent 27% less analysis time than the grid, 39.7 against 54.2 s, but each time a trial step landed inside a window it was thrown away and the step began again at 5 ps. The second form, whose only change was to leave the step free outside the windows, moved the splits at codes 1 to 4 by 10 to 23 mV: there the first gate after CLK switched 1.25 ps early, and the error grew along the clock and replica paths to about 5 ps at sense enable. A split that moves by 20 mV with the way the step enters a window is not one to build on, and a bound that matches the grid costs as many timepoints as the grid, so the grid stays and the decks stay free of a compiled model. Those runs were search decks at tt run by ngspice alone in a scratch folder, four at once, the first form without signoff's .spiceinit and the rest with it. Starting the write deck under reset so that its operating point would be easier made that operating point slower (37 s against 29 s with KLU), and the write figures did not move, so it was not kept either.
 
 ## Dies with mismatch trimmed too low on the eight-cell replica
 
