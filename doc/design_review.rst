@@ -305,8 +305,10 @@ Third round: read energy by structure
        process, saving only what the figures read, and a looser truncation tolerance in the
        pattern deck alone cut a search read at tt from 26 to 9.5 s and a pattern cycle from
        8.0 to 3.0 s, both trees run side by side, with every figure within the step error
-       of the runs before. CI's simulation fell from 227 to 103.2 CPU-minutes, still over
-       the 100 that the plan sets (signoff/pending).
+       of the runs before. CI's simulation fell from 227 to 103.2 CPU-minutes. Simulating a
+       deck that another run of the bench has already simulated once per sign-off run, and
+       ending the grids of the reads with TEST low 50 ps past the latest sense enable,
+       brought it to 90.0 CPU-minutes and CI to 14 min 18 s on 8 cores.
      - CI time and the CPU-minutes by bench in the README (`make cost`)
    * - T8
      - The threshold's inputs, cell-current sigma and the weakest of 16, move with the cell.

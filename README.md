@@ -32,26 +32,26 @@ The datasheet in doc/datasheet.md describes the ports, the operation and the res
 
 ## Results
 
-The figures come from one CI run of `.ci/run` on a clean clone of the commit that cut the simulation cost of a run, with a copy of shared/ beside it, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml. The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the test column, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. The verdict for replica_core was SIGNOFF PASS (zero DRC errors, an LVS match, its row met at five corners and both of its faults caught). The verdict for sram16x8 was SIGNOFF OPEN: one die with mismatch at ff_hot failed its trim and stands in signoff/pending, every other row is met, the lock matched, and all three planted faults were caught.
+The figures come from one CI run of `.ci/run` on a clean clone of the commit that simulates each identical deck once per sign-off run, with a copy of shared/ beside it, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml. The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the test column, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. The verdict for replica_core was SIGNOFF PASS (zero DRC errors, an LVS match, its row met at five corners and both of its faults caught). The verdict for sram16x8 was SIGNOFF OPEN: one die with mismatch at ff_hot failed its trim and stands in signoff/pending, every other row is met, the lock matched, and all three planted faults were caught.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Checkerboard and inverse read back, typical corner | at least 256 bits | 256 bits | tt |
 | Checkerboard and inverse read back, every corner | at least 256 bits | 256 bits | all five corners |
-| Read access, clock to valid DOUT, per-die TRIM_OK code | at most 4 ns | 1.278 ns | ss_cold |
+| Read access, clock to valid DOUT, per-die TRIM_OK code | at most 4 ns | 1.276 ns | ss_cold |
 | Bitline split at sense enable, every die, at its TRIM_OK code | at least 120 mV | 129.5 mV | ff_hot, sample 3 |
 | Split at one fixed code over its typical value | 0.6 to 1.8 | 0.664 to 1.448 | ff_hot, ss_cold |
 | Sense-amplifier offset sigma | at most 12 mV | 10.32 mV | ff_hot, 30 samples |
 | Read static noise margin at 1.98 V | at least 150 mV | 378 mV | ff_hot, 105 C |
 | Write time after the wordline's 50% point | at most 1 ns | 0.086 ns | ss_cold |
 | Energy per read cycle at 1.8 V, 27 C, TEST low, code 4 | at most 3 pJ | 2.968 pJ | tt |
-| Real-number model against transistors, access | at most 10% | 1.13% | fs_cold |
+| Real-number model against transistors, access | at most 10% | 1.13% | ff_hot |
 | Logic bench, failed checks | 0 | 0 | Icarus |
 | Reset test, unknown outputs | 0 | 0 | Icarus |
 | Flow, routed DRC, antenna and unrouted nets | 0 | 0 | slow and fast |
 | Flow, worst setup slack, 5% derate | at least 0 ns | 0 ns | slow and fast |
 | Flow, worst hold slack, 5% derate | at least 0 ns | 0.224 ns | slow and fast |
-| Read access at most 3 ns (stretch) | at most 3 ns | 1.278 ns | ss_cold |
+| Read access at most 3 ns (stretch) | at most 3 ns | 1.276 ns | ss_cold |
 | Split at 1.62 V and -40 C (stretch) | at least 150 mV | 339 mV | fs_cold |
 | Words disturbed by a reset in mid-write (the project's own row) | 0 words | 0 words | tt |
 | Latches closed until the wordline and write enable fall (the project's own row) | at least 0 ns | 0.193 ns | ff_hot |
@@ -105,19 +105,19 @@ The project needs the `signoff` command installed on the machine. It has two con
 
 ## Cost
 
-The CI run above took 15 min 21 s on 8 cores, of which sram16x8's spec check took 823 s and its faults 80 s, and replica_core's whole run under a minute. Its simulation took 103.2 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). Two CI runs before it, of the same reads, took 106.7 and 116.3 CPU-minutes, so the figure moves by about a tenth between runs of one tree. The first of them failed its faults check (design notes, 'A planted fault fell past the access grid'). The read-energy design's CI run took 31.5 minutes alone on 8 cores and 227 CPU-minutes of simulation, from its run folders' times.
+The CI run above took 14 min 18 s on 8 cores, of which sram16x8's spec check took 707 s and its faults 134 s, and replica_core's whole run under a minute. Its simulation took 90.0 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). The CI runs of the tree before the last two cuts took 103.2, 103.5, 106.7 and 116.3 CPU-minutes for the same reads, so the figure moves by about a tenth between runs of one tree. The read-energy design's CI run took 31.5 minutes alone on 8 cores and 227 CPU-minutes of simulation, from its run folders' times.
 
-| Bench | Runs | Before (CPU-minutes) | After (CPU-minutes) |
-|---|---|---|---|
-| trim | 35 | 151 | 67.0 |
-| pattern | 5 | 41 | 17.0 |
-| model | 5 | 9 | 5.2 |
-| ratio | 5 | 8 | 5.1 |
-| write | 5 | 11 | 4.1 |
-| offset, test_offset, snm, energy, latch_setup and reset | 189 | 7 | 4.9 |
-| Total | 244 | 227 | 103.2 |
+| Bench | Runs | Read-energy design (CPU-minutes) | Steps and grids cut | Identical decks once, shorter read grids |
+|---|---|---|---|---|
+| trim | 35 | 151 | 67.0 | 59.0 |
+| pattern | 5 | 41 | 17.0 | 15.3 |
+| model | 5 | 9 | 5.2 | 4.6 |
+| ratio | 5 | 8 | 5.1 | 2.9 |
+| write | 5 | 11 | 4.1 | 3.6 |
+| offset, test_offset, snm, energy, latch_setup and reset | 189 | 7 | 4.9 | 4.6 |
+| Total | 244 | 227 | 103.2 | 90.0 |
 
-That is still over the 100 CPU-minutes that the plan sets before the hot low-supply row is added, and it stands in signoff/pending. On 2 cores the simulation alone would take about 52 minutes. The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
+Two of the trim bench's runs simulate nothing of their own: a deck that another run of the bench has simulated in the same sign-off run is copied from it (design notes, 'What each cut did'). On 2 cores the simulation alone would take about 45 minutes. The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
 
 A whole-macro cycle at tt, with both trees run side by side on the same machine (`signoff sim signoff/sram16x8.toml pattern trim --corner tt --samples 0` on each), cost these times of one thread. The tree before prints no accounting, so its times come from when each deck was written and its log closed.
 

@@ -121,11 +121,11 @@ The logic bench runs sram_ctrl inside the real-number model in Icarus. It writes
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` on a clean clone of the commit that cut the simulation cost of a run, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml (the README names it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
+The figures below come from one CI run, `.ci/run` on a clean clone of the commit that simulates each identical deck once per sign-off run, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml (the README names it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
 
 | Parameter | tt | ss_cold | ff_hot | fs_cold | sf_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to valid DOUT (ns) | 0.855 | 1.278 | 0.655 | 1.041 | 0.754 | at most 4 | transistors, trim bench |
+| Read access, CLK to valid DOUT (ns) | 0.856 | 1.276 | 0.658 | 1.041 | 0.754 | at most 4 | transistors, trim bench |
 | Split at SAE, least of five dies with mismatch (mV) | 197 | 281 | 130 | 235 | 183 | at least 120 | transistors, trim bench |
 | Split at SAE, die without mismatch (mV) | 350 | 401 | 230 | 339 | 285 | | transistors, trim bench |
 | TRIM_OK code, die without mismatch | 4 | 3 | 4 | 4 | 3 | | transistors, trim bench |
@@ -137,10 +137,10 @@ The figures below come from one CI run, `.ci/run` on a clean clone of the commit
 | Checkerboard and inverse read back (bits) | 256 | 256 | 256 | 256 | 256 | 256 | transistors, pattern bench |
 | Latch hold margin (ns) | 0.276 | 0.479 | 0.193 | 0.345 | 0.240 | at least 0 | transistors, pattern bench |
 | New data at DIN_Q before the edge, write after a read (ns) | 0.592 | 0.323 | 0.691 | 0.477 | 0.655 | at least 0 | transistors, latch_setup bench |
-| Model access at code 3 (ns) | 0.837 | 1.264 | 0.643 | 1.017 | 0.746 | | model, model bench |
-| Transistor access at code 3 (ns) | 0.846 | 1.278 | 0.650 | 1.029 | 0.754 | | transistors, model bench |
-| Model access error (%) | 1.06 | 1.10 | 1.02 | 1.13 | 1.00 | at most 10 | model bench |
-| Model split error (%) | 7.53 | 5.64 | 12.98 | 6.28 | 10.60 | | model bench |
+| Model access at code 3 (ns) | 0.838 | 1.264 | 0.645 | 1.017 | 0.748 | | model, model bench |
+| Transistor access at code 3 (ns) | 0.846 | 1.276 | 0.653 | 1.029 | 0.754 | | transistors, model bench |
+| Model access error (%) | 0.93 | 0.99 | 1.13 | 1.08 | 0.86 | at most 10 | model bench |
+| Model split error (%) | 7.53 | 5.65 | 12.99 | 6.28 | 10.60 | | model bench |
 
 At ff_hot and fs_cold one die with mismatch read at code 7. The ff_hot die (sample 2) met TRIM_OK at no code, so it was flagged and read at code 7, where it split 266 mV. It stands in signoff/pending. The fs_cold die met TRIM_OK at code 7.
 
