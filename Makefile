@@ -103,7 +103,14 @@ crossings: deps all
 	python3 benches/crossings.py --jobs $(CROSSINGS_JOBS)
 
 # TRIM_OK threshold in the whole macro at 1.8 V and 27 C on each process, written to doc/
-.PHONY: threshold repeat-read flow
+.PHONY: threshold repeat-read flow all-rows
+
+# Every cell of CI's five ff_hot dies, all 16 rows read at each die's TRIM_OK code
+all-rows: deps all
+	signoff sim signoff/sram16x8.toml trim_all_rows --corner ff_hot --samples 5 -j 6 --out build/all_rows
+	python3 benches/record.py --title "All 16 rows of the ff_hot dies" --command "make all-rows" \
+	  --figures code,trim_failed,rows_read,split_mv,access_ns,least_window_ps build/all_rows/spec/trim_all_rows doc/all_rows.md
+
 threshold: deps all
 	signoff sim signoff/sram16x8.toml threshold --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at vdd=1.8 --at temp=27 -j 5 --out build/threshold
 	python3 benches/record.py --title "TRIM_OK threshold at 1.8 V and 27 C" --command "make threshold" \

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from sram.measure import MeasureError, access_time, sense_split  # noqa: E402
+from sram.measure import MeasureError, access_time, crossing, sense_split  # noqa: E402
 from sram.waveform import read_wrdata  # noqa: E402
 
 ROWS, BITS = 16, 8
@@ -65,9 +65,15 @@ KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 # Row 15 is the slowest address. Row 14 holds the other value in every column, so
 # the two reads together take every DOUT bit to both rails.
 READ_ROWS = (15, 14)
+# The split is least at ff with 1.62 V and 105 C, so a read there covers every cell.
+# Neighbouring rows hold opposite values, so each read flips every DOUT bit.
+ALL_ROWS = tuple(range(ROWS - 1, -1, -1))
+ALL_ROWS_AT = ("ff", 1.62, 105)
 PROBES = ["v(clk)", "v(xmem.sae)"] + [f"v(xmem.{side}{c})" for c in range(BITS) for side in ("bl", "blb")]
 PROBES += [f"v(dout{c})" for c in range(BITS)]
 TEST_PROBES = ["v(xmem.blt)", "v(xmem.blbt)", "v(trim_ok)"]
+# the replica path's nodes, for the window from the row wordline to sense enable
+TIMING_PROBES = ["v(xmem.rwl)", "v(xmem.xreplica.rbl_trip)"]
 
 
 class Read(NamedTuple):
@@ -77,6 +83,34 @@ class Read(NamedTuple):
 
 def stored(row, column):
     return (row + column) % 2
+
+
+class Timing(NamedTuple):
+    """A read's terms in ps: RWL to the row wordline, RWL to the trip inverter's output,
+    that output to SAE, and the window from the row wordline to SAE, all at 50%."""
+    lead: float
+    replica: float
+    fixed: float
+    window: float
+
+
+class CornerRead(NamedTuple):
+    split: float
+    access: float
+    timings: tuple
+    rows: tuple
+
+
+def rows_read(process, vdd, temp):
+    """Rows that the corner read covers at the process, supply and temperature given."""
+    crossing_process, crossing_vdd, crossing_temp = ALL_ROWS_AT
+    if process == crossing_process and abs(vdd - crossing_vdd) < 1e-6 and abs(temp - crossing_temp) < 1e-6:
+        return ALL_ROWS
+    return READ_ROWS
+
+
+def wordline_probes(rows):
+    return [f"v(xmem.wl{row})" for row in sorted(set(rows))]
 
 
 def header_at(header_text, vdd=None, temp=None):
@@ -195,11 +229,12 @@ def read_deck(header_text, netlist, reads, waveforms, access=True, warmup=0, ext
 
 
 def deck(header_text, netlist, code, cycles, waveforms, extra="", probes=(), window_ns=GRID_WINDOW_NS,
-         access_ns=ACCESS_GRID_NS):
-    """One read of row 15 at code, or two with row 14 after it and the access of both."""
-    reads = [Read(row, code) for row in READ_ROWS[:cycles]]
-    return read_deck(header_text, netlist, reads, waveforms, access=cycles > 1, extra=extra, probes=probes,
-                     window_ns=window_ns, access_ns=access_ns)
+         access_ns=ACCESS_GRID_NS, rows=READ_ROWS):
+    """The first cycles of rows read at code, one a cycle, with the access of each if there are two or more."""
+    reads = [Read(row, code) for row in rows[:cycles]]
+    probes = TIMING_PROBES + wordline_probes(rows[:cycles]) + [probe for probe in probes if probe not in TIMING_PROBES]
+    return read_deck(header_text, netlist, reads, waveforms, access=cycles > 1, extra=extra,
+                     probes=list(dict.fromkeys(probes)), window_ns=window_ns, access_ns=access_ns)
 
 
 def deck_key(folder, text):
@@ -339,23 +374,46 @@ def cycle_access(waves, vdd, cycle, row):
     return found.access * 1e9
 
 
-def measure(waveforms, vdd, cycles):
+def cycle_timing(waves, vdd, cycle, row):
+    """Timing of the replica path against row's wordline in the cycle."""
+    time, columns, start, stop = _window(waves, cycle)
+    try:
+        rwl = crossing(time, columns["v(xmem.rwl)"], vdd / 2, "rise", start)
+        wordline = crossing(time, columns[f"v(xmem.wl{row})"], vdd / 2, "rise", start)
+        trip = crossing(time, columns["v(xmem.xreplica.rbl_trip)"], vdd / 2, "rise", rwl)
+        sense = crossing(time, columns["v(xmem.sae)"], vdd / 2, "rise", start)
+    except MeasureError as error:
+        raise ReadFailed(f"cycle {cycle + 1}: {error}") from None
+    if max(rwl, wordline, trip, sense) > stop:
+        raise ReadFailed(f"cycle {cycle + 1}: the replica path did not fire before {stop:g} s")
+    return Timing(*(1e12 * value for value in (wordline - rwl, trip - rwl, sense - trip, sense - wordline)))
+
+
+def measure(waveforms, vdd, cycles, rows=READ_ROWS):
     """(least split in mV, greatest access in ns) over the cycles of deck()."""
     waves = read_waves(waveforms)
-    splits = [cycle_split(waves, vdd, n, READ_ROWS[n]) for n in range(cycles)]
-    accesses = [cycle_access(waves, vdd, n, READ_ROWS[n]) for n in range(cycles)] if cycles > 1 else []
+    splits = [cycle_split(waves, vdd, n, rows[n]) for n in range(cycles)]
+    accesses = [cycle_access(waves, vdd, n, rows[n]) for n in range(cycles)] if cycles > 1 else []
     return min(splits), max(accesses, default=float("nan"))
 
 
-def two_reads(folder, name, header_text, netlist, vdd, code, process):
-    """(least split in mV, greatest access in ns) of rows 15 and 14 read at code, with TEST low."""
+def measure_timing(waveforms, vdd, cycles, rows=READ_ROWS):
+    """Timing of each of the cycles of deck()."""
+    waves = read_wrdata(waveforms, PROBES + TIMING_PROBES + wordline_probes(rows[:cycles]))
+    return tuple(cycle_timing(waves, vdd, n, rows[n]) for n in range(cycles))
+
+
+def corner_reads(folder, name, header_text, netlist, vdd, code, process, rows=READ_ROWS):
+    """Least split in mV, greatest access in ns and the timing of each read, of rows read at code with TEST low."""
     waves = pathlib.Path(folder) / f"{name}.txt"
-    simulate(folder, name, deck(header_text, netlist, code, 2, waves, window_ns=grid_window_ns(process, vdd)))
+    simulate(folder, name, deck(header_text, netlist, code, len(rows), waves, window_ns=grid_window_ns(process, vdd),
+                                rows=rows))
     try:
-        return measure(waves, vdd, 2)
+        split, access = measure(waves, vdd, len(rows), rows)
     except OffGrid as error:
         print(f"{name}: {error}; read again on the wide grids")
-    waves = pathlib.Path(folder) / f"{name}_wide.txt"
-    simulate(folder, f"{name}_wide", deck(header_text, netlist, code, 2, waves, window_ns=WIDE_GRID_WINDOW_NS,
-                                          access_ns=WIDE_ACCESS_GRID_NS))
-    return measure(waves, vdd, 2)
+        waves = pathlib.Path(folder) / f"{name}_wide.txt"
+        simulate(folder, f"{name}_wide", deck(header_text, netlist, code, len(rows), waves,
+                                              window_ns=WIDE_GRID_WINDOW_NS, access_ns=WIDE_ACCESS_GRID_NS, rows=rows))
+        split, access = measure(waves, vdd, len(rows), rows)
+    return CornerRead(split, access, measure_timing(waves, vdd, len(rows), rows), tuple(rows))

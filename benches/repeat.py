@@ -17,11 +17,11 @@ def main():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-
+    temp = float(os.environ["SIGNOFF_TEMP"])
     process = os.environ["SIGNOFF_PROCESS"]
     result, splits = trim_die(folder, header, netlist, process)
     print(f"code = {result.code}")
-    corner_read(folder, header, netlist, vdd, result.code, process)
+    corner_read(folder, header, netlist, vdd, temp, result.code, process)
 
     # The repeat reads as the search did, in test mode after one warm-up read at code 0.
     reads = (Read(SEARCH_ROW, CODES[0]),) * WARMUP + (Read(SEARCH_ROW, result.code),)

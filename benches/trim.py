@@ -4,8 +4,8 @@ import os
 import pathlib
 import sys
 
-from readcycle import (WIDE_GRID_WINDOW_NS, OffGrid, Read, ReadFailed, cycle_split, cycle_test_split, cycle_trim_ok,
-                       grid_window_ns, header_at, read_deck, read_waves, simulate, two_reads)
+from readcycle import (ALL_ROWS, WIDE_GRID_WINDOW_NS, OffGrid, Read, ReadFailed, corner_reads, cycle_split, cycle_test_split,
+                       cycle_trim_ok, grid_window_ns, header_at, read_deck, read_waves, rows_read, simulate)
 
 from sram.trim import CODES, TARGET_MV, Trim, TrimError, search_code, search_pin
 
@@ -88,25 +88,43 @@ def trim_die(folder, header, netlist, process):
     return search_pin(passes), splits
 
 
-def corner_read(folder, header, netlist, vdd, code, process):
-    """Split and access of the die at the corner, in normal operation (TEST low)."""
+def corner_read(folder, header, netlist, vdd, temp, code, process, rows=None):
+    """Split, access and sense timing of the die at the corner, in normal operation (TEST low).
+
+    Without rows given, the rows are those that the corner calls for.
+    """
+    rows = rows or rows_read(process, vdd, temp)
     try:
-        split, access = two_reads(folder, "corner_read", header, netlist, vdd, code, process)
+        read = corner_reads(folder, "corner_read", header, netlist, vdd, code, process, rows)
     except ReadFailed as error:
         # No split or access is printed, so signoff reports both rows as not measured.
         print(f"corner read failed: {error}")
         print("read_failed = 1")
         return
     print("read_failed = 0")
-    print(f"split_mv = {split:.2f}")
-    print(f"access_ns = {access:.4f}")
+    print(f"rows_read = {len(read.rows)}")
+    print(f"split_mv = {read.split:.2f}")
+    print(f"access_ns = {read.access:.4f}")
+    # the terms of the first read, row 15, and the least window over every read
+    first = read.timings[0]
+    print(f"lead_ps = {first.lead:.1f}")
+    print(f"replica_ps = {first.replica:.1f}")
+    print(f"fixed_ps = {first.fixed:.1f}")
+    print(f"window_ps = {first.window:.1f}")
+    print(f"least_window_ps = {min(timing.window for timing in read.timings):.1f}")
 
 
 def main():
+    # The make target that records every cell of the ff_hot dies reads all rows at any corner.
+    rows = ALL_ROWS if sys.argv[1:] == ["--all-rows"] else None
+    if sys.argv[1:] not in ([], ["--all-rows"]):
+        print(f"usage: {sys.argv[0]} [--all-rows]", file=sys.stderr)
+        return 2
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
     process = os.environ["SIGNOFF_PROCESS"]
 
     # The search and the corner read share the netlist and the header's seed, so
@@ -120,7 +138,7 @@ def main():
         return 1
     print(f"code = {result.code}")
     print(f"trim_failed = {result.trim_failed}")
-    corner_read(folder, header, netlist, vdd, result.code, process)
+    corner_read(folder, header, netlist, vdd, temp, result.code, process, rows)
     return 0
 
 

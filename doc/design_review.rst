@@ -340,10 +340,39 @@ Fourth round: the split over the whole range
      - Severity
      - Fix, or the reason for none
      - Test or run
+   * - U1
+     - The split at ff, 1.62 V and 105 C misses 120 mV on four of CI's five ff dies at their
+       TRIM_OK codes, on all 16 rows.
+     - serious
+     - Not mended. The crossing is a CI row on the nominal die (169.0 mV, met) and on five
+       dies with mismatch (66.8 mV least, pending). Four attempts shortened the lead; the
+       last met the row with 288.5 mV but spread the trim codes over the processes and
+       failed the trim of four dies, so none was kept (design notes, 'Sense enable races
+       the bitline').
+     - split_hot_low_supply and split_hot_low_supply_dies
+   * - U2
+     - The split rows read rows 15 and 14 alone, which hides the weakest cell.
+     - serious
+     - The trim bench reads all 16 rows at ff, 1.62 V and 105 C, and rows 15 and 14
+       elsewhere. `make all-rows` reads all 16 rows of the five ff_hot dies and records
+       them in doc/all_rows.md.
+     - split_hot_low_supply_dies, `make all-rows`, tests of the rows read
    * - U10
      - CI time with all 16 rows read at ff_hot and at the hot low-supply crossing: about 234
        more whole-macro cycles at about 21 s each.
      - moderate
-     - The cost of a cycle is cut first (T7). The all-row reads at the crossing and the
-       recorded all-row read at ff_hot are not built yet.
+     - The cost of a cycle was cut first (T7), and the crossing's six runs take the search
+       of their ff_hot die from the run that already made it. The all-row read at ff_hot is
+       a make target.
      - CI time in the README
+   * - U12
+     - Sense enable races the bitline: the window from WL15 to SAE is 28 to 44 ps on CI's ff
+       dies at ff_hot.
+     - serious
+     - Not mended. The trim bench prints the lead, the replica term, the fixed path and the
+       window at every corner. Shortening the lead widened the window (108 ps at tt) and
+       held 0.70 of the split at the crossing, but TRIM_OK's threshold, raised to match
+       through the offset device, does not follow the processes. The lead is to be
+       shortened with the test column that picks each die's code, and a weaker read
+       current waits for the replica core to be drawn again.
+     - window_ps and least_window_ps of the trim bench, the design notes' table of terms

@@ -515,14 +515,16 @@ def test_corner_read_off_the_grid_is_read_again_on_the_wide_grids(monkeypatch, t
     results = iter([readcycle.OffGrid("cycle 2: DOUT3 settled 1.863 ns after the edge, outside the 50 ps timepoint grid"),
                     (250.0, 1.863)])
 
-    def measure(waves, vdd, cycles):
+    def measure(waves, vdd, cycles, rows):
         result = next(results)
         if isinstance(result, Exception):
             raise result
         return result
 
     monkeypatch.setattr(readcycle, "measure", measure)
-    assert readcycle.two_reads(tmp_path, "corner_read", ".param vdd=1.8\n", "cells.spice", 1.8, 3, "ss") == (250.0, 1.863)
+    monkeypatch.setattr(readcycle, "measure_timing", lambda waves, vdd, cycles, rows: (None,) * cycles)
+    read = readcycle.corner_reads(tmp_path, "corner_read", ".param vdd=1.8\n", "cells.spice", 1.8, 3, "ss")
+    assert read[:2] == (250.0, 1.863)
     assert [name for name, _ in decks] == ["corner_read", "corner_read_wide"]
     last = max(time for time, _ in pwl_corners(decks[1][1], "Vgrid"))
     assert last == pytest.approx(readcycle.edge_ns(1) + readcycle.WIDE_ACCESS_GRID_NS)
@@ -531,12 +533,12 @@ def test_corner_read_off_the_grid_is_read_again_on_the_wide_grids(monkeypatch, t
 def test_a_read_off_the_wide_grids_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(readcycle, "simulate", lambda folder, name, text: None)
 
-    def measure(waves, vdd, cycles):
+    def measure(waves, vdd, cycles, rows):
         raise readcycle.OffGrid("cycle 1: sense enable fired 1.700 ns after the edge, outside the 10 ps timepoint grid")
 
     monkeypatch.setattr(readcycle, "measure", measure)
     with pytest.raises(ReadFailed, match="1.700 ns"):
-        readcycle.two_reads(tmp_path, "corner_read", ".param vdd=1.8\n", "cells.spice", 1.8, 3, "ss")
+        readcycle.corner_reads(tmp_path, "corner_read", ".param vdd=1.8\n", "cells.spice", 1.8, 3, "ss")
 
 
 def test_search_off_the_wide_grid_counts_as_a_failed_read(monkeypatch, tmp_path):
@@ -622,3 +624,78 @@ def test_a_failed_simulation_is_not_reused(monkeypatch, tmp_path):
 @pytest.mark.parametrize("process", ["tt", "ss", "ff", "fs", "sf"])
 def test_test_mode_grid_runs_past_the_read_grid(process):
     assert readcycle.grid_window_ns(process, 1.8, test=True) > readcycle.grid_window_ns(process, 1.8)
+
+
+# The window from the row wordline to sense enable, and the rows that a corner reads
+
+def pulse(time, rise_ns, vdd=1.8, width_ns=1.0):
+    """A 20 ps ramp through vdd/2 at rise_ns, back to 0 width_ns later."""
+    rise = np.clip((time * 1e9 - rise_ns) / 0.02 + 0.5, 0, 1)
+    fall = np.clip((time * 1e9 - rise_ns - width_ns) / 0.02 + 0.5, 0, 1)
+    return vdd * (rise - fall)
+
+
+def timing_waves(rows, lead_ps, replica_ps, fixed_ps, rwl_ns=0.3):
+    time = np.arange(0.0, readcycle.edge_ns(len(rows)), 0.001) * 1e-9
+    columns = {"v(xmem.rwl)": np.zeros_like(time), "v(xmem.xreplica.rbl_trip)": np.zeros_like(time),
+               "v(xmem.sae)": np.zeros_like(time)}
+    columns |= {f"v(xmem.wl{row})": np.zeros_like(time) for row in rows}
+    for n, row in enumerate(rows):
+        rwl = readcycle.edge_ns(n) + rwl_ns + 0.01 * n
+        columns["v(xmem.rwl)"] += pulse(time, rwl)
+        columns[f"v(xmem.wl{row})"] += pulse(time, rwl + lead_ps / 1000)
+        columns["v(xmem.xreplica.rbl_trip)"] += pulse(time, rwl + replica_ps / 1000)
+        columns["v(xmem.sae)"] += pulse(time, rwl + (replica_ps + fixed_ps) / 1000)
+    return time, columns
+
+
+def test_timing_terms_add_up_to_the_window():
+    waves = timing_waves(readcycle.READ_ROWS, lead_ps=158.6, replica_ps=117.3, fixed_ps=106.6)
+    for cycle, row in enumerate(readcycle.READ_ROWS):
+        timing = readcycle.cycle_timing(waves, 1.8, cycle, row)
+        assert timing.lead == pytest.approx(158.6, abs=0.05)
+        assert timing.replica == pytest.approx(117.3, abs=0.05)
+        assert timing.fixed == pytest.approx(106.6, abs=0.05)
+        assert timing.window == pytest.approx(117.3 + 106.6 - 158.6, abs=0.05)
+
+
+def test_timing_reads_each_cycle_own_wordline():
+    rows = readcycle.ALL_ROWS[:4]
+    waves = timing_waves(rows, lead_ps=100.0, replica_ps=80.0, fixed_ps=90.0)
+    time, columns = waves
+    columns[f"v(xmem.wl{rows[2]})"] = pulse(time, readcycle.edge_ns(2) + 0.32 + 0.150)
+    windows = [readcycle.cycle_timing(waves, 1.8, cycle, row).window for cycle, row in enumerate(rows)]
+    assert windows[2] == pytest.approx(80.0 + 90.0 - 150.0, abs=0.05)
+    assert [windows[0], windows[1], windows[3]] == pytest.approx([70.0] * 3, abs=0.05)
+
+
+def test_a_replica_that_never_trips_fails_the_read():
+    waves = timing_waves(readcycle.READ_ROWS, lead_ps=158.6, replica_ps=117.3, fixed_ps=106.6)
+    waves[1]["v(xmem.xreplica.rbl_trip)"][:] = 0.0
+    with pytest.raises(ReadFailed, match="cycle 1"):
+        readcycle.cycle_timing(waves, 1.8, 0, 15)
+
+
+@pytest.mark.parametrize("process, vdd, temp, rows", [
+    ("ff", 1.62, 105, readcycle.ALL_ROWS), ("ff", 1.98, 105, readcycle.READ_ROWS), ("ff", 1.62, -40, readcycle.READ_ROWS),
+    ("tt", 1.62, 105, readcycle.READ_ROWS), ("ss", 1.62, -40, readcycle.READ_ROWS)])
+def test_every_row_is_read_at_the_hot_low_supply_crossing_alone(process, vdd, temp, rows):
+    assert readcycle.rows_read(process, vdd, temp) == rows
+
+
+def test_all_rows_flip_every_bit_on_each_read():
+    rows = readcycle.ALL_ROWS
+    assert sorted(rows) == list(range(readcycle.ROWS)) and rows[0] == 15
+    for before, after in zip(rows, rows[1:]):
+        assert all(readcycle.stored(before, c) != readcycle.stored(after, c) for c in range(readcycle.BITS))
+
+
+def test_corner_deck_reads_the_rows_given_and_saves_their_wordlines(tmp_path):
+    rows = readcycle.ALL_ROWS
+    text = readcycle.deck(".temp 105\n.param vdd=1.62\n", tmp_path / "cells.spice", 3, len(rows), tmp_path / "read.txt",
+                          rows=rows)
+    saved = next(line for line in text.splitlines() if line.startswith("save "))
+    assert all(f"v(xmem.wl{row})" in saved.split() for row in rows)
+    assert "v(xmem.xreplica.rbl_trip)" in saved.split()
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2].rstrip("n"))
+    assert stop == pytest.approx(readcycle.edge_ns(len(rows) - 1) + readcycle.PERIOD_NS - 1.0)

@@ -1,7 +1,40 @@
 # Design notes
 
-Each note records a design failure met while bringing up the design, with its cause and the fix. The notes on the cost of a run come first, then those of the read-energy work, the retimed sense path and the drawn replica core. Reads named 'in a scratch folder' were one read of row 15 at the corner, on the tree of that moment. The energy figures of each step are in the document 'Read energy by block'.
+Each note records a design failure met while bringing up the design, with its cause and the fix, or the attempts that did not fix it. The notes on the sense timing over the whole range come first, then those on the cost of a run, the read-energy work, the retimed sense path and the drawn replica core. Reads named 'in a scratch folder' were one read of row 15 at the corner, on the tree of that moment. The energy figures of each step are in the document 'Read energy by block'.
 
+
+## Sense enable races the bitline
+
+The window from WL15 at 50% to SAE at 50% is the replica term (RWL to the trip inverter's output) plus the fixed path (that output to SAE) less the lead (RWL to WL15). The trim bench prints all four at every corner, for row 15, and the least window over the rows read. The lead nearly cancels the rest, so the window is 28 to 45 ps on the ff dies, and a few picoseconds of gate mismatch move the split by tens of millivolts. The lead is also the term that grows most from 1.8 V and 27 C to 1.62 V and 105 C (24% on the nominal ff die, against 19% for the replica term and 15% for the fixed path), so the window shrinks there while the bitline slows. Read on all 16 rows at that crossing, CI's five ff dies split 98.8, 162.8, 66.8, 79.7 and 100.5 mV and the nominal die 169.0 mV against 120 mV. ff_hot sample 3 splits 156.3 mV at 1.8 V and 27 C on rows 15 and 14, and 66.8 mV at the crossing on its weakest of 16 rows. The row split_hot_low_supply stands in signoff/pending.
+
+The terms on the nominal ff die and on ff_hot sample 3, each at its TRIM_OK code with TEST low, from `signoff sim signoff/sram16x8.toml trim --corner ff_hot --samples 5 --at vdd=1.62,1.8,1.98 --at temp=27,105` (rows 15 and 14, and all 16 rows at 1.62 V and 105 C, where the window is row 15's), and the same with `--samples 3` on the tree of the fourth attempt below:
+
+| Die | Where | Code | Lead (ps) | Replica (ps) | Fixed (ps) | Window (ps) | Split (mV) |
+|---|---|---|---|---|---|---|---|
+| nominal | 1.8 V, 27 C | 4 | 137.5 | 88.7 | 93.7 | 44.9 | 281.4 |
+| nominal | ff_hot | 4 | 127.1 | 77.7 | 84.8 | 35.5 | 230.3 |
+| nominal | 1.62 V, 105 C | 4 | 170.4 | 105.3 | 107.9 | 42.8 | 169.0 |
+| sample 3 | 1.8 V, 27 C | 3 | 141.7 | 84.6 | 93.5 | 36.4 | 156.3 |
+| sample 3 | ff_hot | 3 | 130.6 | 73.9 | 84.6 | 28.0 | 129.5 |
+| sample 3 | 1.62 V, 105 C | 3 | 176.6 | 100.7 | 107.6 | 31.7 | 66.8 |
+| nominal, fourth attempt | 1.8 V, 27 C | 6 | 107.7 | 95.8 | 94.3 | 82.4 | 643.5 |
+| nominal, fourth attempt | ff_hot | 6 | 102.2 | 83.8 | 85.5 | 67.1 | 536.4 |
+| nominal, fourth attempt | 1.62 V, 105 C | 6 | 136.9 | 113.3 | 108.9 | 85.4 | 451.5 |
+| sample 3, fourth attempt | 1.8 V, 27 C | 6 | 111.9 | 97.5 | 94.7 | 80.3 | 516.5 |
+| sample 3, fourth attempt | 1.62 V, 105 C | 6 | 143.0 | 115.6 | 109.2 | 81.8 | 333.7 |
+
+Four attempts shortened the lead by narrowing the replica wordline enable's pull-up (XM32 in timing_control), so that RWL rises later, two of them with the test amplifier's offset device (XM19 in test_sense_amp) widened so that TRIM_OK asks for more split. None was kept.
+
+| Attempt | Typical die at tt | At 1.62 V and 105 C, all 16 rows | Why it was not kept |
+|---|---|---|---|
+| XM32 from 1.26 to 0.42 um | code 0, lead 116.0 ps, window 78.3 ps, split 452 mV | not run | TRIM_OK passes at code 0 at tt, out of the trim window of codes 2 to 5 |
+| XM32 at 0.84 um | code 2, lead 149.2 ps, window 59.7 ps, split 306 mV | nominal ff die 149.5 mV, sample 3 82.9 mV, both at code 2 | TRIM_OK holds the split at 1.8 V and 27 C, so the code fell and the window at the chosen code shrank, and at tt the crossing kept 0.60 of the split rather than 0.64 |
+| XM32 at 0.42 um, XM19 from 0.85 to 1.4 um | code 2, window 93.3 ps, split 571 mV | not run | the threshold rose too little, and the typical die sat at the edge of the trim window |
+| XM32 at 0.42 um, XM19 at 1.7 um | code 4, window 108.3 ps, split 686 mV | every ff die 288.5 mV or more, the nominal die 451.5 mV | the codes spread from 0 to 2 on sf to 5 to 7 on ff and fs, four dies with mismatch failed their trim (tt sample 2, fs_cold sample 2 and ff_hot samples 2 and 5), trim_window_dies read code 7, and the test amplifier's offset sigma rose to 10.43 mV against 10 |
+
+The typical-die figures come from `signoff sim signoff/sram16x8.toml trim --corner tt --samples 0`, the 0.84 um row's crossing figures from `signoff sim signoff/sram16x8.toml trim --corner ff_hot --samples 3 --at vdd=1.8,1.62 --at temp=27,105`, and the fourth row's from `signoff sim` of every bench of sram16x8 at its rows' corners and samples (the access at ss_cold there came to 1.344 ns, the model's access at code 3 to 1.343 ns against 1.39, split_tracking to 0.683 to 1.311, read_energy to 2.969 pJ), each on the tree of that attempt.
+
+The fourth attempt shows that the sense timing can carry the crossing: with the lead shortened the window holds most of the replica term, and at tt the split at 1.62 V and 105 C kept 0.70 of its 1.8 V, 27 C value against 0.64. What failed is the threshold. The offset device's coupling does not scale with the process as the curves do, so raising it spread the codes, and its own mismatch grew. The test column that picks each die's code against a reference step is the next work, and the lead can be shortened with it. A weaker read current would widen the window at constant split, but the replica cells are drawn, and their access devices must change with the array's, so that waits for the replica core to be drawn again. The window at ff_hot stays 28 to 44 ps on CI's dies, short of the plan's 100 ps.
 
 ## Where a run's time went
 
