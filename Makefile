@@ -62,7 +62,8 @@ $(GENERATED)/array.spice: netlist/make_array.py
 	mkdir -p $(GENERATED)
 	python3 netlist/make_array.py $@
 
-$(DECKS:%=$(GENERATED)/%.sp) &: benches/make_decks.py
+# The energy split deck copies the column and top levels and the bench's macro.
+$(DECKS:%=$(GENERATED)/%.sp) &: benches/make_decks.py benches/macro.spice netlist/column.spice netlist/sram16x8.spice
 	mkdir -p $(GENERATED)
 	python3 benches/make_decks.py $(GENERATED)
 

@@ -18,6 +18,17 @@ PARTS = ("trim", "write", "snm", "offset")
 OFFSET_SAMPLES = 5
 
 
+# What changed in the design since the crossings were last run, written into the document as it stands
+MENDED = (
+    "Since the crossings were last run, the trim bench reads all 16 rows at fast_hot_low_supply, where the split is "
+    "least, and prints the window from the row wordline to sense enable at every crossing. The data columns' precharge "
+    "now waits for SAE to fall, which keeps their bitlines within 0.1 V of VDD, and the replica core, the sense timing and "
+    "the test column did not change. Each crossing reads one die without mismatch. The five dies with mismatch at "
+    "fast_hot_low_supply are read in CI by the row split_hot_low_supply_dies, which stands in signoff/pending, since "
+    "sense enable still races the bitline there (design notes, 'Sense enable races the bitline')."
+)
+
+
 @dataclasses.dataclass(frozen=True)
 class Crossing:
     name: str
@@ -53,6 +64,11 @@ class Run:
     log: pathlib.Path
     returncode: int | None = None
     output: str = ""
+
+    @property
+    def folder(self):
+        """The run's --out folder."""
+        return pathlib.Path(self.command[self.command.index("--out") + 1])
 
 
 def own_corners(path):
@@ -119,6 +135,9 @@ def figures_of(run, figures_of_rows):
         if not pairs or not summary.startswith(pairs[0][0] + "="):
             found.append(("none", f"failed: {summary}", "; ".join(sum(verdicts.values(), []))))
             continue
+        if re.search(r" and \d+ more$", summary):
+            # signoff's line stops after so many figures, so take them all from the bench's own log
+            pairs = printed_by(run)
         for figure, value in pairs:
             if value == "none":
                 value = "not printed by every run"
@@ -128,6 +147,14 @@ def figures_of(run, figures_of_rows):
         reason = last[-1] if last else "no output"
         found.append(("none", f"failed with exit status {run.returncode}: {reason}", "not measured"))
     return found
+
+
+def printed_by(run):
+    """(figure, value) pairs that the run's one command bench printed, from its command.log."""
+    logs = sorted((run.folder / "spec" / run.part).glob("*/command.log"))
+    if len(logs) != 1:
+        raise RuntimeError(f"{run.folder}: {len(logs)} command logs of {run.part}, expected 1")
+    return re.findall(r"(?m)^(\w+) = (\S+)$", logs[0].read_text())
 
 
 def tree():
@@ -142,6 +169,28 @@ def cell(text):
     return str(text).replace("|", "\\|")
 
 
+def summary(runs, figures_of_rows):
+    """Lines of a table: each crossing's missed rows, and its trim read's split and least window."""
+    lines = ["| Crossing | Rows missed | Split of the trim read (mV) | Least window, WL to SAE (ps) |", "|---|---|---|---|"]
+    for crossing in CROSSINGS:
+        missed, trim = [], {}
+        for part in PARTS:
+            run = runs.get((crossing.name, part))
+            if run is None:
+                missed.append(f"{part} not run")
+                continue
+            for figure, value, verdict in figures_of(run, figures_of_rows):
+                if figure == "none":
+                    missed.append(f"{part}: {value}")
+                missed += [text.split(",")[0] for text in verdict.split("; ") if " missed" in text]
+                if part == "trim":
+                    trim[figure] = value
+        rows = ", ".join(dict.fromkeys(missed)) or "none"
+        lines.append(f"| {crossing.name} | {cell(rows)} | {trim.get('split_mv', 'not printed')} | "
+                     f"{trim.get('least_window_ps', 'not printed')} |")
+    return lines
+
+
 def write_doc(path, runs, chosen):
     figures_of_rows = row_figures()
     lines = [
@@ -150,6 +199,12 @@ def write_doc(path, runs, chosen):
         "sram16x8 is signed off at five corners, which pair each process with one end of the supply and temperature ranges. "
         "Before those corners count as closed, the shortest bench of each block runs once, outside CI, at the crossings "
         "that the specification's ranges also allow. `make crossings` runs them with `benches/crossings.py` and writes this file.",
+        "",
+        "## What the crossings show",
+        "",
+        *summary(runs, figures_of_rows),
+        "",
+        MENDED,
         "",
         "## Conditions",
         "",

@@ -16,6 +16,9 @@ MAX_STEP_NS = 0.5
 # The margins are read on a 20 ps grid. With a 0.5 ns largest step alone the hold margin
 # read 33 ps low at tt, and with the old 0.1 ns step 8 ps low, against a 10 ps grid.
 MARGIN_GRID_PS = 20
+# The grid also holds the step for this long after the first read's falling edge, through its
+# precharge. Without it the bitline peak at tt read 1.951 V where a 10 ps grid gave 2.024 V.
+PEAK_WINDOW_NS = 2.5
 # the code that the trim bench picks for a typical die
 TYPICAL_DIE_CODE = 4
 # the measured read; its data and address are the inverse of row 0's
@@ -76,6 +79,20 @@ def margin_grid(windows):
     return ["Vgrid GRID 0 pwl(" + "\n+ ".join(" ".join(corners[k:k + 16]) for k in range(0, len(corners), 16)) + ")"]
 
 
+def bitlines():
+    return [f"{side}{k}" for k in range(BITS) for side in ("bl", "blb")]
+
+
+def peak_bitline(cycle, start, stop):
+    """Highest data bitline over one cycle, precharge included."""
+    lines = [f"* highest bitline over the {cycle} cycle"]
+    lines += [f".meas tran peak_{cycle}_{line} max v(xmem.{line}) from={start:g}n to={stop:g}n" for line in bitlines()]
+    highest = f"peak_{cycle}_{bitlines()[0]}"
+    for line in bitlines()[1:]:
+        highest = f"max({highest},peak_{cycle}_{line})"
+    return lines + [f".meas tran peak_bitline_{cycle}_v param='{highest}'"]
+
+
 def pattern_deck():
     sequence = pattern_cycles()
     stop = edge(len(sequence) - 1) + PERIOD_NS
@@ -94,15 +111,17 @@ def pattern_deck():
     # Save only what the figures read. Every vector of the whole macro at each of about
     # 9,000 timepoints took the run from 1.6 to 1.95 GB.
     lines += ["", ".save v(vdd) " + " ".join(f"v(dout{k})" for k in range(BITS)) + " v(xmem.wlen) v(xmem.pa0) v(xmem.wl15)"
-              " v(xmem.wden) v(xmem.hold)"]
+              " v(xmem.wden) v(xmem.hold) " + " ".join(f"v(xmem.{line})" for line in bitlines())]
     reads = [(n, c[2], checkerboard(c[2], 1 if n > len(sequence) // 2 else 0)) for n, c in enumerate(sequence) if c[0] and not c[1]]
     first = edge(reads[0][0])
     # Loosen the truncation tolerance, since the bits are read 9 ns after each edge and the
     # margins on the grid below. At tt that took 4,571 timepoints rather than 6,493 and moved
     # the margins by 0.2 ps. The read decks keep the default, under which their splits hold.
     lines += [".option trtol=20"]
-    lines += ["* timepoints through the falling edge after the last write and the first read's rise of WLEN"]
-    lines += margin_grid([(first - PERIOD_NS / 2, first - PERIOD_NS / 4), (first, first + 0.8)])
+    lines += ["* timepoints through the falling edge after the last write, the first read's rise of WLEN",
+              "* and the first read's precharge"]
+    lines += margin_grid([(first - PERIOD_NS / 2, first - PERIOD_NS / 4), (first, first + 0.8),
+                          (first + PERIOD_NS / 2, first + PERIOD_NS / 2 + PEAK_WINDOW_NS)])
     lines += [f".tran 0.1n {stop:g}n 0 {MAX_STEP_NS:g}n", ""]
     lines += [
         "* wordline-enable margin at the first read, where the address goes from 15 to 0",
@@ -114,6 +133,11 @@ def pattern_deck():
         f".meas tran t_write_off when v(xmem.wden)={{0.1*vdd}} fall=1 td={first - PERIOD_NS / 2:g}n",
         f".meas tran t_hold_off when v(xmem.hold)={{vdd/2}} fall=1 td={first - PERIOD_NS / 2:g}n",
         ".meas tran hold_margin_ns param='(t_hold_off-max(t_wordline_off,t_write_off))*1e9'",
+        "",
+    ]
+    lines += peak_bitline("write", first - PERIOD_NS, first) + peak_bitline("read", first, first + PERIOD_NS)
+    lines += [
+        ".meas tran bitline_above_vdd_v param='max(max(peak_bitline_read_v,peak_bitline_write_v)-vdd,0)'",
         "",
         ".control",
         "run",
@@ -165,7 +189,7 @@ def write_deck():
         "sram16x8 write of row 15", GENERATED, ".include macro.spice", f".param trim_code={TRIM_CODE}", "",
         f"Vclk CLK_SRC 0 {clock(first)}", "Vrst RST_SRC 0 {vdd}",
         *static_inputs(1, 1, 15, checkerboard(15, 1)), "", *presets(0), "",
-        ".save v(xmem.wl15) v(xmem.pre_n) v(xmem.xarray.q_r15_c7) v(xmem.xarray.qb_r15_c7) v(xmem.xarray.q_r15_c6)"
+        ".save v(xmem.wl15) v(xmem.column_pre_n) v(xmem.xarray.q_r15_c7) v(xmem.xarray.qb_r15_c7) v(xmem.xarray.q_r15_c6)"
         " v(xmem.xarray.qb_r15_c6)",
         "* 10 ps largest step, as in the energy deck",
         f".tran 0.05n {first + 7:g}n 0 10p", "",
@@ -177,7 +201,7 @@ def write_deck():
         "",
         "* precharge must not start before the row wordline is down to 10%",
         ".meas tran t_wordline_off when v(xmem.wl15)={0.1*vdd} fall=1",
-        f".meas tran t_precharge_on when v(xmem.pre_n)={{0.9*vdd}} fall=1 td={first + PERIOD_NS / 2:g}n",
+        f".meas tran t_precharge_on when v(xmem.column_pre_n)={{0.9*vdd}} fall=1 td={first + PERIOD_NS / 2:g}n",
         ".meas tran precharge_margin_ns param='(t_precharge_on-t_wordline_off)*1e9'",
         ".end",
     ]

@@ -31,7 +31,7 @@ STEP_NS = 0.2
 # From the top level, the blocks of the read path and the loads on their outputs
 TOP_INSTANCES = ["Xtiming", "Xpredecode_b", "Xrow12", "Xrow13", "Xrow14", "Xrow15", "Xreplica_row",
                  "Xreplica", "Xpredecode_dummy"] + [f"Xcolumn{c}" for c in FULL_COLUMNS]
-TOP_WIRES = [f"Cwire_pb{k}" for k in range(4)] + ["Cwire_pd0", "Cwire_pre", "Cwire_wden", "Cwire_sae"]
+TOP_WIRES = [f"Cwire_pb{k}" for k in range(4)] + ["Cwire_pd0", "Cwire_pre", "Cwire_column_pre", "Cwire_wden", "Cwire_sae"]
 TOP_WIRES += [f"Cwire_dout{c}" for c in FULL_COLUMNS]
 # Reads alternate between rows 15 and 14, which hold opposite words, so every DOUT bit switches.
 READ_ROWS = tuple((15, 14)[n % 2] for n in range(len(CODES)))
@@ -79,10 +79,10 @@ def path_deck(header, netlist, waves, window_ns=GRID_WINDOW_NS, access_ns=ACCESS
     lines += [f"Vdin{c} DIN_Q{c} 0 0" for c in FULL_COLUMNS]
     lines += ["* rows 0 to 11 stay off"] + [f"Vwl{r} WL{r} 0 0" for r in range(12)]
     lines += ["* the dummy wordline stays off on a read", "Vdwl DWL 0 0"]
-    lines += ["* the other columns' bitlines held precharged; their cells, amplifiers and precharge load the wordlines, SAE and PRE_N"]
+    lines += ["* the other columns' bitlines held precharged; their cells, amplifiers and precharge load the wordlines, SAE and COLUMN_PRE_N"]
     lines += [f"Vbl{c} BL{c} 0 {{vdd}}\nVblb{c} BLB{c} 0 {{vdd}}" for c in loads]
     lines += [f"Xsense_load{c} BL{c} BLB{c} SAE OUT{c} OUTB{c} VDD VSS sense_amp" for c in loads]
-    lines += [f"Xprecharge_load{c} BL{c} BLB{c} PRE_N VDD precharge" for c in loads]
+    lines += [f"Xprecharge_load{c} BL{c} BLB{c} COLUMN_PRE_N VDD precharge" for c in loads]
     lines += instance_lines(top, TOP_INSTANCES)
     lines += [f"{name} {' '.join(top_wires[name])}" for name in TOP_WIRES]
     lines += cell_lines(array)

@@ -1,5 +1,5 @@
 * Self-timed control: wordline, replica and write enables, precharge and latch hold
-.subckt timing_control CLK RST_N CS_Q WE_Q SAE DWL_FAR WLEN RWLEN WDEN PRE_N HOLD VDD VSS
+.subckt timing_control CLK RST_N CS_Q WE_Q SAE DWL_FAR WLEN RWLEN WDEN PRE_N COLUMN_PRE_N HOLD VDD VSS
 
 * clock buffer, small input so the bench edge stays sharp
 XM1 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -8,7 +8,7 @@ XM2 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 p
 XM3 CLKD CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM4 CLKD CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* sense enable inverted, one NAND4 input each
+* sense enable inverted, one NAND4 input each and the column precharge NAND2
 XM5 SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM6 SAEB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -76,9 +76,20 @@ XM51 PRE_NAND CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XM52 PRE_NAND DWL_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM53 PRE_INT PRE_NAND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM54 PRE_INT PRE_NAND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* precharge gates of the columns and the replica, about 25 fF
-XM55 PRE_N PRE_INT VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XM56 PRE_N PRE_INT VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* precharge gates of the replica and the test column, about 11 fF with the wire
+XM55 PRE_N PRE_INT VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XM56 PRE_N PRE_INT VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* data column precharge, NAND2 of the precharge phase and not-sensed, about 17 fF with the wire
+* Hold the data columns' precharge off until SAE has fallen, because an amplifier let go on
+* precharged bitlines couples its input pair's channel onto them and lifts them above VDD.
+* stack, half the old buffer's pull-down, since precharge may start a little later
+XM67 COLUMN_PRE_N SAEB COLUMN_PRE_S VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55
+XM68 COLUMN_PRE_S PRE_INT VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.1
+* ends precharge at the edge about as soon as PRE_N did when it drove the columns
+XM69 COLUMN_PRE_N PRE_INT VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* minimum, since PRE_INT is already low whenever SAEB falls
+XM70 COLUMN_PRE_N SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * latch hold, high until the delayed clock, enables and dummy wordline are all low
 * Narrow pull-ups load CLKD and WLEN little, and a slower HOLD fall only widens the hold margin.

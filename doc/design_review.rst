@@ -365,6 +365,16 @@ Fourth round: the split over the whole range
        of their ff_hot die from the run that already made it. The all-row read at ff_hot is
        a make target.
      - CI time in the README
+   * - U11
+     - Bitlines above VDD: SAE falls after the bitline precharge has begun, and the
+       amplifiers' internal nodes couple onto the bitlines, up to 2.25 V at ff_hot.
+     - moderate
+     - The data columns take COLUMN_PRE_N, a NAND2 of the precharge phase and SAEB, so
+       their precharge waits for SAE to fall. The highest bitline is now 72 mV above VDD
+       at ff_hot against 270 mV, and the read costs 2.721 pJ against 2.968 pJ at tt
+       (design notes, 'The sense amplifiers lifted the bitlines above VDD'). The test
+       column still precharges from PRE_N and was not measured in test mode.
+     - bitline_above_vdd, the project's row on the pattern bench at five corners
    * - U12
      - Sense enable races the bitline: the window from WL15 to SAE is 28 to 44 ps on CI's ff
        dies at ff_hot.

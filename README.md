@@ -18,7 +18,7 @@ sram16x8 is a 16-word by 8-bit synchronous SRAM macro in SKY130 for the scratchp
                  | (self-timed)   |       wordline_driver -> DWL           v
                  |                |--RWLEN--> wordline_driver -> RWL     +--------------------+
                  +----------------+                                 |  | precharge,         |
-                   ^    ^    | PRE_N, WDEN                          |  | write_driver,      |
+                   ^    ^    | COLUMN_PRE_N, PRE_N, WDEN            |  | write_driver,      |
                    |    |    +--------------------------------------+->| sense_amp,         |
                    |    |  DWL          +-------------------+       |  | output_latch x8,   |
                    |    +---------------| replica_core      |<-RWL--+  | test column  <-----+-- TEST

@@ -42,7 +42,7 @@ In test mode TRIM_OK is strobed 4.5 ns after the rising edge, while CLK is still
 
 ## Operation
 
-While CLK is low, PRE_N is low and the bitlines, RBL and the sense-amplifier outputs are precharged to VDD, and the latched address is decoded. The rising edge closes the latches and releases precharge. A few gates later WLEN rises and opens one row. On a read RWLEN rises with it and RWL rises ahead of the row, RBL falls, and SAE fires the sense amplifiers and the output latches. SAE also clears WLEN and RWLEN, so the row closes and the bitlines stop falling. On a write WDEN rises with WLEN, RWLEN stays low and the output latches hold. The write ends when CLK falls. PRE_N falls a fixed delay after the dummy wordline is off, so precharge never meets an open row.
+While CLK is low, PRE_N is low and the bitlines, RBL and the sense-amplifier outputs are precharged to VDD, and the latched address is decoded. The rising edge closes the latches and releases precharge. A few gates later WLEN rises and opens one row. On a read RWLEN rises with it and RWL rises ahead of the row, RBL falls, and SAE fires the sense amplifiers and the output latches. SAE also clears WLEN and RWLEN, so the row closes and the bitlines stop falling. On a write WDEN rises with WLEN, RWLEN stays low and the output latches hold. The write ends when CLK falls. PRE_N falls a fixed delay after the dummy wordline is off, so precharge never meets an open row. The data columns take COLUMN_PRE_N, which also waits for SAE to fall, so no amplifier is released onto bitlines that precharge already holds, and no bitline rises more than 0.1 V above VDD.
 
 With TEST high a read also senses the test cell of the open row, and TRIM_OK reports whether the test column's split passed the threshold.
 
@@ -202,6 +202,6 @@ The read waveform below is the sweep's reads of rows 15 and 14 at code 4, the ty
 - The repeat bench (`make repeat-read`) and the model sweep (`make model-sweep`) were not run again on the eight-cell replica, and their records are of the design with 16 replica cells.
 - No bench reads DOUT after the SAE pulse that a TRIM step fires in precharge.
 - The array, the test column and the periphery are not drawn, so they have no DRC, LVS or extraction, and their wire loads are estimates.
-- The top level's estimated wires across the columns (PRE_N and WDEN) still take 27 um for the nine columns, where the turned cell's pitch of 4.83 um gives 43 um. The 2 fF more on PRE_N would add about 7 fJ to a read.
+- The top level's estimated wires across the columns (COLUMN_PRE_N, PRE_N and WDEN) still take 27 um for the columns, where the turned cell's pitch of 4.83 um gives 43 um. The 2 fF more on the precharge wires would add about 7 fJ to a read.
 - The model holds no offset, no mismatch of the test cell of its own and no weakest-of-16 gap, and its sweep runs at tt only.
 - The 16-bit word with its column mux is later work and is not built.

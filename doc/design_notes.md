@@ -36,6 +36,20 @@ The typical-die figures come from `signoff sim signoff/sram16x8.toml trim --corn
 
 The fourth attempt shows that the sense timing can carry the crossing: with the lead shortened the window holds most of the replica term, and at tt the split at 1.62 V and 105 C kept 0.70 of its 1.8 V, 27 C value against 0.64. What failed is the threshold. The offset device's coupling does not scale with the process as the curves do, so raising it spread the codes, and its own mismatch grew. The test column that picks each die's code against a reference step is the next work, and the lead can be shortened with it. A weaker read current would widen the window at constant split, but the replica cells are drawn, and their access devices must change with the array's, so that waits for the replica core to be drawn again. The window at ff_hot stays 28 to 44 ps on CI's dies, short of the plan's 100 ps.
 
+## The sense amplifiers lifted the bitlines above VDD
+
+The data columns were precharged by PRE_N, one buffer after the precharge phase began, but SAE falls only once the replica core has precharged RBL back above its trip point, 0.65 ns later at tt. Until then each amplifier held its tail and its input pair's channels at ground under bitlines that precharge had already brought back to VDD. When SAE fell, the amplifier's internal precharge lifted those channels and coupled them onto both bitlines, which peaked at 2.024 V at tt and 2.250 V at ff_hot on the first read after the last write (`signoff sim signoff/sram16x8.toml pattern --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3`, on a copy of the tree with the new pattern deck). The data columns now take COLUMN_PRE_N, a NAND2 of PRE_INT and SAEB in timing_control, so their precharge starts only once SAE has fallen, while the replica core and the test column keep PRE_N. The released amplifier then lifts only the high bitline, from the 1.34 V to which SAE's rise had pulled it to 1.64 V at tt, and the highest bitline at any corner stays within 72 mV of VDD, at ff_hot on the rising edge (the same command on the working tree).
+
+| Corner | Highest bitline above VDD, before (V) | After (V) | Hold margin, before and after (ns) | Precharge margin, before and after (ns) |
+|---|---|---|---|---|
+| tt | 0.224 | 0.060 | 0.2763, 0.2763 | 0.474, 0.495 |
+| ss_cold | 0.170 | 0.043 | 0.4790, 0.4790 | 0.749, 0.781 |
+| ff_hot | 0.270 | 0.072 | 0.1929, 0.1930 | 0.354, 0.370 |
+| fs_cold | 0.184 | 0.051 | 0.3446, 0.3446 | 0.558, 0.584 |
+| sf_hot | 0.261 | 0.069 | 0.2400, 0.2399 | 0.433, 0.450 |
+
+The read also costs less, 2.721 against 2.968 pJ at tt, because the amplifiers drew 0.150 pC less in the nanosecond around SAE's fall while timing control drew 18 fC more (`signoff sim signoff/sram16x8.toml energy energy_split --corner tt -j 2`). After a write, where SAE stays low, precharge starts 16 to 33 ps later, which widens the precharge margin, and write_ns did not move (the write bench at five corners). The trim picked the same code at tt and ff_hot, and its split moved by at most 1.6 mV and its access by at most 1.9 ps (`signoff sim signoff/sram16x8.toml trim --corner tt,ff_hot --samples 0 -j 2`). The pattern deck holds a 20 ps grid through the first read's precharge, since without it the peak at tt read 1.951 V where a 10 ps grid gave 2.024 V. A first sizing of the NAND2, with all devices 1.68 um and the old PRE_N buffer, turned the column precharge on 66 ps later than PRE_N had, which left 25 ps rather than 91 ps before the row wordline's 10% point, so the pull-up now matches the old edge. The test column still precharges from PRE_N, and its bitlines were not measured in test mode.
+
 ## Where a run's time went
 
 The read-energy design's CI run spent 227 CPU-minutes in simulation, 151 of them in the 35 trim runs. We profiled one pattern run and one trim run at tt on that design with ngspice's accounting: `signoff sim` on a copy of signoff/sram16x8.toml whose spice options added `acct`, with `--corner tt --samples 0`, and then each deck of the runs again by ngspice alone with `rusage all` before its `quit`, since a control block that ends in `quit` prints no accounting. The write and model benches were profiled the same way. All of them ran with Sparse, the default solver.
