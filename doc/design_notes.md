@@ -23,6 +23,8 @@ The terms on the nominal ff die and on ff_hot sample 3, each at its TRIM_OK code
 | sample 3, fourth attempt | 1.8 V, 27 C | 6 | 111.9 | 97.5 | 94.7 | 80.3 | 516.5 |
 | sample 3, fourth attempt | 1.62 V, 105 C | 6 | 143.0 | 115.6 | 109.2 | 81.8 | 333.7 |
 
+These dies are those of the tree before the data columns' own precharge (below). That change added four devices to timing_control, and a netlist change draws every die with mismatch anew, so CI's dies have differed since (the document 'All 16 rows of the ff_hot dies').
+
 Four attempts shortened the lead by narrowing the replica wordline enable's pull-up (XM32 in timing_control), so that RWL rises later, two of them with the test amplifier's offset device (XM19 in test_sense_amp) widened so that TRIM_OK asks for more split. None was kept.
 
 | Attempt | Typical die at tt | At 1.62 V and 105 C, all 16 rows | Why it was not kept |
