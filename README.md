@@ -1,6 +1,6 @@
 # sram16x8
 
-sram16x8 is a 16-word by 8-bit synchronous SRAM macro in SKY130 for the scratchpad of a small control core. It has a 6T bitcell of our own, a static decoder, latch-type sense amplifiers and a replica bitline that times sense enable, with a 3-bit trim of the replica's load that is set once per die. Every block is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, except the input latches, which are SystemVerilog synthesised to sky130_fd_sc_hd cells and simulated as their transistor netlists. The replica wordline leads the row wordline by about the fixed delay of the replica path, so the split at sense enable is mostly the replica bitline's fall and follows the cell current. The replica core (replica column, trim loads, trip inverter and sense-enable buffer) is drawn in Magic from the kit's device generators, and every bench simulates it extracted while the rest stays schematic with estimated wire loads. A ninth bitline pair, the test column, has a sense amplifier with a built-in offset whose result reaches the pin TRIM_OK in test mode (pin TEST), so a tester sets the trim from the pins. rtl/sram16x8_model.sv is a real-number model of a read, whose parameters the model bench measures on the blocks at each corner, and sram_ctrl also runs through a self-checking Icarus bench and the kit's stock OpenROAD flow. A read costs 2.97 pJ at tt. The replica column has eight cells on an RBL that spans only them, the dummy wordline fires on writes only, and the data latches open only for a write.
+sram16x8 is a 16-word by 8-bit synchronous SRAM macro in SKY130 for the scratchpad of a small control core. It has a 6T bitcell of our own, a static decoder, latch-type sense amplifiers and a replica bitline that times sense enable, with a 3-bit trim of the replica's load that is set once per die. Every block is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, except the input latches, which are SystemVerilog synthesised to sky130_fd_sc_hd cells and simulated as their transistor netlists. The replica wordline leads the row wordline by about the fixed delay of the replica path, so the split at sense enable is mostly the replica bitline's fall and follows the cell current. The replica core (replica column, trim loads, trip inverter and sense-enable buffer) is drawn in Magic from the kit's device generators, and every bench simulates it extracted while the rest stays schematic with estimated wire loads. A ninth bitline pair, the test column, has a sense amplifier with a built-in offset whose result reaches the pin TRIM_OK in test mode (pin TEST), so a tester sets the trim from the pins. rtl/sram16x8_model.sv is a real-number model of a read, whose parameters the model bench measures on the blocks at each corner, and sram_ctrl also runs through a self-checking Icarus bench and the kit's stock OpenROAD flow. A read costs 2.72 pJ at tt. The replica column has eight cells on an RBL that spans only them, the dummy wordline fires on writes only, and the data latches open only for a write.
 
 ## Block diagram
 
@@ -32,36 +32,39 @@ The datasheet in doc/datasheet.md describes the ports, the operation and the res
 
 ## Results
 
-The figures come from one CI run of `.ci/run` on a clean clone of the commit that simulates each identical deck once per sign-off run, with a copy of shared/ beside it, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml. The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the test column, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. The verdict for replica_core was SIGNOFF PASS (zero DRC errors, an LVS match, its row met at five corners and both of its faults caught). The verdict for sram16x8 was SIGNOFF OPEN: one die with mismatch at ff_hot failed its trim and stands in signoff/pending, every other row is met, the lock matched, and all three planted faults were caught.
+The figures come from one CI run of `.ci/run` on a clean clone of the commit that records all 16 rows of the ff_hot dies, with a copy of shared/ beside it, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml. The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the test column, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. The verdict for replica_core was SIGNOFF PASS (zero DRC errors, an LVS match, its row met at five corners and both of its faults caught). The verdict for sram16x8 was SIGNOFF OPEN: three of five ff dies with mismatch miss 120 mV at 1.62 V and 105 C, and their row split_hot_low_supply_dies stands in signoff/pending, while every other row is met, the lock matched, and all three planted faults were caught. The column precharge added four devices to timing_control, and a netlist change draws every die with mismatch anew, so the dies of this run are not those of the runs before, and all of them met their trim.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Checkerboard and inverse read back, typical corner | at least 256 bits | 256 bits | tt |
 | Checkerboard and inverse read back, every corner | at least 256 bits | 256 bits | all five corners |
-| Read access, clock to valid DOUT, per-die TRIM_OK code | at most 4 ns | 1.276 ns | ss_cold |
-| Bitline split at sense enable, every die, at its TRIM_OK code | at least 120 mV | 129.5 mV | ff_hot, sample 3 |
-| Split at one fixed code over its typical value | 0.6 to 1.8 | 0.664 to 1.448 | ff_hot, ss_cold |
+| Read access, clock to valid DOUT, per-die TRIM_OK code | at most 4 ns | 1.277 ns | ss_cold |
+| Bitline split at sense enable, every die, at its TRIM_OK code | at least 120 mV | 137.3 mV | ff_hot, sample 5 |
+| Split at one fixed code over its typical value | 0.6 to 1.8 | 0.665 to 1.444 | ff_hot, ss_cold |
 | Sense-amplifier offset sigma | at most 12 mV | 10.32 mV | ff_hot, 30 samples |
 | Read static noise margin at 1.98 V | at least 150 mV | 378 mV | ff_hot, 105 C |
 | Write time after the wordline's 50% point | at most 1 ns | 0.086 ns | ss_cold |
-| Energy per read cycle at 1.8 V, 27 C, TEST low, code 4 | at most 3 pJ | 2.968 pJ | tt |
-| Real-number model against transistors, access | at most 10% | 1.13% | ff_hot |
+| Energy per read cycle at 1.8 V, 27 C, TEST low, code 4 | at most 3 pJ | 2.721 pJ | tt |
+| Real-number model against transistors, access | at most 10% | 1.12% | ff_hot |
 | Logic bench, failed checks | 0 | 0 | Icarus |
 | Reset test, unknown outputs | 0 | 0 | Icarus |
 | Flow, routed DRC, antenna and unrouted nets | 0 | 0 | slow and fast |
 | Flow, worst setup slack, 5% derate | at least 0 ns | 0 ns | slow and fast |
 | Flow, worst hold slack, 5% derate | at least 0 ns | 0.224 ns | slow and fast |
-| Read access at most 3 ns (stretch) | at most 3 ns | 1.276 ns | ss_cold |
-| Split at 1.62 V and -40 C (stretch) | at least 150 mV | 339 mV | fs_cold |
+| Read access at most 3 ns (stretch) | at most 3 ns | 1.277 ns | ss_cold |
+| Split at 1.62 V and -40 C (stretch) | at least 150 mV | 337 mV | fs_cold |
+| Split at ff, 1.62 V and 105 C, all 16 rows, die without mismatch (the project's own row) | at least 120 mV | 168.7 mV | ff_hot at 1.62 V, 105 C |
+| The same, five dies with mismatch (the project's own row, missed, pending) | at least 120 mV | 83.6 mV | ff_hot at 1.62 V, 105 C, sample 5 |
+| Highest data bitline above VDD, one write and one read (the project's own row) | at most 0.1 V | 0.072 V | ff_hot |
 | Words disturbed by a reset in mid-write (the project's own row) | 0 words | 0 words | tt |
 | Latches closed until the wordline and write enable fall (the project's own row) | at least 0 ns | 0.193 ns | ff_hot |
 | New data through the write-only data latches before the edge (the project's own row) | at least 0 ns | 0.323 ns | ss_cold |
 | Trim code of the typical die (the project's own row) | 2 to 5 | 4 | tt |
-| Trim code of five dies with mismatch (the project's own row) | 1 to 6 | 3 to 6 | tt |
+| Trim code of five dies with mismatch (the project's own row) | 1 to 6 | 2 to 4 | tt |
 | Dies without mismatch that fail their trim (the project's own row) | 0 | 0 | every corner |
-| Dies with mismatch that fail their trim (the project's own row, missed, pending) | 0 | 1 | ff_hot, sample 2 |
+| Dies with mismatch that fail their trim (the project's own row) | 0 | 0 | every corner |
 | Test amplifier offset sigma (the project's own row) | at most 10 mV | 9.37 mV | tt, 30 samples |
-| Model access at code 3 within the first cut's worst (the project's own row) | at most 1.39 ns | 1.264 ns | ss_cold |
+| Model access at code 3 within the first cut's worst (the project's own row) | at most 1.39 ns | 1.265 ns | ss_cold |
 | Code 7 minus code 0, RWL to SAE, replica_core alone | at least 20 ps | 23.5 ps | ff_hot |
 
 The benches read every figure on timepoints no more than 10 ps apart where it is decided (20 ps for the pattern bench's margins and 50 ps for DOUT's last 10%), and a read that falls past those grids is simulated again on wider ones, so no figure comes from the coarse steps between them. The design notes, 'What each cut did', compare each figure with the runs before. The benches also print the timing margins below, from the same run.
@@ -69,9 +72,9 @@ The benches read every figure on timepoints no more than 10 ps apart where it is
 | Margin | Worst | Where |
 |---|---|---|
 | Address decoded before WLEN rises (pattern bench) | 3.00 ns | ss_cold |
-| Wordline off before precharge turns on (write bench) | 0.354 ns | ff_hot |
+| Wordline off before precharge turns on (write bench) | 0.370 ns | ff_hot |
 
-The crossings of the specification's ranges outside the five corners are in doc/crossings.md, run before the test column. At 1.62 V and 105 C the split of two dies with mismatch out of ten falls below 120 mV at their TRIM_OK codes, 73.3 and 108.0 mV on ff dies (`signoff sim signoff/sram16x8.toml trim --corner ff_hot,ss_cold --at vdd=1.62 --at temp=105 --samples 5` on this design), which stands in signoff/pending.
+The trim bench prints the window from WL15 to SAE with its terms at every corner. It is 35.5 ps at ff_hot on the die without mismatch and 65.2 ps at tt, so sense enable races the bitline, and the four attempts to widen it are in the design notes ('Sense enable races the bitline'). The crossings of the specification's ranges outside the five corners are in doc/crossings.md, where every row met on the die without mismatch, and `make all-rows` records all 16 rows of the five ff_hot dies in doc/all_rows.md.
 
 ## Commands
 
@@ -105,19 +108,19 @@ The project needs the `signoff` command installed on the machine. It has two con
 
 ## Cost
 
-The CI run above took 14 min 18 s on 8 cores, of which sram16x8's spec check took 707 s and its faults 134 s, and replica_core's whole run under a minute. Its simulation took 90.0 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). The CI runs of the tree before the last two cuts took 103.2, 103.5, 106.7 and 116.3 CPU-minutes for the same reads, so the figure moves by about a tenth between runs of one tree. The read-energy design's CI run took 31.5 minutes alone on 8 cores and 227 CPU-minutes of simulation, from its run folders' times.
+The CI run above took 15 min 53 s on 8 cores, of which sram16x8's spec check took 815 s and its faults 120 s, and replica_core's whole run under a minute. Its simulation took 101.2 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). Of that, the six runs of the hot low-supply crossing, which read all 16 rows, added about 12 CPU-minutes, and they take the search of their die from the ff_hot run that already made it. Before those rows the CI run of the deck reuse took 90.0 CPU-minutes, against the 100 that the plan set before the crossing was added, and CI runs of one tree moved by about a tenth. The read-energy design's CI run took 31.5 minutes alone on 8 cores and 227 CPU-minutes of simulation, from its run folders' times.
 
-| Bench | Runs | Read-energy design (CPU-minutes) | Steps and grids cut | Identical decks once, shorter read grids |
+| Bench | Read-energy design (CPU-minutes) | Steps and grids cut | Identical decks once, shorter read grids | With the crossing rows and the peak bitline |
 |---|---|---|---|---|
-| trim | 35 | 151 | 67.0 | 59.0 |
-| pattern | 5 | 41 | 17.0 | 15.3 |
-| model | 5 | 9 | 5.2 | 4.6 |
-| ratio | 5 | 8 | 5.1 | 2.9 |
-| write | 5 | 11 | 4.1 | 3.6 |
-| offset, test_offset, snm, energy, latch_setup and reset | 189 | 7 | 4.9 | 4.6 |
-| Total | 244 | 227 | 103.2 | 90.0 |
+| trim | 151 | 67.0 | 59.0 | 70.6 |
+| pattern | 41 | 17.0 | 15.3 | 17.0 |
+| model | 9 | 5.2 | 4.6 | 3.8 |
+| ratio | 8 | 5.1 | 2.9 | 2.5 |
+| write | 11 | 4.1 | 3.6 | 3.4 |
+| offset, test_offset, snm, energy, latch_setup and reset | 7 | 4.9 | 4.6 | 3.8 |
+| Total | 227 | 103.2 | 90.0 | 101.2 |
 
-Two of the trim bench's runs simulate nothing of their own: a deck that another run of the bench has simulated in the same sign-off run is copied from it (design notes, 'What each cut did'). On 2 cores the simulation alone would take about 45 minutes. The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
+Of the 41 trim runs, 39 simulated a deck of their own: a deck that another run of the bench has simulated in the same sign-off run is copied from it (design notes, 'What each cut did'). On 2 cores the simulation alone would take about 51 minutes. The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
 
 A whole-macro cycle at tt, with both trees run side by side on the same machine (`signoff sim signoff/sram16x8.toml pattern trim --corner tt --samples 0` on each), cost these times of one thread. The tree before prints no accounting, so its times come from when each deck was written and its log closed.
 

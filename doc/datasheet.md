@@ -72,12 +72,12 @@ The threshold bench brings the test bitline out as a port and steps a bench curr
 
 The threshold moves with the process by 139 mV, from fs to sf, against 61 mV on the design with 16 replica cells and the 0.7 um device. The sf dies of the CI run still picked codes 2 to 5. Making the threshold follow the data split over process is the next step of the trim.
 
-The trim bench reads the die's data split and TRIM_OK at all eight codes in one deck, then reads the die at the corner's supply and temperature at its TRIM_OK code. It prints, for each die, the code from the split (the lowest code whose split meets the target) and the code from TRIM_OK side by side. The split, access and stretch rows are judged at the TRIM_OK code. The typical die without mismatch reads the curve below (`signoff sim signoff/sram16x8.toml trim --corner tt --samples 5`, extracted core).
+The trim bench reads the die's data split and TRIM_OK at all eight codes in one deck, then reads the die at the corner's supply and temperature at its TRIM_OK code. It prints, for each die, the code from the split (the lowest code whose split meets the target) and the code from TRIM_OK side by side. The split, access and stretch rows are judged at the TRIM_OK code. The typical die without mismatch reads the curve below (the trim bench at tt in the CI run of the Results, extracted core).
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Data split at SAE (mV) | 162 | 206 | 271 | 314 | 389 | 433 | 487 | 526 |
-| Test split at SAE (mV) | 154 | 192 | 246 | 282 | 346 | 383 | 430 | 465 |
+| Data split at SAE (mV) | 162 | 206 | 271 | 315 | 390 | 434 | 488 | 527 |
+| Test split at SAE (mV) | 154 | 191 | 245 | 282 | 346 | 383 | 430 | 464 |
 | TRIM_OK | low | low | low | low | high | high | high | high |
 
 Its split meets the 194 mV target from code 1, and TRIM_OK passes from code 4, so the die runs at code 4. The nominal dies at the other corners picked code 4 (ff and fs) and code 3 (ss and sf). Each code adds one 7.9 fF unit, about 50 mV of split at tt.
@@ -121,37 +121,41 @@ The logic bench runs sram_ctrl inside the real-number model in Icarus. It writes
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` on a clean clone of the commit that simulates each identical deck once per sign-off run, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml (the README names it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
+The figures below come from one CI run, `.ci/run` on a clean clone of the commit that records all 16 rows of the ff_hot dies, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml (the README names it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
 
 | Parameter | tt | ss_cold | ff_hot | fs_cold | sf_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to valid DOUT (ns) | 0.856 | 1.276 | 0.658 | 1.041 | 0.754 | at most 4 | transistors, trim bench |
-| Split at SAE, least of five dies with mismatch (mV) | 197 | 281 | 130 | 235 | 183 | at least 120 | transistors, trim bench |
-| Split at SAE, die without mismatch (mV) | 350 | 401 | 230 | 339 | 285 | | transistors, trim bench |
+| Read access, CLK to valid DOUT (ns) | 0.856 | 1.277 | 0.658 | 1.041 | 0.755 | at most 4 | transistors, trim bench |
+| Split at SAE, least of five dies with mismatch (mV) | 194 | 253 | 137 | 204 | 210 | at least 120 | transistors, trim bench |
+| Split at SAE, die without mismatch (mV) | 348 | 398 | 230 | 337 | 284 |
+| Window from WL15 to SAE, die without mismatch (ps) | 65.2 | 112.9 | 35.5 | 92.2 | 45.1 | | transistors, trim bench | | transistors, trim bench |
 | TRIM_OK code, die without mismatch | 4 | 3 | 4 | 4 | 3 | | transistors, trim bench |
-| TRIM_OK codes, five dies with mismatch | 3 to 6 | 3 to 5 | 3 to 7 | 4 to 7 | 2 to 5 | | transistors, trim bench |
+| TRIM_OK codes, five dies with mismatch | 2 to 4 | 2 to 4 | 2 to 6 | 3 to 5 | 2 to 4 | | transistors, trim bench |
 | Code from the split, die without mismatch | 1 | 1 | 2 | 2 | 0 | | transistors, trim bench |
-| Split at code 3 over its tt value | 1 | 1.448 | 0.664 | 0.967 | 1.031 | 0.6 to 1.8 | transistors, ratio bench |
+| Split at code 3 over its tt value | 1 | 1.444 | 0.665 | 0.966 | 1.032 | 0.6 to 1.8 | transistors, ratio bench |
 | Write, storage nodes cross after the wordline's 50% point (ns) | 0.059 | 0.086 | 0.047 | 0.082 | 0.047 | at most 1 | transistors, write bench |
 | Sense-amplifier offset sigma, 30 samples (mV) | | | 10.32 (worst) | | | at most 12 | schematic, offset bench |
 | Checkerboard and inverse read back (bits) | 256 | 256 | 256 | 256 | 256 | 256 | transistors, pattern bench |
 | Latch hold margin (ns) | 0.276 | 0.479 | 0.193 | 0.345 | 0.240 | at least 0 | transistors, pattern bench |
+| Highest data bitline above VDD, one write and one read (V) | 0.060 | 0.043 | 0.072 | 0.051 | 0.069 | at most 0.1 (the project's) | transistors, pattern bench |
 | New data at DIN_Q before the edge, write after a read (ns) | 0.592 | 0.323 | 0.691 | 0.477 | 0.655 | at least 0 | transistors, latch_setup bench |
-| Model access at code 3 (ns) | 0.838 | 1.264 | 0.645 | 1.017 | 0.748 | | model, model bench |
-| Transistor access at code 3 (ns) | 0.846 | 1.276 | 0.653 | 1.029 | 0.754 | | transistors, model bench |
-| Model access error (%) | 0.93 | 0.99 | 1.13 | 1.08 | 0.86 | at most 10 | model bench |
-| Model split error (%) | 7.53 | 5.65 | 12.99 | 6.28 | 10.60 | | model bench |
+| Model access at code 3 (ns) | 0.839 | 1.265 | 0.646 | 1.018 | 0.748 | | model, model bench |
+| Transistor access at code 3 (ns) | 0.847 | 1.277 | 0.653 | 1.027 | 0.755 | | transistors, model bench |
+| Model access error (%) | 0.97 | 0.94 | 1.12 | 0.92 | 0.86 | at most 10 | model bench |
+| Model split error (%) | 6.80 | 4.39 | 12.10 | 5.62 | 10.03 | | model bench |
 
-At ff_hot and fs_cold one die with mismatch read at code 7. The ff_hot die (sample 2) met TRIM_OK at no code, so it was flagged and read at code 7, where it split 266 mV. It stands in signoff/pending. The fs_cold die met TRIM_OK at code 7.
+Every die met TRIM_OK at some code. The column precharge added four devices to timing_control, and a netlist change draws every die with mismatch anew, so these dies are not those of the runs before it.
+
+At ff with 1.62 V and 105 C, the crossing where the split is least, the trim bench reads all 16 rows. The die without mismatch split 168.7 mV there at code 4, and the five dies with mismatch 93.6, 154.5, 173.3, 96.0 and 83.6 mV at codes 4, 4, 6, 3 and 2, so three of them miss 120 mV. The row split_hot_low_supply_dies stands in signoff/pending, because sense enable races the bitline (the window above, and the design notes).
 
 The other rows of the same run are single figures.
 
 | Parameter | Figure | Where | Limit | Source |
 |---|---|---|---|---|
-| Energy per read cycle, TEST low, code 4 | 2.968 pJ | tt | at most 3 pJ | transistors, energy bench |
+| Energy per read cycle, TEST low, code 4 | 2.721 pJ | tt | at most 3 pJ | transistors, energy bench |
 | Read static noise margin at 1.98 V | 378 mV | ff_hot, 105 C | at least 150 mV | schematic, snm bench |
 | Test amplifier offset sigma, 30 samples | 9.37 mV | tt | at most 10 mV (the project's) | schematic, test_offset bench |
-| Split at 1.62 V and -40 C (stretch) | 339 mV | fs_cold | at least 150 mV | transistors, trim bench |
+| Split at 1.62 V and -40 C (stretch) | 337 mV | fs_cold | at least 150 mV | transistors, trim bench |
 | Words disturbed by a reset in mid-write | 0 | tt | 0 (the project's) | transistors, reset bench |
 | Logic bench, failed checks | 0 | Icarus | 0 | model with sram_ctrl, logic bench |
 | Reset test, unknown outputs | 0 | Icarus | 0 | model with sram_ctrl, logic bench |
