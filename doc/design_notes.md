@@ -5,7 +5,7 @@ Each note records a design failure met while bringing up the design, with its ca
 
 ## Sense enable races the bitline
 
-The window from WL15 at 50% to SAE at 50% is the replica term (RWL to the trip inverter's output) plus the fixed path (that output to SAE) less the lead (RWL to WL15). The trim bench prints all four at every corner, for row 15, and the least window over the rows read. The lead nearly cancels the rest, so the window is 28 to 45 ps on the ff dies, and a few picoseconds of gate mismatch move the split by tens of millivolts. The lead is also the term that grows most from 1.8 V and 27 C to 1.62 V and 105 C (24% on the nominal ff die, against 19% for the replica term and 15% for the fixed path), so the window shrinks there while the bitline slows. Read on all 16 rows at that crossing, CI's five ff dies split 98.8, 162.8, 66.8, 79.7 and 100.5 mV and the nominal die 169.0 mV against 120 mV. ff_hot sample 3 splits 156.3 mV at 1.8 V and 27 C on rows 15 and 14, and 66.8 mV at the crossing on its weakest of 16 rows. The row split_hot_low_supply stands in signoff/pending.
+The window from WL15 at 50% to SAE at 50% is the replica term (RWL to the trip inverter's output) plus the fixed path (that output to SAE) less the lead (RWL to WL15). The trim bench prints all four at every corner, for row 15, and the least window over the rows read. The lead nearly cancels the rest, so the window is 28 to 45 ps on the ff dies, and a few picoseconds of gate mismatch move the split by tens of millivolts. The lead is also the term that grows most from 1.8 V and 27 C to 1.62 V and 105 C (24% on the nominal ff die, against 19% for the replica term and 15% for the fixed path), so the window shrinks there while the bitline slows. Read on all 16 rows at that crossing, CI's five ff dies split 98.8, 162.8, 66.8, 79.7 and 100.5 mV and the nominal die 169.0 mV against 120 mV. ff_hot sample 3 splits 156.3 mV at 1.8 V and 27 C on rows 15 and 14, and 66.8 mV at the crossing on its weakest of 16 rows. On the design as it lands, whose dies are drawn anew, the nominal die splits 168.7 mV there and meets split_hot_low_supply, and three of the five dies with mismatch split 83.6 to 96.0 mV, so split_hot_low_supply_dies stands in signoff/pending (CI run of the commit that records all 16 rows of the ff_hot dies).
 
 The terms on the nominal ff die and on ff_hot sample 3, each at its TRIM_OK code with TEST low, from `signoff sim signoff/sram16x8.toml trim --corner ff_hot --samples 5 --at vdd=1.62,1.8,1.98 --at temp=27,105` (rows 15 and 14, and all 16 rows at 1.62 V and 105 C, where the window is row 15's), and the same with `--samples 3` on the tree of the fourth attempt below:
 
