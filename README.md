@@ -32,7 +32,7 @@ The datasheet in doc/datasheet.md describes the ports, the operation and the res
 
 ## Results
 
-The figures come from one CI run of `.ci/run` on a clean clone of the commit that records all 16 rows of the ff_hot dies, with a copy of shared/ beside it, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml. The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the test column, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. The verdict for replica_core was SIGNOFF PASS (zero DRC errors, an LVS match, its row met at five corners and both of its faults caught). The verdict for sram16x8 was SIGNOFF OPEN: three of five ff dies with mismatch miss 120 mV at 1.62 V and 105 C, and their row split_hot_low_supply_dies stands in signoff/pending, while every other row is met, the lock matched, and all three planted faults were caught. The column precharge added four devices to timing_control, and a netlist change draws every die with mismatch anew, so the dies of this run are not those of the runs before, and all of them met their trim.
+The figures come from one CI run of `.ci/run` on a clean clone of the commit that runs the crossings again on the design with the column precharge, with a copy of shared/ beside it, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml. The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the test column, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. The verdict for replica_core was SIGNOFF PASS (zero DRC errors, an LVS match, its row met at five corners and both of its faults caught). The verdict for sram16x8 was SIGNOFF OPEN: three of five ff dies with mismatch miss 120 mV at 1.62 V and 105 C, and their row split_hot_low_supply_dies stands in signoff/pending, while every other row is met, the lock matched, and all three planted faults were caught. The column precharge added four devices to timing_control, and a netlist change draws every die with mismatch anew, so the dies of this run are not those of the runs before, and all of them met their trim.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -108,19 +108,19 @@ The project needs the `signoff` command installed on the machine. It has two con
 
 ## Cost
 
-The CI run above took 15 min 53 s on 8 cores, of which sram16x8's spec check took 815 s and its faults 120 s, and replica_core's whole run under a minute. Its simulation took 101.2 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). Of that, the six runs of the hot low-supply crossing, which read all 16 rows, added about 12 CPU-minutes, and they take the search of their die from the ff_hot run that already made it. Before those rows the CI run of the deck reuse took 90.0 CPU-minutes, against the 100 that the plan set before the crossing was added, and CI runs of one tree moved by about a tenth. The read-energy design's CI run took 31.5 minutes alone on 8 cores and 227 CPU-minutes of simulation, from its run folders' times.
+The CI run above took 16 min 30 s on 8 cores, of which sram16x8's spec check took 835 s and its faults 137 s, and replica_core's whole run under a minute. Its simulation took 103.0 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). Of that, the six runs of the hot low-supply crossing, which read all 16 rows, added about 12 to 15 CPU-minutes, and they take the search of their die from the ff_hot run that already made it. Before those rows the CI run of the deck reuse took 90.0 CPU-minutes, against the 100 that the plan set before the crossing was added, and CI runs of one tree moved by about a tenth. The read-energy design's CI run took 31.5 minutes alone on 8 cores and 227 CPU-minutes of simulation, from its run folders' times.
 
 | Bench | Read-energy design (CPU-minutes) | Steps and grids cut | Identical decks once, shorter read grids | With the crossing rows and the peak bitline |
 |---|---|---|---|---|
-| trim | 151 | 67.0 | 59.0 | 70.6 |
-| pattern | 41 | 17.0 | 15.3 | 17.0 |
-| model | 9 | 5.2 | 4.6 | 3.8 |
-| ratio | 8 | 5.1 | 2.9 | 2.5 |
+| trim | 151 | 67.0 | 59.0 | 73.5 |
+| pattern | 41 | 17.0 | 15.3 | 16.3 |
+| model | 9 | 5.2 | 4.6 | 3.7 |
+| ratio | 8 | 5.1 | 2.9 | 2.4 |
 | write | 11 | 4.1 | 3.6 | 3.4 |
-| offset, test_offset, snm, energy, latch_setup and reset | 7 | 4.9 | 4.6 | 3.8 |
-| Total | 227 | 103.2 | 90.0 | 101.2 |
+| offset, test_offset, snm, energy, latch_setup and reset | 7 | 4.9 | 4.6 | 3.6 |
+| Total | 227 | 103.2 | 90.0 | 103.0 |
 
-Of the 41 trim runs, 39 simulated a deck of their own: a deck that another run of the bench has simulated in the same sign-off run is copied from it (design notes, 'What each cut did'). On 2 cores the simulation alone would take about 51 minutes. The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
+Of the 41 trim runs, 39 simulated a deck of their own: a deck that another run of the bench has simulated in the same sign-off run is copied from it (design notes, 'What each cut did'). On 2 cores the simulation alone would take about 52 minutes. The CI run before it, of the same tree but for signoff/pending and the documents, gave every figure the same and 101.2 CPU-minutes. The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
 
 A whole-macro cycle at tt, with both trees run side by side on the same machine (`signoff sim signoff/sram16x8.toml pattern trim --corner tt --samples 0` on each), cost these times of one thread. The tree before prints no accounting, so its times come from when each deck was written and its log closed.
 

@@ -121,7 +121,7 @@ The logic bench runs sram_ctrl inside the real-number model in Icarus. It writes
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` on a clean clone of the commit that records all 16 rows of the ff_hot dies, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml (the README names it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
+The figures below come from one CI run, `.ci/run` on a clean clone of the commit that runs the crossings again on the design with the column precharge, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml (the README names it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
 
 | Parameter | tt | ss_cold | ff_hot | fs_cold | sf_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
