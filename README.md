@@ -120,7 +120,7 @@ The CI run above took 16 min 30 s on 8 cores, of which sram16x8's spec check too
 | offset, test_offset, snm, energy, latch_setup and reset | 7 | 4.9 | 4.6 | 3.6 |
 | Total | 227 | 103.2 | 90.0 | 103.0 |
 
-Of the 41 trim runs, 39 simulated a deck of their own: a deck that another run of the bench has simulated in the same sign-off run is copied from it (design notes, 'What each cut did'). On 2 cores the simulation alone would take about 52 minutes. The CI run before it, of the same tree but for signoff/pending and the documents, gave every figure the same and 101.2 CPU-minutes. The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
+Of the 41 trim runs, 39 simulated a deck of their own: a deck that another run of the bench has simulated in the same sign-off run is copied from it (design notes, 'What each cut did'). On 2 cores the simulation alone would take about 52 minutes. The CI run before it, of the same tree but for signoff/pending and the documents, gave every figure the same and 101.2 CPU-minutes, and the one after it, which adds only tests of the decks, every figure the same in 18 min 1 s and 116.5 CPU-minutes. The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
 
 A whole-macro cycle at tt, with both trees run side by side on the same machine (`signoff sim signoff/sram16x8.toml pattern trim --corner tt --samples 0` on each), cost these times of one thread. The tree before prints no accounting, so its times come from when each deck was written and its log closed.
 

@@ -179,28 +179,30 @@ At 1.62 V and 105 C, a crossing of the specification's ranges that no corner hol
 
 ## Curves
 
-The sweep of the trim code at tt (`make plots`, which runs `signoff sim signoff/sram16x8.toml sweep model --corner tt -j 2`, run on the design before the benches' cost was cut, which moved the reads at tt by under 1 mV and 1 ps) gives the curve below, from the transistors with the extracted replica core, with the model's curve at tt from the same command beside it. Each code is a read of rows 15 and 14, and the split is the lesser of the two reads, the first of which comes straight after start-up, so it sits 28 to 43 mV below the search's curve, which leaves that first read out. The model's split sits 21 to 32 mV below the transistors'.
+The sweep of the trim code at tt (`make plots`, which runs `signoff sim signoff/sram16x8.toml sweep model --corner tt -j 2`, run on the design with the column precharge) gives the curve below, from the transistors with the extracted replica core, with the model's curve at tt from the same command beside it. Each code is a read of rows 15 and 14, and the split is the lesser of the two reads, the first of which comes straight after start-up, so it sits 29 to 46 mV below the search's curve, which leaves that first read out. The model's split sits 19 to 30 mV below the transistors'.
 
 | Code | Split, transistors (mV) | Split, model (mV) | Access, transistors (ns) | Access, model (ns) |
 |---|---|---|---|---|
-| 0 | 134 | 102 | 0.825 | 0.817 |
-| 1 | 174 | 148 | 0.831 | 0.823 |
-| 2 | 235 | 214 | 0.839 | 0.831 |
-| 3 | 277 | 256 | 0.845 | 0.837 |
-| 4 | 349 | 328 | 0.854 | 0.846 |
-| 5 | 392 | 368 | 0.859 | 0.852 |
-| 6 | 445 | 418 | 0.866 | 0.858 |
-| 7 | 483 | 455 | 0.871 | 0.863 |
+| 0 | 133 | 102 | 0.828 | 0.818 |
+| 1 | 173 | 149 | 0.834 | 0.824 |
+| 2 | 234 | 215 | 0.842 | 0.833 |
+| 3 | 276 | 257 | 0.847 | 0.839 |
+| 4 | 348 | 328 | 0.856 | 0.848 |
+| 5 | 390 | 369 | 0.861 | 0.853 |
+| 6 | 443 | 420 | 0.867 | 0.860 |
+| 7 | 481 | 456 | 0.872 | 0.865 |
 
 ![Split and access against trim code at tt](trim_curve.png)
 
-The read waveform below is the sweep's reads of rows 15 and 14 at code 4, the typical die's code. The low bitline still falls to 0 V before the row closes, and RBL swings fully, which the document 'Read energy by block' counts.
+The read waveform below is the sweep's reads of rows 15 and 14 at code 4, the typical die's code. The low bitline still falls to 0 V before the row closes, and RBL swings fully, which the document 'Read energy by block' counts. The bitlines are precharged only once SAE has fallen, after CLK falls and RBL has been precharged.
 
 ![Reads of rows 15 and 14 at tt, trim code 4](read_cycle.png)
 
 ## Not run
 
-- The crossings of the specification's ranges (doc/crossings.md) ran on the tree before the test column and with codes from the split. Only the hot low-supply crossing ran again with TRIM_OK codes, on the design with 16 replica cells, and it was not run on the eight-cell replica.
+- The crossings of the specification's ranges (doc/crossings.md) ran on this design with one die without mismatch each, at its TRIM_OK code. Dies with mismatch run at the hot low-supply crossing alone, in CI.
+- The test column still precharges from PRE_N, and its bitlines were not measured for overshoot in test mode.
+- The threshold bench (`make threshold`) was not run again after the column precharge, and its record is of the design before it.
 - Read energy ran with TEST low only. Energy in test mode was not run.
 - The threshold bench ran at 1.8 V and 27 C only, since the trim reads TRIM_OK there, and the test amplifier's offset ran 30 samples at tt only.
 - The repeat bench (`make repeat-read`) and the model sweep (`make model-sweep`) were not run again on the eight-cell replica, and their records are of the design with 16 replica cells.
