@@ -169,23 +169,32 @@ def cell(text):
     return str(text).replace("|", "\\|")
 
 
+def each_part(runs, figures_of_rows):
+    """(crossing, part, run, its (figure, value, verdict) list) in the document's order; run and list are None if not run."""
+    for crossing in CROSSINGS:
+        for part in PARTS:
+            run = runs.get((crossing.name, part))
+            yield crossing, part, run, None if run is None else figures_of(run, figures_of_rows)
+
+
 def summary(runs, figures_of_rows):
     """Lines of a table: each crossing's missed rows, and its trim read's split and least window."""
     lines = ["| Crossing | Rows missed | Split of the trim read (mV) | Least window, WL to SAE (ps) |", "|---|---|---|---|"]
+    missed = {crossing.name: [] for crossing in CROSSINGS}
+    trims = {crossing.name: {} for crossing in CROSSINGS}
+    for crossing, part, run, found in each_part(runs, figures_of_rows):
+        if run is None:
+            missed[crossing.name].append(f"{part} not run")
+            continue
+        for figure, value, verdict in found:
+            if figure == "none":
+                missed[crossing.name].append(f"{part}: {value}")
+            missed[crossing.name] += [text.split(",")[0] for text in verdict.split("; ") if " missed" in text]
+            if part == "trim":
+                trims[crossing.name][figure] = value
     for crossing in CROSSINGS:
-        missed, trim = [], {}
-        for part in PARTS:
-            run = runs.get((crossing.name, part))
-            if run is None:
-                missed.append(f"{part} not run")
-                continue
-            for figure, value, verdict in figures_of(run, figures_of_rows):
-                if figure == "none":
-                    missed.append(f"{part}: {value}")
-                missed += [text.split(",")[0] for text in verdict.split("; ") if " missed" in text]
-                if part == "trim":
-                    trim[figure] = value
-        rows = ", ".join(dict.fromkeys(missed)) or "none"
+        trim = trims[crossing.name]
+        rows = ", ".join(dict.fromkeys(missed[crossing.name])) or "none"
         lines.append(f"| {crossing.name} | {cell(rows)} | {trim.get('split_mv', 'not printed')} | "
                      f"{trim.get('least_window_ps', 'not printed')} |")
     return lines
@@ -226,19 +235,17 @@ def write_doc(path, runs, chosen):
         f"The runs were made on {tree()}. The offset bench runs {OFFSET_SAMPLES} mismatch samples, and the trim bench runs one die "
         "without mismatch, which searches its code at 1.8 V and 27 C and then reads at the crossing. A verdict is that of the "
         "specification's row for the figure, judged here at the crossing. The split row needs five dies, so on this one die "
-        "split_mv is judged by the 150 mV stretch row alone.",
+        "split_mv is judged by the 150 mV stretch row and by the 120 mV row of the hot low-supply crossing's die without mismatch.",
         "",
         "| Run | Crossing | Bench | Figure | Value | Verdict |",
         "|---|---|---|---|---|---|",
     ]
-    for crossing in CROSSINGS:
-        for part in PARTS:
-            run = runs.get((crossing.name, part))
-            if run is None:
-                lines.append(f"| none | {crossing.name} | {part} | none | not run, since this part was not chosen | not measured |")
-                continue
-            for figure, value, verdict in figures_of(run, figures_of_rows):
-                lines.append(f"| {run.number} | {crossing.name} | {part} | {figure} | {cell(value)} | {cell(verdict)} |")
+    for crossing, part, run, found in each_part(runs, figures_of_rows):
+        if run is None:
+            lines.append(f"| none | {crossing.name} | {part} | none | not run, since this part was not chosen | not measured |")
+            continue
+        for figure, value, verdict in found:
+            lines.append(f"| {run.number} | {crossing.name} | {part} | {figure} | {cell(value)} | {cell(verdict)} |")
     lines += ["", "## Commands", "", "| Run | Command | Exit status | Log |", "|---|---|---|---|"]
     for run in sorted(runs.values(), key=lambda one: one.number):
         lines.append(f"| {run.number} | `{shlex.join(run.command)}` | {run.returncode} | {run.log} |")

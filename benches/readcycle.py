@@ -232,9 +232,9 @@ def deck(header_text, netlist, code, cycles, waveforms, extra="", probes=(), win
          access_ns=ACCESS_GRID_NS, rows=READ_ROWS):
     """The first cycles of rows read at code, one a cycle, with the access of each if there are two or more."""
     reads = [Read(row, code) for row in rows[:cycles]]
-    probes = TIMING_PROBES + wordline_probes(rows[:cycles]) + [probe for probe in probes if probe not in TIMING_PROBES]
-    return read_deck(header_text, netlist, reads, waveforms, access=cycles > 1, extra=extra,
-                     probes=list(dict.fromkeys(probes)), window_ns=window_ns, access_ns=access_ns)
+    probes = list(dict.fromkeys(TIMING_PROBES + wordline_probes(rows[:cycles]) + list(probes)))
+    return read_deck(header_text, netlist, reads, waveforms, access=cycles > 1, extra=extra, probes=probes,
+                     window_ns=window_ns, access_ns=access_ns)
 
 
 def deck_key(folder, text):

@@ -52,6 +52,14 @@ The data columns were precharged by PRE_N, one buffer after the precharge phase 
 
 The read also costs less, 2.721 against 2.968 pJ at tt, because the amplifiers drew 0.150 pC less in the nanosecond around SAE's fall while timing control drew 18 fC more (`signoff sim signoff/sram16x8.toml energy energy_split --corner tt -j 2`). After a write, where SAE stays low, precharge starts 16 to 33 ps later, which widens the precharge margin, and write_ns did not move (the write bench at five corners). The trim picked the same code at tt and ff_hot, and its split moved by at most 1.6 mV and its access by at most 1.9 ps (`signoff sim signoff/sram16x8.toml trim --corner tt,ff_hot --samples 0 -j 2`). The pattern deck holds a 20 ps grid through the first read's precharge, since without it the peak at tt read 1.951 V where a 10 ps grid gave 2.024 V. A first sizing of the NAND2, with all devices 1.68 um and the old PRE_N buffer, turned the column precharge on 66 ps later than PRE_N had, which left 25 ps rather than 91 ps before the row wordline's 10% point, so the pull-up now matches the old edge. The test column still precharges from PRE_N, and its bitlines were not measured in test mode.
 
+## The crossings record lost the trim bench's figures
+
+Once the trim bench printed the window and its terms, signoff's summary line of a trim run stopped after so many figures and ended with "and 8 more", so `make crossings` wrote no split, access or window for any crossing (its first run on the design with the column precharge). benches/crossings.py now takes every figure from the trim bench's own command.log when the summary line is cut short, and its test reads a summary whose trim run printed them.
+
+## A pending row outlived its failure
+
+The column precharge added four devices to timing_control, and a netlist change draws every die with mismatch anew. In the first CI run after it every die met its trim, so signoff failed the spec check on the pending row trim_failed_dies, under which nothing failed any more. The row was removed, and the next CI run ended SIGNOFF OPEN with split_hot_low_supply_dies as its only open row.
+
 ## Where a run's time went
 
 The read-energy design's CI run spent 227 CPU-minutes in simulation, 151 of them in the 35 trim runs. We profiled one pattern run and one trim run at tt on that design with ngspice's accounting: `signoff sim` on a copy of signoff/sram16x8.toml whose spice options added `acct`, with `--corner tt --samples 0`, and then each deck of the runs again by ngspice alone with `rusage all` before its `quit`, since a control block that ends in `quit` prints no accounting. The write and model benches were profiled the same way. All of them ran with Sparse, the default solver.
