@@ -7,7 +7,7 @@ import sys
 
 from readcycle import (ACCESS_GRID_NS, ACCESS_GRID_PS, BITS, EDGE_NS, GRID_PS, GRID_WINDOW_NS, MAX_STEP_NS, PERIOD_NS,
                        RESET_NS, ROOT, ROWS, TRIM_STEP_NS, WIDE_ACCESS_GRID_NS, WIDE_GRID_WINDOW_NS, OffGrid, ReadFailed,
-                       edge_ns, grid_window_ns, largest_step, simulate, stepped, stored, timepoint_grid, corner_reads)
+                       corner_reads, edge_ns, grid_window_ns, largest_step, simulate, stepped, stored, timepoint_grid)
 
 from sram.model import (
     CODES,

@@ -32,7 +32,7 @@ The supply and temperature crossings run the project's configuration at the corn
 
 ## Figures
 
-The runs were made on commit 3c91d30. The offset bench runs 5 mismatch samples, and the trim bench runs one die without mismatch, which searches its code at 1.8 V and 27 C and then reads at the crossing. A verdict is that of the specification's row for the figure, judged here at the crossing. The split row needs five dies, so on this one die split_mv is judged by the 150 mV stretch row alone.
+The runs were made on commit ae493ea. The offset bench runs 5 mismatch samples, and the trim bench runs one die without mismatch, which searches its code at 1.8 V and 27 C and then reads at the crossing. A verdict is that of the specification's row for the figure, judged here at the crossing. The split row needs five dies, so on this one die split_mv is judged by the 150 mV stretch row and by the 120 mV row of the hot low-supply crossing's die without mismatch.
 
 | Run | Crossing | Bench | Figure | Value | Verdict |
 |---|---|---|---|---|---|
