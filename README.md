@@ -100,6 +100,7 @@ The other targets draw the core, or run what is too long for CI and write its re
 | `make model-sweep` | the model bench and five trim dies at tt, then 1,000 dies through the real-number model | doc/model_sweep.md |
 | `make energy-split` | the energy deck at tt with a source in each block's supply, at the typical die's code | the section 'Current design' of doc/energy_by_block.md |
 | `make flow` | the stock OpenROAD flow of sram_ctrl alone, into build/flow | the flow's reports |
+| `make all-rows` | the trim bench on the five ff_hot dies with all 16 rows read at ff_hot | doc/all_rows.md |
 | `make cost` | ngspice's accounting in the logs of the last `signoff run` of sram16x8, summed by bench | a table on the terminal |
 
 ## Sign-off
@@ -120,7 +121,7 @@ The CI run above took 16 min 30 s on 8 cores, of which sram16x8's spec check too
 | offset, test_offset, snm, energy, latch_setup and reset | 7 | 4.9 | 4.6 | 3.6 |
 | Total | 227 | 103.2 | 90.0 | 103.0 |
 
-Of the 41 trim runs, 39 simulated a deck of their own: a deck that another run of the bench has simulated in the same sign-off run is copied from it (design notes, 'What each cut did'). On 2 cores the simulation alone would take about 52 minutes. The CI run before it, of the same tree but for signoff/pending and the documents, gave every figure the same and 101.2 CPU-minutes, and the one after it, which adds only tests of the decks, every figure the same in 18 min 1 s and 116.5 CPU-minutes. The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
+Of the 41 trim runs, 39 simulated a deck of their own: a deck that another run of the bench has simulated in the same sign-off run is copied from it (design notes, 'What each cut did'). On 2 cores the simulation alone would take about 52 minutes. The CI run before it, of the same tree but for signoff/pending and the documents, gave every figure the same and 101.2 CPU-minutes, and the later ones, which add only tests and the crossings record, every figure the same in 18 min 1 s and 116.5 CPU-minutes, and in 16 min 54 s and 111.2 CPU-minutes in a clone with nothing beside it (no lock to compare). The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
 
 A whole-macro cycle at tt, with both trees run side by side on the same machine (`signoff sim signoff/sram16x8.toml pattern trim --corner tt --samples 0` on each), cost these times of one thread. The tree before prints no accounting, so its times come from when each deck was written and its log closed.
 
