@@ -103,7 +103,7 @@ CROSSINGS_JOBS ?= 4
 crossings: deps all
 	python3 benches/crossings.py --jobs $(CROSSINGS_JOBS)
 
-# TRIM_OK threshold in the whole macro at 1.8 V and 27 C on each process, written to doc/
+# TRIM_OK's flip and the reference step in the whole macro at 1.8 V and 27 C on each process, written to doc/
 .PHONY: threshold repeat-read flow all-rows
 
 # Every cell of CI's five ff_hot dies, all 16 rows read at each die's TRIM_OK code
@@ -114,8 +114,8 @@ all-rows: deps all
 
 threshold: deps all
 	signoff sim signoff/sram16x8.toml threshold --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at vdd=1.8 --at temp=27 -j 5 --out build/threshold
-	python3 benches/record.py --title "TRIM_OK threshold at 1.8 V and 27 C" --command "make threshold" \
-	  --figures threshold_mv,threshold_resolution_mv build/threshold/spec/threshold doc/threshold.md
+	python3 benches/record.py --title "TRIM_OK flip at 1.8 V and 27 C" --command "make threshold" \
+	  --figures scan_code,reference_mv,threshold_mv,threshold_resolution_mv build/threshold/spec/threshold doc/threshold_flip.md
 
 # The trim bench's die read again at 1.8 V and 27 C after its corner read, which must
 # repeat the search's split within 1 mV, written to doc/
@@ -133,6 +133,39 @@ model-sweep: deps all
 	signoff sim signoff/sram16x8.toml trim --corner tt --samples 5 -j 5 --out build/model_sweep/trim
 	python3 benches/model_sweep.py --model-log build/model_sweep/model/spec/model/tt/command.log \
 	  --trim-runs build/model_sweep/trim/spec/trim --work build/model_sweep/dies --out doc/model_sweep.md
+
+# Spread of each data column's split and of the test column's at every code, from the trim
+# searches of CI's dies at the five corners, written to doc/. signoff sim exits non-zero when
+# a die misses a row or its search is rejected, so the script judges the runs and fails on a
+# crashed run or a missing figure. SPREAD_RUNS=build/signoff/sram16x8/spec/trim reads the
+# trim runs of the last signoff run instead, which are the same dies.
+SPREAD_CORNERS = tt,ss_cold,ff_hot,fs_cold,sf_hot
+SPREAD_SIM = signoff sim signoff/sram16x8.toml trim --corner $(SPREAD_CORNERS) --samples 5 -j 6 --out build/spread
+SPREAD_RUNS ?=
+
+.PHONY: spread
+spread: deps all
+ifeq ($(SPREAD_RUNS),)
+	-$(SPREAD_SIM)
+	python3 benches/spread.py --corner $(SPREAD_CORNERS) --samples 5 --command "$(SPREAD_SIM)" \
+	  build/spread/spec/trim doc/spread.md
+else
+	python3 benches/spread.py --corner $(SPREAD_CORNERS) --samples 5 \
+	  --command "make spread SPREAD_RUNS=$(SPREAD_RUNS)" $(SPREAD_RUNS) doc/spread.md
+endif
+
+# Ten dies at ff_hot, all 16 rows read, and ten at fs_cold, on a draw of samples other than
+# CI's, written to doc/ with the cause of each trim failure. A die that misses is recorded,
+# and the script fails only on a crashed run or a missing figure.
+SECOND_SEED_FF = signoff sim signoff/sram16x8.toml trim_all_rows --corner ff_hot --samples 10 --seed 2 -j 6 --out build/second_seed/ff_hot
+SECOND_SEED_FS = signoff sim signoff/sram16x8.toml trim --corner fs_cold --samples 10 --seed 2 -j 6 --out build/second_seed/fs_cold
+
+.PHONY: second-seed
+second-seed: deps all
+	-$(SECOND_SEED_FF)
+	-$(SECOND_SEED_FS)
+	python3 benches/second_seed.py --samples 10 --all-rows ff_hot --command "$(SECOND_SEED_FF)" --command "$(SECOND_SEED_FS)" \
+	  doc/second_seed.md build/second_seed/ff_hot/spec/trim_all_rows build/second_seed/fs_cold/spec/trim
 
 # Read energy by block at tt, at the typical die's code, written to doc/
 .PHONY: energy-split

@@ -71,7 +71,7 @@ ALL_ROWS = tuple(range(ROWS - 1, -1, -1))
 ALL_ROWS_AT = ("ff", 1.62, 105)
 PROBES = ["v(clk)", "v(xmem.sae)"] + [f"v(xmem.{side}{c})" for c in range(BITS) for side in ("bl", "blb")]
 PROBES += [f"v(dout{c})" for c in range(BITS)]
-TEST_PROBES = ["v(xmem.blt)", "v(xmem.blbt)", "v(trim_ok)"]
+TEST_PROBES = ["v(xmem.blt)", "v(xmem.blbt)", "v(trim_ok)", "v(xmem.xtest_column.xsense.hold)"]
 # the replica path's nodes, for the window from the row wordline to sense enable
 TIMING_PROBES = ["v(xmem.rwl)", "v(xmem.xreplica.rbl_trip)"]
 
@@ -340,9 +340,46 @@ def cycle_split(waves, vdd, cycle, row):
                                             for c in range(BITS)})
 
 
-def cycle_test_split(waves, vdd, cycle):
-    """Split in mV of the test column, which always reads 0, when SAE rises through vdd/2 in the cycle."""
-    return _cycle_split(waves, vdd, cycle, {"test column": ("v(xmem.blt)", "v(xmem.blbt)", 0)})
+def cycle_column_splits(waves, vdd, cycle, row):
+    """Split in mV of each column, in column order, when SAE rises through vdd/2 in the cycle."""
+    return [_cycle_split(waves, vdd, cycle, {f"column {c}": (f"v(xmem.bl{c})", f"v(xmem.blb{c})", stored(row, c))})
+            for c in range(BITS)]
+
+
+class TestRead(NamedTuple):
+    """The test column when its amplifier holds its inputs, in mV: BLT's fall from its level
+    before the test wordline rose, and the reference step on BLBT. TRIM_OK is high when the
+    split beats the reference."""
+    split: float
+    reference: float
+
+
+def cycle_test_read(waves, vdd, cycle):
+    """The test column's split and reference step when the test amplifier's hold rises through
+    vdd/2 in the cycle, after SAE has fired.
+
+    BLT and BLBT carry like loads and see the same kicks, so V(BLT) - V(BLBT) is 0 through
+    precharge, the step once the reference is shared, and falls once the test wordline rises.
+    Its greatest value from the edge to the hold is the step, and the split is the step plus
+    V(BLBT) - V(BLT) at the hold.
+    """
+    # sense enable fired in the cycle and on the grid
+    _cycle_split(waves, vdd, cycle, {"test column": ("v(xmem.blt)", "v(xmem.blbt)", 0)})
+    time, columns, start, stop = _window(waves, cycle)
+    try:
+        hold = crossing(time, columns["v(xmem.xtest_column.xsense.hold)"], vdd / 2, "rise", start)
+    except MeasureError as error:
+        raise ReadFailed(f"cycle {cycle + 1}: {error}") from None
+    if hold > stop:
+        raise ReadFailed(f"cycle {cycle + 1}: the test amplifier's hold did not rise before {stop:g} s")
+    edge = edge_ns(cycle) * 1e-9
+    if largest_step(time, edge, hold) > GRID_PS * 1.001e-12:
+        raise OffGrid(f"cycle {cycle + 1}: the test amplifier held {(hold - edge) * 1e9:.3f} ns after the edge, "
+                      f"outside the {GRID_PS} ps timepoint grid")
+    difference = columns["v(xmem.blt)"] - columns["v(xmem.blbt)"]
+    window = (time >= edge) & (time <= hold)
+    step = 1e3 * float(np.max(difference[window], initial=0.0))
+    return TestRead(step - 1e3 * float(np.interp(hold, time, difference)), step)
 
 
 def cycle_trim_ok(waves, vdd, cycle):

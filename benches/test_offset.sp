@@ -26,8 +26,7 @@ xsense bl blb sae vdd out outb vdd 0 test_sense_amp
 xlatch out outb dout vdd 0 output_latch
 cdout dout 0 10f
 
-* Bisect the differential input (BL minus BLB) from -600 to +100 mV in twelve steps (0.2 mV),
-* a range that holds the built-in offset.
+* Bisect the differential input (BL minus BLB) from -600 to +100 mV in twelve steps (0.2 mV).
 * The mismatch draw is kept across alterparam and reset, so every step sees one die.
 .control
 save out outb bl blb

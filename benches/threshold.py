@@ -1,20 +1,24 @@
-"""Threshold bench: the test column's split at sense enable where TRIM_OK flips, in the whole macro at 1.8 V and 27 C."""
+"""Threshold bench: the test column's split at sense enable where TRIM_OK flips, and the reference step, in the whole macro at 1.8 V and 27 C."""
 
 import os
 import pathlib
 import sys
 
-from readcycle import (EDGE_NS, PERIOD_NS, ROOT, TRIM_STEP_NS, Read, ReadFailed, cycle_test_split, cycle_trim_ok, edge_ns,
-                       grid_window_ns, header_at, read_deck, read_waves, simulate)
+from readcycle import (EDGE_NS, ROOT, Read, ReadFailed, cycle_test_read, cycle_trim_ok, edge_ns, grid_window_ns, header_at,
+                       read_deck, read_waves, simulate)
+from trim import search_reads
 
 VDD, TEMP = 1.8, 27
-CODE = 3
 ROW = 15
 WARMUP = 1
-# Bench current drawn from the test bitline in each read, in uA, about 9 mV of split a
-# microampere at tt. A current moves the split smoothly, where a code moves it by 30 to 50 mV.
-COARSE_UA = (-10, -3, 4, 11, 18, 25, 32, 39)
+# Bench current drawn from the test bitline after precharge, in uA, about 0.5 mV of split a
+# microampere at tt. It spans one code's step of the test split, 40 to 60 mV, from the code
+# below the one where TRIM_OK first rises.
+COARSE_UA = (0, 20, 40, 60, 80, 100, 120, 140)
 STEPS = 8
+# The current flows from after precharge to past sense enable, so it moves the test split
+# alone and neither the precharge level nor the reference step.
+CURRENT_FROM_NS, CURRENT_TO_NS = 0.35, 1.2
 
 
 def exported_top(folder):
@@ -34,19 +38,20 @@ def exported_top(folder):
 
 
 def current_source(currents_ua):
-    """Bench current on BLT, stepped with the trim's timing while CLK is low."""
-    points = [f"0 {currents_ua[0]}u"]
-    for n in range(1, len(currents_ua)):
-        change = edge_ns(n - 1) + PERIOD_NS / 2 + TRIM_STEP_NS
-        points += [f"{change:g}n {currents_ua[n - 1]}u", f"{change + EDGE_NS:g}n {currents_ua[n]}u"]
+    """Bench current on BLT in each cycle, on only from after precharge to past sense enable."""
+    points = ["0 0"]
+    for n, current in enumerate(currents_ua):
+        start, stop = edge_ns(n) + CURRENT_FROM_NS, edge_ns(n) + CURRENT_TO_NS
+        points += [f"{start:g}n 0", f"{start + EDGE_NS / 5:g}n {current}u", f"{stop:g}n {current}u",
+                   f"{stop + EDGE_NS / 5:g}n 0"]
     return "Iprobe BLT_PROBE 0 pwl(" + " ".join(points) + ")"
 
 
-def scan(folder, name, header, netlist, currents_ua):
-    """(current, test split in mV, TRIM_OK) for each current, from one deck."""
+def scan(folder, name, header, netlist, code, currents_ua):
+    """(current, test column read, TRIM_OK) for each current at code, from one deck."""
     top = exported_top(folder)
-    levels = [currents_ua[0]] * WARMUP + list(currents_ua)
-    reads = [Read(ROW, CODE)] * len(levels)
+    levels = [0] * WARMUP + list(currents_ua)
+    reads = [Read(ROW, code)] * len(levels)
     waves = folder / f"{name}.txt"
     text = read_deck(header, netlist, reads, waves, access=False, warmup=WARMUP, test=True, extra=current_source(levels),
                      window_ns=grid_window_ns(os.environ["SIGNOFF_PROCESS"], VDD, test=True))
@@ -56,19 +61,19 @@ def scan(folder, name, header, netlist, currents_ua):
     table = read_waves(waves, test=True)
     found = []
     for cycle, current in enumerate(levels[WARMUP:], start=WARMUP):
-        split = cycle_test_split(table, VDD, cycle)
+        read = cycle_test_read(table, VDD, cycle)
         passed = cycle_trim_ok(table, VDD, cycle)
-        print(f"{name}_{current:+.2f}ua_split_mv = {split:.2f} trim_ok = {int(passed)}")
-        found.append((current, split, passed))
+        print(f"{name}_{current:+.2f}ua_split_mv = {read.split:.2f} reference_mv = {read.reference:.2f} trim_ok = {int(passed)}")
+        found.append((current, read, passed))
     return found
 
 
 def flip(found):
     """The last read low and the first read high, with TRIM_OK rising once with the split."""
-    ordered = sorted(found, key=lambda item: item[1])
+    ordered = sorted(found, key=lambda item: item[1].split)
     results = [passed for _, _, passed in ordered]
     if True not in results or False not in results:
-        raise ReadFailed(f"TRIM_OK does not flip over splits {ordered[0][1]:.1f} to {ordered[-1][1]:.1f} mV")
+        raise ReadFailed(f"TRIM_OK does not flip over splits {ordered[0][1].split:.1f} to {ordered[-1][1].split:.1f} mV")
     first = results.index(True)
     if not all(results[first:]) or any(results[:first]):
         raise ReadFailed("TRIM_OK does not rise once with the split")
@@ -80,12 +85,22 @@ def main():
     header = header_at(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(), vdd=VDD, temp=TEMP)
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    low, high = flip(scan(folder, "coarse", header, netlist, COARSE_UA))
+    _, _, passes = search_reads(folder, header, netlist, os.environ["SIGNOFF_PROCESS"])
+    if None in passes:
+        raise ReadFailed("a search read failed")
+    first = next((code for code, passed in enumerate(passes) if passed), None)
+    if first in (None, 0):
+        raise ReadFailed(f"TRIM_OK is high from code {first}, so no code below it brackets the threshold"
+                         if first == 0 else "TRIM_OK rises at no code")
+    code = first - 1
+    print(f"scan_code = {code}")
+    low, high = flip(scan(folder, "coarse", header, netlist, code, COARSE_UA))
     step = (high[0] - low[0]) / STEPS
     fine = [low[0] + step * (k + 0.5) for k in range(STEPS)]
-    low, high = flip(scan(folder, "fine", header, netlist, fine) + [low, high])
-    print(f"threshold_mv = {(low[1] + high[1]) / 2:.2f}")
-    print(f"threshold_resolution_mv = {high[1] - low[1]:.2f}")
+    low, high = flip(scan(folder, "fine", header, netlist, code, fine) + [low, high])
+    print(f"threshold_mv = {(low[1].split + high[1].split) / 2:.2f}")
+    print(f"reference_mv = {(low[1].reference + high[1].reference) / 2:.2f}")
+    print(f"threshold_resolution_mv = {high[1].split - low[1].split:.2f}")
     return 0
 
 

@@ -4,7 +4,7 @@ import os
 import pathlib
 import sys
 
-from readcycle import (ALL_ROWS, WIDE_GRID_WINDOW_NS, OffGrid, Read, ReadFailed, corner_reads, cycle_split, cycle_test_split,
+from readcycle import (ALL_ROWS, WIDE_GRID_WINDOW_NS, OffGrid, Read, ReadFailed, corner_reads, cycle_column_splits, cycle_test_read,
                        cycle_trim_ok, grid_window_ns, header_at, read_deck, read_waves, rows_read, simulate)
 
 from sram.trim import CODES, TARGET_MV, Trim, TrimError, search_code, search_pin
@@ -23,7 +23,7 @@ def search_deck(header, netlist, waves, window_ns):
 
 
 def read_search(folder, name, header, netlist, window_ns, wide=False):
-    """(data split in mV, test split in mV, TRIM_OK) or the failure at each code, from one deck in test mode.
+    """(data splits by column in mV, test column read, TRIM_OK) or the failure at each code, from one deck in test mode.
 
     Raises OffGrid for a read that fell past the grid, unless the grid is already the wide one.
     """
@@ -33,8 +33,8 @@ def read_search(folder, name, header, netlist, window_ns, wide=False):
     found = []
     for cycle, read in enumerate(SEARCH_READS[WARMUP:], start=WARMUP):
         try:
-            found.append((cycle_split(table, SEARCH_VDD, cycle, read.row), cycle_test_split(table, SEARCH_VDD, cycle),
-                          cycle_trim_ok(table, SEARCH_VDD, cycle)))
+            found.append((cycle_column_splits(table, SEARCH_VDD, cycle, read.row),
+                          cycle_test_read(table, SEARCH_VDD, cycle), cycle_trim_ok(table, SEARCH_VDD, cycle)))
         except ReadFailed as error:
             if isinstance(error, OffGrid) and not wide:
                 raise
@@ -43,7 +43,7 @@ def read_search(folder, name, header, netlist, window_ns, wide=False):
 
 
 def search_reads(folder, header, netlist, process):
-    """Data split in mV, test column split in mV and TRIM_OK at each code, from one deck in test mode.
+    """Least data split in mV, test column read and TRIM_OK at each code, from one deck in test mode.
 
     A cycle that did not read gives None in all three.
     """
@@ -52,19 +52,25 @@ def search_reads(folder, header, netlist, process):
     except OffGrid as error:
         print(f"search: {error}; read again on the wide grid")
         found = read_search(folder, "search_wide", header, netlist, WIDE_GRID_WINDOW_NS, wide=True)
-    splits, test_splits, passes = [], [], []
+    splits, test_reads, passes = [], [], []
     for code, read in zip(CODES, found):
         if isinstance(read, ReadFailed):
             print(f"search read failed at code {code}: {read}")
-            read = (None, None, None)
-        else:
-            print(f"search_split_code{code}_mv = {read[0]:.2f}")
-            print(f"search_test_split_code{code}_mv = {read[1]:.2f}")
-            print(f"search_trim_ok_code{code} = {int(read[2])}")
-        splits.append(read[0])
-        test_splits.append(read[1])
-        passes.append(read[2])
-    return splits, test_splits, passes
+            splits.append(None)
+            test_reads.append(None)
+            passes.append(None)
+            continue
+        columns, test, passed = read
+        for column, split in enumerate(columns):
+            print(f"search_split_code{code}_column{column}_mv = {split:.2f}")
+        print(f"search_split_code{code}_mv = {min(columns):.2f}")
+        print(f"search_test_split_code{code}_mv = {test.split:.2f}")
+        print(f"search_reference_code{code}_mv = {test.reference:.2f}")
+        print(f"search_trim_ok_code{code} = {int(passed)}")
+        splits.append(min(columns))
+        test_reads.append(test)
+        passes.append(passed)
+    return splits, test_reads, passes
 
 
 def trim_die(folder, header, netlist, process):

@@ -1,5 +1,5 @@
 * Self-timed control: wordline, replica and write enables, precharge and latch hold
-.subckt timing_control CLK RST_N CS_Q WE_Q SAE DWL_FAR WLEN RWLEN WDEN PRE_N COLUMN_PRE_N HOLD VDD VSS
+.subckt timing_control CLK RST_N CS_Q WE_Q SAE DWL_FAR WLEN RWLEN WDEN PRE_N COLUMN_PRE_N HOLD READ PRE_INT VDD VSS
 
 * clock buffer, small input so the bench edge stays sharp
 XM1 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -12,7 +12,7 @@ XM4 CLKD CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 
 XM5 SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM6 SAEB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* read select, settled before the edge
+* read select, settled before the edge, also gates the test wordline
 XM7 CSB CS_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM8 CSB CS_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM9 READ CSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,9 +29,9 @@ XM17 WLEN_N CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XM18 WLEN_N CS_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM19 WLEN_N RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM20 WLEN_N SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* drives predecoder B and the hold gate, about 17 fF
-XM21 WLEN WLEN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM22 WLEN WLEN_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drives predecoder B, the test wordline's NAND3 and the hold gate, about 20 fF
+XM21 WLEN WLEN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XM22 WLEN WLEN_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * replica wordline enable, same depth as the wordline enable
 XM23 RWLEN_N CLKD RWLEN_S1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97
@@ -74,9 +74,10 @@ XM49 PRE_NAND CLKB PRE_S VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 XM50 PRE_S DWL_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 XM51 PRE_NAND CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM52 PRE_NAND DWL_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM53 PRE_INT PRE_NAND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM54 PRE_INT PRE_NAND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* precharge gates of the replica and the test column, about 11 fF with the wire
+* also drives the test column's precharge NAND2 and reference clear
+XM53 PRE_INT PRE_NAND VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XM54 PRE_INT PRE_NAND VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* precharge gates of the replica, about 9 fF with the wire
 XM55 PRE_N PRE_INT VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 XM56 PRE_N PRE_INT VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 

@@ -10,7 +10,7 @@ Xctrl CLK HOLD RST_N CS WE A3 A2 A1 A0 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0
 + CS_Q WE_Q A_Q3 A_Q2 A_Q1 A_Q0 DIN_Q7 DIN_Q6 DIN_Q5 DIN_Q4 DIN_Q3 DIN_Q2 DIN_Q1 DIN_Q0 VDD VSS sram_ctrl
 
 * control
-Xtiming CLK RST_N CS_Q WE_Q SAE DWL WLEN RWLEN WDEN PRE_N COLUMN_PRE_N HOLD VDD VSS timing_control
+Xtiming CLK RST_N CS_Q WE_Q SAE DWL WLEN RWLEN WDEN PRE_N COLUMN_PRE_N HOLD READ PRE_INT VDD VSS timing_control
 
 * address decode, A ungated and B gated by WLEN; each output runs 40 um past the 16 rows
 Xpredecode_a A_Q1 A_Q0 PA3 PA2 PA1 PA0 VDD VSS static_predecoder
@@ -43,7 +43,7 @@ Xrow14 PA2 PB3 WL14 VDD VSS wordline_driver
 Xrow15 PA3 PB3 WL15 VDD VSS wordline_driver
 
 * array
-Xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BLT BLBT
+Xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS array
 
 * columns
@@ -55,9 +55,11 @@ Xcolumn4 BL4 BLB4 COLUMN_PRE_N DIN_Q4 WDEN SAE DOUT4 VDD VSS column
 Xcolumn5 BL5 BLB5 COLUMN_PRE_N DIN_Q5 WDEN SAE DOUT5 VDD VSS column
 Xcolumn6 BL6 BLB6 COLUMN_PRE_N DIN_Q6 WDEN SAE DOUT6 VDD VSS column
 Xcolumn7 BL7 BLB7 COLUMN_PRE_N DIN_Q7 WDEN SAE DOUT7 VDD VSS column
-Xtest_column BLT BLBT PRE_N TEST SAE TRIM_OK VDD VSS test_column
+Xtest_column BLT BLBT PRE_INT TEST READ WLEN SAE TRIM_OK VDD VSS test_column
 * control and output wires, 27 um across the nine columns and 10 um to each pin
 Cwire_pre PRE_N VSS 4.5f
+* the precharge phase to the test column, 10 um
+Cwire_pre_int PRE_INT VSS 1.5f
 * the data columns' precharge, 24 um across eight columns
 Cwire_column_pre COLUMN_PRE_N VSS 4f
 Cwire_dout0 DOUT0 VSS 1.5f

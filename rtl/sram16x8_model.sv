@@ -29,9 +29,10 @@ module sram16x8_model #(
   parameter real WRITE_NS = 0.053,
   // CLK falling to the dummy wordline off after a write (estimate)
   parameter real WRITE_RELEASE_NS = 0.300,
-  // test column, its split 0.94 of the model's data split (the trim bench's search at tt,
-  // codes 3 to 5) and its threshold at sense enable from the threshold bench at tt
-  parameter real TEST_SLOPE_MV_PER_NS = 0.94 * BITLINE_SLOPE_MV_PER_NS,
+  // test column: its amplifier holds 62.7 ps after SAE and its wordline rises 44.5 ps after
+  // the row's (a read of row 15 at tt), and its split at the hold against TRIM_OK's flip
+  // from the threshold bench at tt
+  parameter real TEST_HOLD_LAG_NS = 0.0182,
   parameter real TRIM_OK_THRESHOLD_MV = 248.1
 ) (
   input  logic       CLK,
@@ -93,7 +94,7 @@ module sram16x8_model #(
   endfunction
 
   function automatic real test_split_at(input logic [2:0] code);
-    return TEST_SLOPE_MV_PER_NS * (sae_at(code) - bitline_start());
+    return BITLINE_SLOPE_MV_PER_NS * (sae_at(code) + TEST_HOLD_LAG_NS - bitline_start());
   endfunction
 
   // Each access gets a number, and reset retires it, so a delayed step of an

@@ -359,34 +359,81 @@ def test_last_cycle_without_sense_enable_fails():
 
 # The test column and TRIM_OK, on synthetic waveforms
 
-def synthetic_test_column(passes, vdd=1.8, split_mv=200.0, glitch=False):
-    """Waveforms of reads in which the test column splits by split_mv at SAE and TRIM_OK
-    settles to passes[n] 0.6 ns after each edge. With glitch, TRIM_OK drops to 0 once CLK
-    has fallen, as a TRIM step in precharge can make it do."""
+def synthetic_test_column(passes, vdd=1.8, split_mv=200.0, reference_mv=300.0, glitch=False):
+    """Waveforms of reads in which BLBT steps down by reference_mv 0.2 ns after each edge, both
+    test bitlines rise by a 20 mV kick at 0.25 ns, BLT has fallen by split_mv when SAE and the
+    test amplifier's hold rise, and TRIM_OK settles to passes[n] 0.6 ns after the edge. With glitch, TRIM_OK drops to 0
+    once CLK has fallen, as a TRIM step in precharge can make it do."""
     time = np.arange(0.0, readcycle.edge_ns(len(passes) - 1) + 5.0, 0.01) * 1e-9
     sae = np.zeros_like(time)
+    hold = np.zeros_like(time)
     blt = np.full_like(time, vdd)
+    blbt = np.full_like(time, vdd)
     trim_ok = np.zeros_like(time)
     level = 0.0
     for n, passed in enumerate(passes):
         edge = readcycle.edge_ns(n) * 1e-9
         window = (time >= edge) & (time < edge + 5e-9)
         sae[window] = np.clip((time[window] - edge - 0.45e-9) / 0.1e-9, 0, 1) * vdd
-        blt[window] = vdd - np.clip((time[window] - edge - 0.3e-9) / 0.2e-9, 0, None) * split_mv * 1e-3
+        hold[window] = np.clip((time[window] - edge - 0.45e-9) / 0.1e-9, 0, 1) * vdd
+        kick = np.where(time[window] >= edge + 0.25e-9, 0.020, 0.0)
+        blt[window] = vdd + kick - np.clip((time[window] - edge - 0.3e-9) / 0.2e-9, 0, None) * split_mv * 1e-3
+        blbt[window] = vdd + kick - np.where(time[window] >= edge + 0.2e-9, reference_mv * 1e-3, 0.0)
         settled = time >= edge + 0.6e-9
         level = vdd if passed else 0.0
         trim_ok[settled] = level
         if glitch:
             trim_ok[time >= edge + 6e-9] = 0.0
     columns = {"v(clk)": np.zeros_like(time), "v(xmem.sae)": sae, "v(xmem.blt)": blt,
-               "v(xmem.blbt)": np.full_like(time, vdd), "v(trim_ok)": trim_ok}
+               "v(xmem.blbt)": blbt, "v(trim_ok)": trim_ok, "v(xmem.xtest_column.xsense.hold)": hold}
     return time, columns
 
 
-def test_test_column_split_known():
-    waves = synthetic_test_column([True, False], split_mv=200.0)
+def test_test_column_read_known():
+    waves = synthetic_test_column([True, False], split_mv=200.0, reference_mv=300.0)
     # SAE crosses half supply 0.5 ns after the edge, 0.2 ns into a 200 mV per 0.2 ns fall
-    assert readcycle.cycle_test_split(waves, 1.8, 1) == pytest.approx(200.0, abs=1.0)
+    read = readcycle.cycle_test_read(waves, 1.8, 1)
+    assert read.split == pytest.approx(200.0, abs=1.0)
+    assert read.reference == pytest.approx(300.0, abs=0.01)
+
+
+def test_a_kick_on_both_test_bitlines_moves_neither_figure():
+    time, columns = synthetic_test_column([True, True], split_mv=200.0, reference_mv=300.0)
+    edge = readcycle.edge_ns(1) * 1e-9
+    bump = np.where((time > edge + 0.35e-9) & (time < edge + 0.6e-9), 0.030, 0.0)
+    for name in ("v(xmem.blt)", "v(xmem.blbt)"):
+        columns[name] = columns[name] + bump
+    read = readcycle.cycle_test_read((time, columns), 1.8, 1)
+    assert read == pytest.approx((200.0, 300.0), abs=1.0)
+
+
+def test_test_column_read_at_the_hold():
+    time, columns = synthetic_test_column([True, True], split_mv=200.0, reference_mv=300.0)
+    # the hold 20 ps after SAE, 20 mV further down BLT's 1 mV/ps fall
+    columns["v(xmem.xtest_column.xsense.hold)"] = np.interp(time - 20e-12, time, columns["v(xmem.sae)"])
+    assert readcycle.cycle_test_read((time, columns), 1.8, 1).split == pytest.approx(220.0, abs=1.0)
+
+
+def test_test_column_read_without_the_hold_fails():
+    time, columns = synthetic_test_column([True, True])
+    columns["v(xmem.xtest_column.xsense.hold)"] = np.zeros_like(time)
+    with pytest.raises(ReadFailed):
+        readcycle.cycle_test_read((time, columns), 1.8, 1)
+
+
+def test_test_column_read_without_sense_enable_fails():
+    time, columns = synthetic_test_column([True, True])
+    columns["v(xmem.sae)"] = np.zeros_like(time)
+    with pytest.raises(ReadFailed):
+        readcycle.cycle_test_read((time, columns), 1.8, 1)
+
+
+def test_each_column_split_in_column_order():
+    time, columns = synthetic_search(set(CODES))
+    columns["v(xmem.bl3)"] = columns["v(xmem.bl3)"] + 0.010 * (1 if readcycle.stored(15, 3) else -1)
+    splits = readcycle.cycle_column_splits((time, columns), 1.8, 2, 15)
+    assert splits[3] == pytest.approx(170.0, abs=0.5)
+    assert [splits[c] for c in range(readcycle.BITS) if c != 3] == pytest.approx([160.0] * 7, abs=0.5)
 
 
 def test_trim_ok_read_in_each_cycle():
@@ -421,16 +468,17 @@ import threshold as threshold_bench  # noqa: E402
 
 
 def test_flip_brackets_the_threshold():
-    found = [(-5, 150.0, False), (0, 200.0, False), (5, 250.0, True), (10, 300.0, True)]
+    found = [(k, readcycle.TestRead(split, 230.0), passed)
+             for k, split, passed in [(-5, 150.0, False), (0, 200.0, False), (5, 250.0, True), (10, 300.0, True)]]
     low, high = threshold_bench.flip(found)
-    assert (low[1], high[1]) == (200.0, 250.0)
+    assert (low[1].split, high[1].split) == (200.0, 250.0)
     low, high = threshold_bench.flip(list(reversed(found)))
-    assert (low[1], high[1]) == (200.0, 250.0)
+    assert (low[1].split, high[1].split) == (200.0, 250.0)
 
 
 @pytest.mark.parametrize("passes", [[False] * 4, [True] * 4, [False, True, False, True]])
 def test_flip_without_one_rise_fails(passes):
-    found = [(k, 100.0 + 50.0 * k, passed) for k, passed in enumerate(passes)]
+    found = [(k, readcycle.TestRead(100.0 + 50.0 * k, 230.0), passed) for k, passed in enumerate(passes)]
     with pytest.raises(ReadFailed):
         threshold_bench.flip(found)
 
@@ -498,10 +546,10 @@ def test_search_off_the_grid_is_read_again_on_the_wide_grid(monkeypatch, tmp_pat
         windows.append((name, window_ns, wide))
         if name == "search":
             raise readcycle.OffGrid("cycle 9: sense enable fired 0.650 ns after the edge, outside the 10 ps timepoint grid")
-        return [(100.0 + 30 * code, 90.0 + 30 * code, code >= 4) for code in CODES]
+        return [([100.0 + 30 * code] * readcycle.BITS, readcycle.TestRead(90.0 + 30 * code, 180.0), code >= 4) for code in CODES]
 
     monkeypatch.setattr(trim_bench, "read_search", read_search)
-    splits, test_splits, passes = trim_bench.search_reads(tmp_path, "* header", "cells.spice", "tt")
+    splits, test_reads, passes = trim_bench.search_reads(tmp_path, "* header", "cells.spice", "tt")
     assert windows == [("search", readcycle.grid_window_ns("tt", 1.8, test=True), False),
                        ("search_wide", readcycle.WIDE_GRID_WINDOW_NS, True)]
     assert splits == [100.0 + 30 * code for code in CODES]
@@ -545,13 +593,13 @@ def test_search_off_the_wide_grid_counts_as_a_failed_read(monkeypatch, tmp_path)
     waves = coarsened(synthetic_search(set(CODES)), readcycle.edge_ns(3) + 0.9, 0.05)
     monkeypatch.setattr(trim_bench, "simulate", lambda folder, name, text: None)
     monkeypatch.setattr(trim_bench, "read_waves", lambda path, test=False: waves)
-    monkeypatch.setattr(trim_bench, "cycle_test_split", lambda table, vdd, cycle: 100.0)
+    monkeypatch.setattr(trim_bench, "cycle_test_read", lambda table, vdd, cycle: readcycle.TestRead(100.0, 90.0))
     monkeypatch.setattr(trim_bench, "cycle_trim_ok", lambda table, vdd, cycle: True)
     with pytest.raises(readcycle.OffGrid):
         trim_bench.read_search(tmp_path, "search", "* header", "cells.spice", 0.6)
     found = trim_bench.read_search(tmp_path, "search_wide", "* header", "cells.spice", 1.5, wide=True)
     assert isinstance(found[2], readcycle.OffGrid)
-    assert found[1][0] == pytest.approx(160.0, abs=0.5)
+    assert found[1][0] == pytest.approx([160.0] * readcycle.BITS, abs=0.5)
 
 
 # A deck that another run of the bench has simulated is not simulated again

@@ -101,6 +101,8 @@ The other targets draw the core, or run what is too long for CI and write its re
 | `make energy-split` | the energy deck at tt with a source in each block's supply, at the typical die's code | the section 'Current design' of doc/energy_by_block.md |
 | `make flow` | the stock OpenROAD flow of sram_ctrl alone, into build/flow | the flow's reports |
 | `make all-rows` | the trim bench on the five ff_hot dies with all 16 rows read at ff_hot | doc/all_rows.md |
+| `make spread` | the trim bench on CI's dies at the five corners, five with mismatch at each | doc/spread.md |
+| `make second-seed` | the trim bench on ten dies of seed 2 at ff_hot, all 16 rows read, and ten at fs_cold | doc/second_seed.md |
 | `make cost` | ngspice's accounting in the logs of the last `signoff run` of sram16x8, summed by bench | a table on the terminal |
 
 ## Sign-off

@@ -8,7 +8,7 @@ The address is decoded by two 2-to-4 predecoders into 16 NAND2 row drivers. Pred
 
 Sense enable comes from a replica column of eight cells, all of them active, whose bitline RBL falls when the replica wordline RWL rises. Each replica cell is an array cell with QB tied to VDD, so it discharges RBL through the same access and pull-down stack as a cell being read. A skewed inverter trips on the falling RBL and a two-stage buffer drives SAE. The trim code TRIM[2:0] switches 1, 2 and 4 MIM units of 1.8 by 1.8 um (about 7.9 fF each) onto RBL, which delays SAE and widens the split. RWL is driven from RWLEN by one row driver without the gated predecoder stage that a row wordline passes, so RWL leads the row by about the fixed delay of the replica path after RWL. The split at sense enable is then mostly RBL's fall, which follows the cell current over process, supply and temperature. On a write a dummy wordline, enabled by WDEN, passes its own copy of the gated predecoder stage and a row driver with the load of a row, so it falls with the selected row and tells timing_control when the wordlines are off. On a read SAE has closed the row long before CLK falls, so the dummy wordline stays low.
 
-A ninth bitline pair, the test column, lets a tester see the split. Its 16 cells sit on the row wordlines and store 0, each an array cell with only QB tied to VDD, so Q sits on its own pull-down. The column has its own precharge, which is on only while TEST is high, a write driver held off as a load, a test sense amplifier fired by the common SAE, and an output latch that drives TRIM_OK. The test amplifier holds its inputs through PMOS switches that open as SAE rises and fires its latch from SAE delayed by two inverters. Its built-in offset is the overlap of a 0.85 um NMOS that couples the delayed SAE onto the held bitline input. TRIM_OK is high when the test column's split at SAE beats that offset. With TEST low the test bitlines stay discharged through the test cells and draw no charge on a read.
+A ninth bitline pair, the test column, lets a tester see the split. Its eight cells store 0, each an array cell with only QB tied to VDD, so Q sits on its own pull-down, and they sit on a test wordline TWL of their own. TWL is driven from a NAND3 of WLEN, TEST and READ through an inverter loaded like a predecoder B output and a row driver loaded like a row, so it fires only on a read with TEST high. Each test bitline carries the load of eight data columns (the access drains of 128 cells, the precharge, the write drivers' devices, the amplifier inputs and the estimated wire), built from the eight test cells, two precharge cells and a few devices with the same junction area, perimeter and gate area as the rest. The eight cells discharge BLT together, so BLT falls at the mean cell's rate on one column's load. BLBT gets the reference step. A reference node with the load of one data column, of the same kinds of capacitance, is held at VSS while the test column precharges and is shared with BLBT through an 8 um PMOS one gate after precharge ends, which lowers BLBT by about 290 mV at 1.8 V before TWL rises. The test amplifier is the data amplifier's latch with two PMOS switches that hold its inputs on a sharp edge about 60 ps after SAE, and it fires two gates later. TWL rises two gates later than a row, so the test cells run about as long before the hold as a data cell runs before SAE. TRIM_OK is high when the held BLT is below the held BLBT, that is, when the mean cell's split beat the step. With TEST low nothing in the test column switches on a read. The NAND3's input on WLEN, the gate load that the test amplifier keeps on SAE, and the test precharge gate on PRE_INT are the only loads that it puts on the read path.
 
 The replica core (the replica column, trim loads and switches, trip inverter and SAE buffer) is drawn in Magic from the kit's device generators (layout/replica_core.tcl). Its replica cell is 4.83 um along the wordline by 2.32 um along the bitline, and the block is 15.3 um by 42.2 um. The array, the test column and the periphery are still schematic, and their estimated wire loads follow the drawn cell's pitch. Every bench simulates the core as extracted by Magic (capacitance only).
 
@@ -44,7 +44,7 @@ In test mode TRIM_OK is strobed 4.5 ns after the rising edge, while CLK is still
 
 While CLK is low, PRE_N is low and the bitlines, RBL and the sense-amplifier outputs are precharged to VDD, and the latched address is decoded. The rising edge closes the latches and releases precharge. A few gates later WLEN rises and opens one row. On a read RWLEN rises with it and RWL rises ahead of the row, RBL falls, and SAE fires the sense amplifiers and the output latches. SAE also clears WLEN and RWLEN, so the row closes and the bitlines stop falling. On a write WDEN rises with WLEN, RWLEN stays low and the output latches hold. The write ends when CLK falls. PRE_N falls a fixed delay after the dummy wordline is off, so precharge never meets an open row. The data columns take COLUMN_PRE_N, which also waits for SAE to fall, so no amplifier is released onto bitlines that precharge already holds, and no bitline rises more than 0.1 V above VDD.
 
-With TEST high a read also senses the test cell of the open row, and TRIM_OK reports whether the test column's split passed the threshold.
+With TEST high a read also fires TWL, and TRIM_OK reports whether the eight test cells' split beat the reference step.
 
 ## Trim
 

@@ -3,6 +3,23 @@
 Each note records a design failure met while bringing up the design, with its cause and the fix, or the attempts that did not fix it. The notes on the sense timing over the whole range come first, then those on the cost of a run, the read-energy work, the retimed sense path and the drawn replica core. Reads named 'in a scratch folder' were one read of row 15 at the corner, on the tree of that moment. The energy figures of each step are in the document 'Read energy by block'.
 
 
+## Bringing up the test column of eight cells
+
+The test column now has eight test cells on a wordline of their own, both test bitlines loaded like eight data columns, and a reference capacitor of the bitline's own kinds shared with BLBT when precharge ends (the datasheet's trim section). Seven failures came up on the way. Each row below is the trim bench's search at 1.8 V and 27 C on the dies without mismatch, from `signoff sim signoff/sram16x8.toml trim --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0` on the tree of that step, with single reads of row 15 at tt in a scratch folder for the node timings.
+
+| Step | Seen | Cause | Fix |
+|---|---|---|---|
+| Reference switch driven from PRE_N through a NOR2 and four inverters | BLBT stood above the data bitlines at SAE, and TRIM_OK was high at every code at tt | precharge ends only about 190 ps before the row wordline rises, and the switch closed 150 ps after that, past SAE | the test precharge from a NAND2 of PRE_INT and TEST, and the switch one gate later |
+| Eight precharge cells on PRE_N_TEST and a 4 um switch | 100 ps after precharge ended PRE_N_TEST had reached 1.04 V, and at SAE the reference node was still 120 mV below BLBT | the pull-ups fought the share while their 20 fF gate line rose, and the switch was too narrow for the time left | two precharge cells, with the other six as junction load, and an 8 um switch, so the share settles about 50 ps before the test wordline rises |
+| Reference read against the data columns' high bitline | the reference ran from 355 mV (sf) to 423 mV (fs) | the data bitlines carry a full precharge kick and drift back toward VDD before SAE, and the test bitlines with two precharge cells do not | the bench reads the step as the greatest BLT minus BLBT before the test amplifier holds, 374 to 388 mV over the five processes on the same netlist |
+| Hold switches gated by SAE, as in the first test amplifier | TRIM_OK low at every code at every process, with a test split of up to 628 mV at sf against a 323 mV step | SAE rises over about 100 ps, and as it rose the switches weakened, so the held BL trailed a BLT that fell 7 mV/ps by up to 200 mV and was then kicked up | the switches take a sharp edge from a NAND2 of SAE and TEST |
+| Hold from a NAND2 with a minimum stack | TRIM_OK high at every code, the hold 110 ps after SAE | the stack tripped only once SAE passed 1 V, and fell slowly | a strong pull-down and a weak SAE pull-up (hold 62 ps after SAE at tt), and the test wordline two gates later than a row (44 ps), so the cells run almost as long before the hold as a data cell before SAE |
+| Switch gates moved from SAE to the hold | data split at tt code 4 from 379 to 320 mV | SAE lost 5 um of gate load and fired earlier | a device on SAE keeps the switches' gate load, so the lead needs no new sizing |
+| NAND3 of the test wordline on WLEN | WLEN 5.6 ps and WL15 4.8 ps later with TEST low, data split at tt code 4 from 389 to 356 mV in test mode | the NAND3 input added about 15% to WLEN's load | WLEN's driver from 1 and 2 um to 1.3 and 2.6 um, which gives 389 mV again |
+
+The step was then set from the curves. With the load of 1.75 data columns on the reference the step was 374 to 388 mV, with 1.3 columns 323 to 335 mV, and with one column 285 to 293 mV. With the hold on the sharp edge, 1.3 columns gave codes 4 (tt and ss), 6 (ff and fs) and 3 (sf), and one column gives 4 (tt and fs), 3 (ss), 5 (ff) and 2 (sf), all inside codes 2 to 5. The test amplifier flips about 150 to 220 mV above the step in its held split, because the hold comes 18 ps later in the test column's discharge than SAE in a data column's and because the switches' charge differs between a held BL near 1 V and a held BLB near 1.5 V. In data split the flip lies between the splits of the codes either side of it, which run from 314 to 389 mV at tt, 311 to 370 (ss), 323 to 353 (ff), 243 to 310 (fs) and 288 to 364 mV (sf).
+
+
 ## Sense enable races the bitline
 
 The window from WL15 at 50% to SAE at 50% is the replica term (RWL to the trip inverter's output) plus the fixed path (that output to SAE) less the lead (RWL to WL15). The trim bench prints all four at every corner, for row 15, and the least window over the rows read. The lead nearly cancels the rest, so the window is 28 to 45 ps on the ff dies, and a few picoseconds of gate mismatch move the split by tens of millivolts. The lead is also the term that grows most from 1.8 V and 27 C to 1.62 V and 105 C (24% on the nominal ff die, against 19% for the replica term and 15% for the fixed path), so the window shrinks there while the bitline slows. Read on all 16 rows at that crossing, CI's five ff dies split 98.8, 162.8, 66.8, 79.7 and 100.5 mV and the nominal die 169.0 mV against 120 mV. ff_hot sample 3 splits 156.3 mV at 1.8 V and 27 C on rows 15 and 14, and 66.8 mV at the crossing on its weakest of 16 rows. On the design as it lands, whose dies are drawn anew, the nominal die splits 168.7 mV there and meets split_hot_low_supply, and three of the five dies with mismatch split 83.6 to 96.0 mV, so split_hot_low_supply_dies stands in signoff/pending (CI run of the commit that records all 16 rows of the ff_hot dies).
