@@ -112,8 +112,10 @@ all-rows: deps all
 	python3 benches/record.py --title "All 16 rows of the ff_hot dies" --command "make all-rows" \
 	  --figures code,trim_failed,rows_read,split_mv,access_ns,least_window_ps build/all_rows/spec/trim_all_rows doc/all_rows.md
 
+THRESHOLD_JOBS ?= 5
+
 threshold: deps all
-	signoff sim signoff/sram16x8.toml threshold --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at vdd=1.8 --at temp=27 -j 5 --out build/threshold
+	signoff sim signoff/sram16x8.toml threshold --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at vdd=1.8 --at temp=27 -j $(THRESHOLD_JOBS) --out build/threshold
 	python3 benches/record.py --title "TRIM_OK flip at 1.8 V and 27 C" --command "make threshold" \
 	  --figures scan_code,reference_mv,threshold_mv,threshold_resolution_mv build/threshold/spec/threshold doc/threshold_flip.md
 
@@ -157,8 +159,9 @@ endif
 # Ten dies at ff_hot, all 16 rows read, and ten at fs_cold, on a draw of samples other than
 # CI's, written to doc/ with the cause of each trim failure. A die that misses is recorded,
 # and the script fails only on a crashed run or a missing figure.
-SECOND_SEED_FF = signoff sim signoff/sram16x8.toml trim_all_rows --corner ff_hot --samples 10 --seed 2 -j 6 --out build/second_seed/ff_hot
-SECOND_SEED_FS = signoff sim signoff/sram16x8.toml trim --corner fs_cold --samples 10 --seed 2 -j 6 --out build/second_seed/fs_cold
+SECOND_SEED_JOBS ?= 6
+SECOND_SEED_FF = signoff sim signoff/sram16x8.toml trim_all_rows --corner ff_hot --samples 10 --seed 2 -j $(SECOND_SEED_JOBS) --out build/second_seed/ff_hot
+SECOND_SEED_FS = signoff sim signoff/sram16x8.toml trim --corner fs_cold --samples 10 --seed 2 -j $(SECOND_SEED_JOBS) --out build/second_seed/fs_cold
 
 .PHONY: second-seed
 second-seed: deps all

@@ -33,7 +33,7 @@ module sram16x8_model #(
   // the row's (a read of row 15 at tt), and its split at the hold against TRIM_OK's flip
   // from the threshold bench at tt
   parameter real TEST_HOLD_LAG_NS = 0.0182,
-  parameter real TRIM_OK_THRESHOLD_MV = 248.1
+  parameter real TRIM_OK_THRESHOLD_MV = 449.7
 ) (
   input  logic       CLK,
   input  logic       RST_N,

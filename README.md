@@ -95,13 +95,13 @@ The other targets draw the core, or run what is too long for CI and write its re
 | `make layout` | layout/replica_core.tcl in Magic, into build/layout/ | the GDS that signoff extracts |
 | `make plots` | the sweep of split and access against trim code and the model bench, at tt | doc/trim_curve.png, doc/read_cycle.png |
 | `make crossings` | write, snm, offset (five dies) and one trim run at the seven crossings of the specification's ranges | doc/crossings.md |
-| `make threshold` | the TRIM_OK threshold bench at 1.8 V and 27 C on each process | doc/threshold.md |
+| `make threshold` | the threshold bench at 1.8 V and 27 C on each process: the reference step and the test split where TRIM_OK flips | doc/threshold_flip.md |
 | `make repeat-read` | the repeat bench on two dies with mismatch at ff_hot and at ss_cold | doc/repeat_read.md |
 | `make model-sweep` | the model bench and five trim dies at tt, then 1,000 dies through the real-number model | doc/model_sweep.md |
 | `make energy-split` | the energy deck at tt with a source in each block's supply, at the typical die's code | the section 'Current design' of doc/energy_by_block.md |
 | `make flow` | the stock OpenROAD flow of sram_ctrl alone, into build/flow | the flow's reports |
 | `make all-rows` | the trim bench on the five ff_hot dies with all 16 rows read at ff_hot | doc/all_rows.md |
-| `make spread` | the trim bench on CI's dies at the five corners, five with mismatch at each | doc/spread.md |
+| `make spread` | the trim bench on CI's dies at the five corners, five with mismatch at each, or `SPREAD_RUNS=` the trim runs of a signoff run | doc/spread.md |
 | `make second-seed` | the trim bench on ten dies of seed 2 at ff_hot, all 16 rows read, and ten at fs_cold | doc/second_seed.md |
 | `make cost` | ngspice's accounting in the logs of the last `signoff run` of sram16x8, summed by bench | a table on the terminal |
 

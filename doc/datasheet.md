@@ -50,37 +50,23 @@ With TEST high a read also fires TWL, and TRIM_OK reports whether the eight test
 
 The trim is set once per die on a tester at 1.8 V and 27 C. With TEST high, the tester reads any word at each of the eight codes in turn, after one read that it leaves out, and strobes TRIM_OK in each cycle. The code is the lowest at which TRIM_OK is high. TRIM_OK must then stay high at every higher code, and a die whose result falls again is rejected. A die on which TRIM_OK is high at no code is flagged as failed (trim_failed) and runs at code 7. sram/trim.py holds this search (search_pin).
 
-The threshold is set so that a die trimmed on TRIM_OK meets the trim target on its weakest data column. The target is 120 mV over the worst ratio of the split at a corner's supply and temperature to its value at 1.8 V and 27 C on the same process (0.785 at sf_hot, ratio bench), plus four sigma of the data sense amplifier's offset (10.32 mV at ff_hot), which gives 194 mV. The threshold adds to it, in the whole macro at 1.8 V and 27 C on the typical die:
+TRIM_OK compares the mean of eight test cells with a reference step of like capacitance (Design above). The step is 285 to 293 mV over the five processes. The threshold's terms are in the document 'TRIM_OK threshold'. In short, a die's weakest of 128 cells sits about 32% below its mean, the split at ff, 1.62 V and 105 C keeps about 0.6 of its 1.8 V, 27 C value, and the test column's own errors add 8.5% by root sum of squares, so the flip belongs at a mean data split of about 310 mV plus one or two sigma of those errors. The test column's split follows its die's mean data split with a sigma of 8.0% at code 4, against 20% with the single test cell of the design before.
 
-| Term | Value | Source |
-|---|---|---|
-| Trim target | 194 mV | ratio and offset benches at five corners |
-| Test split over data split, codes 3 to 5 | 0.89 | trim bench search at tt |
-| Weakest of 16 data cells below a typical cell | 14.4% | 1.77 sigma of an 8.1% cell-current spread, cell_current bench, 30 samples at tt |
-| Test amplifier spread | 4 x 9.4 mV | the project's test_offset row |
-| Threshold needed, split at SAE's 50% point | 239 mV | 194 x 0.89 / (1 - 0.144) + 37.6 |
-| Threshold built | 309 mV | threshold bench at tt (`signoff sim signoff/sram16x8.toml threshold --corner tt`) |
-
-The threshold is built well above the need. With the 0.7 um offset device the threshold bench gave 238.6 mV at tt, but at ff_hot two of five dies with mismatch then trimmed at codes whose split fell below 120 mV, because their test cell ran further ahead of their weakest data column than the 14.4% gap allows (design notes). The 0.85 um device moves every die up by about two codes.
-
-The threshold bench brings the test bitline out as a port and steps a bench current on it in the whole macro, coarse then fine, and reports the split at SAE's 50% point where TRIM_OK flips. Across the processes it gives the following, all at 1.8 V and 27 C (`make threshold`, recorded in the document 'TRIM_OK threshold at 1.8 V and 27 C').
-
-| Process | tt | ss | ff | fs | sf |
-|---|---|---|---|---|---|
-| Threshold (mV) | 309 | 317 | 268 | 259 | 398 |
-| Resolution of the search (mV) | 10.8 | 12.8 | 8.6 | 9.4 | 13.1 |
-
-The threshold moves with the process by 139 mV, from fs to sf, against 61 mV on the design with 16 replica cells and the 0.7 um device. The sf dies of the CI run still picked codes 2 to 5. Making the threshold follow the data split over process is the next step of the trim.
-
-The trim bench reads the die's data split and TRIM_OK at all eight codes in one deck, then reads the die at the corner's supply and temperature at its TRIM_OK code. It prints, for each die, the code from the split (the lowest code whose split meets the target) and the code from TRIM_OK side by side. The split, access and stretch rows are judged at the TRIM_OK code. The typical die without mismatch reads the curve below (the trim bench at tt in the CI run of the Results, extracted core).
+The trim bench reads the die's data split, the test column and TRIM_OK at all eight codes in one deck, then reads the die at the corner's supply and temperature at its TRIM_OK code. It prints, for each die, the code from the split (the lowest code whose least data split meets the 194 mV target of sram/trim.py) and the code from TRIM_OK side by side. The split, access and stretch rows are judged at the TRIM_OK code. The dies without mismatch read the curves below (the trim bench's search in `signoff run signoff/sram16x8.toml --only spec` on the tree of the commit that lands this test column, extracted core). The test split is read when the test amplifier holds its inputs, which is later in the test column's fall than SAE is in a data column's, so it runs above the data split.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Data split at SAE (mV) | 162 | 206 | 271 | 315 | 390 | 434 | 488 | 527 |
-| Test split at SAE (mV) | 154 | 191 | 245 | 282 | 346 | 383 | 430 | 464 |
-| TRIM_OK | low | low | low | low | high | high | high | high |
+| Data split at SAE, tt (mV) | 160 | 205 | 271 | 314 | 389 | 433 | 486 | 526 |
+| Test split at the hold, tt (mV) | 284 | 332 | 398 | 440 | 511 | 551 | 601 | 637 |
+| TRIM_OK, tt | low | low | low | low | high | high | high | high |
+| Data split at SAE, ss (mV) | 166 | 226 | 311 | 370 | 463 | 520 | 588 | 639 |
+| Data split at SAE, ff (mV) | 153 | 188 | 233 | 264 | 323 | 353 | 394 | 423 |
+| Data split at SAE, fs (mV) | 110 | 148 | 205 | 243 | 310 | 348 | 397 | 432 |
+| Data split at SAE, sf (mV) | 234 | 288 | 364 | 414 | 498 | 549 | 610 | 654 |
 
-Its split meets the 194 mV target from code 1, and TRIM_OK passes from code 4, so the die runs at code 4. The nominal dies at the other corners picked code 4 (ff and fs) and code 3 (ss and sf). Each code adds one 7.9 fF unit, about 50 mV of split at tt.
+The dies without mismatch pick code 4 at tt and fs, 3 at ss, 5 at ff and 2 at sf, which the row trim_code_processes holds between 1 and 5. The 25 dies with mismatch of the same run picked codes 2 to 6 (tt 3 to 4, ss 2 to 3, ff 4 to 6, fs 4 to 5, sf 2 to 3), and none failed. The code from TRIM_OK sits one to three codes above the code from the split, which leaves the weakest cell its margin at hot low supply. Each code adds one 7.9 fF unit, about 50 mV of split at tt.
+
+SECOND_SEED_PARAGRAPH
 
 The repeat bench reads the die again at 1.8 V and 27 C at its code after the corner read, and checks that the split repeats within 1 mV, which shows that the search and the corner read are one die (`make repeat-read`, recorded in the document 'Repeated trim read'). The record below is of the design with 16 replica cells and was not run again.
 
