@@ -54,7 +54,7 @@ clean-netlist:
 # Typed-out netlist and decks, rebuilt here so that signoff can hold the
 # committed copies equal to them.
 GENERATED := build/generated
-DECKS := pattern reset write energy energy_split
+DECKS := pattern reset write energy energy_split trim_step
 
 generated: $(GENERATED)/array.spice $(DECKS:%=$(GENERATED)/%.sp)
 
@@ -62,7 +62,8 @@ $(GENERATED)/array.spice: netlist/make_array.py
 	mkdir -p $(GENERATED)
 	python3 netlist/make_array.py $@
 
-# The energy split deck copies the column and top levels and the bench's macro.
+# The energy split and trim step decks copy the bench's macro, and the energy split deck
+# the column and top levels too.
 $(DECKS:%=$(GENERATED)/%.sp) &: benches/make_decks.py benches/macro.spice netlist/column.spice netlist/sram16x8.spice
 	mkdir -p $(GENERATED)
 	python3 benches/make_decks.py $(GENERATED)

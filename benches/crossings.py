@@ -20,12 +20,12 @@ OFFSET_SAMPLES = 5
 
 # What changed in the design since the crossings were last run, written into the document as it stands
 MENDED = (
-    "Since the crossings were last run, the trim bench reads all 16 rows at fast_hot_low_supply, where the split is "
-    "least, and prints the window from the row wordline to sense enable at every crossing. The data columns' precharge "
-    "now waits for SAE to fall, which keeps their bitlines within 0.1 V of VDD, and the replica core, the sense timing and "
-    "the test column did not change. Each crossing reads one die without mismatch. The five dies with mismatch at "
-    "fast_hot_low_supply are read in CI by the row split_hot_low_supply_dies, which stands in signoff/pending, since "
-    "sense enable still races the bitline there (design notes, 'Sense enable races the bitline')."
+    "Since the crossings were last run, the test column was built again with eight test cells on a test wordline of their "
+    "own, both test bitlines loaded like eight data columns, and a reference step on BLBT in place of the test "
+    "amplifier's offset device. TRIM_OK now picks codes one to three above the code from the split. Its NAND3 on WLEN "
+    "and its precharge gate on PRE_INT came with wider WLEN and PRE_INT drivers, so the row's timing moved by about 1 ps, "
+    "and the replica core did not change. Each crossing reads one die without mismatch. The five dies with mismatch at "
+    "fast_hot_low_supply are read in CI by the row split_hot_low_supply_dies."
 )
 
 

@@ -319,6 +319,24 @@ Third round: read energy by structure
        dies with mismatch at ff_hot trimmed too low. The threshold is then 309 mV at tt
        and runs from 259 mV (fs) to 398 mV (sf).
      - cell_current bench (30 samples at tt), threshold bench, test_offset
+   * - T9
+     - A step of TRIM in precharge fires an SAE pulse with the bitlines equal, which may set
+       DOUT and TRIM_OK. DOUT after a TRIM step was not run.
+     - moderate
+     - T9_TEXT
+     - the trim_step bench
+   * - T10
+     - The trim range over process with mismatch: another draw of dies put every ff die at
+       code 7 and failed three of twelve.
+     - serious
+     - The test column of eight cells against a reference step (U3 to U9). The nominal die
+       picks codes 2 to 5 at every process, and `make second-seed` ran ten dies at each of
+       ff_hot and fs_cold on seed 2: codes 4 to 6 at ff and 4 to 5 at fs, no trim failure,
+       and splits of 162.9 mV or more on all 16 rows at ff_hot (the document 'Trim on a
+       second seed'). The same fs runs at 1.62 V and 105 C, which the make target also
+       made, split 116.1 to 179.2 mV on rows 15 and 14, so one of ten fs dies misses 120 mV
+       at that crossing, which no CI row reads with mismatch.
+     - trim_code_processes, trim_failed_dies, `make second-seed`
    * - T11
      - The energy bench's measured cycle decoded nothing.
      - serious
@@ -344,11 +362,12 @@ Fourth round: the split over the whole range
      - The split at ff, 1.62 V and 105 C misses 120 mV on four of CI's five ff dies at their
        TRIM_OK codes, on all 16 rows.
      - serious
-     - Not mended. The crossing is a CI row on the nominal die (169.0 mV, met) and on five
-       dies with mismatch (66.8 mV least, pending). Four attempts shortened the lead; the
-       last met the row with 288.5 mV but spread the trim codes over the processes and
-       failed the trim of four dies, so none was kept (design notes, 'Sense enable races
-       the bitline').
+     - Four attempts shortened the lead and none was kept (design notes, 'Sense enable races
+       the bitline'). The test column of eight cells (U3 to U9) now picks codes one to three
+       above the code from the split, and on the dies of the sign-off run of that test
+       column the five ff dies split 122.8 to 153.2 mV there and the nominal die 210.7 mV,
+       so both rows are met. The second seed's ten ff dies split 162.9 to 226.3 mV on all
+       16 rows at ff_hot. The margin on the weakest die is 2.8 mV.
      - split_hot_low_supply and split_hot_low_supply_dies
    * - U2
      - The split rows read rows 15 and 14 alone, which hides the weakest cell.
@@ -357,6 +376,68 @@ Fourth round: the split over the whole range
        elsewhere. `make all-rows` reads all 16 rows of the five ff_hot dies and records
        them in doc/all_rows.md.
      - split_hot_low_supply_dies, `make all-rows`, tests of the rows read
+   * - U3
+     - TRIM_OK's threshold came from a shorted device's coupling into a held input and ran from
+       259 mV at fs to 398 mV at sf, so one ff die met TRIM_OK at no code and another trimmed
+       a code low.
+     - serious
+     - A reference node with one data column's load, of the same kinds of capacitance, is
+       cleared in precharge and shared with BLBT when precharge ends. The step is 282 to 293
+       mV over the five processes with their capacitor corners, and the nominal die picks
+       codes 2 to 5 (sf 2, ss 3, tt and fs 4, ff 5). No die of the sign-off run or of the
+       second seed failed its trim.
+     - `make threshold` (the document 'TRIM_OK flip at 1.8 V and 27 C'), trim_code_processes,
+       trim_failed_dies
+   * - U4
+     - One test cell decides the code, and its split sat with a sigma of 20% about its die's
+       mean data split.
+     - serious
+     - Eight test cells on a test wordline of their own discharge BLT together. The test
+       split now sits with a sigma of 8.0% about its die's mean at code 4, over the 25 dies.
+     - `make spread` (the document 'Split spread at sense enable'), the trim bench's code from
+       the split and from TRIM_OK
+   * - U5
+     - The threshold's margin rested on the DC cell-current sigma, where the split at SAE
+       spreads more.
+     - serious
+     - The threshold's terms come from the measured spread: one cell about its die's mean
+       12.3% at code 4, so the weakest of 128 about 32% below the die's mean, and the test
+       column's own errors by root sum of squares (the document 'TRIM_OK threshold').
+     - `make spread`
+   * - U6
+     - The first revised budget added three margins linearly and asked for a step above ff's
+       split at code 7.
+     - serious
+     - The step is placed on the curves so that the nominal die at every process crosses it
+       between codes 2 and 5, and the budget adds the random terms by root sum of squares.
+       Its flip sits near the one-sigma placement at tt, ss and ff and below it at fs.
+     - trim_code_processes, trim_window, the document 'TRIM_OK threshold'
+   * - U7
+     - A latch on the live test bitlines decides tens of picoseconds after SAE while BLT
+       falls 7 mV/ps.
+     - serious
+     - The test amplifier keeps an input hold and fires two gates after it. Holding on SAE
+       itself failed (the switches weakened through SAE's slow rise and the held BL trailed
+       BLT by up to 200 mV), so the hold takes a sharp edge from a NAND2 of SAE and TEST,
+       62 ps after SAE at tt, and the test wordline rises two gates after a row to match
+       (design notes, 'Bringing up the test column of eight cells'). The amplifier's SAE
+       load is kept as before.
+     - `make threshold`, trim rows, test_offset (8.82 mV), read_energy
+   * - U8
+     - A MIM load on BLT shrinks at cap_low while a data bitline does not.
+     - serious
+     - Both test bitlines carry eight data columns' load of junctions, gates and estimated
+       wire, as eight test cells, two precharge cells and lumped devices of the same junction
+       area, perimeter and gate area, and no MIM. The reference is of the same kinds.
+     - `make threshold` at each process with its capacitor corner
+   * - U9
+     - A test wordline built like the dummy wordline's predecoder copy would switch on WLEN on
+       every read.
+     - moderate
+     - TWL is driven from one NAND3 of WLEN, TEST and READ. With TEST low it puts 1.7 um of
+       gate on WLEN, whose driver was widened to keep the row's timing, and read energy fell
+       from 2.721 to 2.697 pJ, since the test amplifier no longer toggles with TEST low.
+     - read_energy, trim_window, the document 'Read energy by block'
    * - U10
      - CI time with all 16 rows read at ff_hot and at the hot low-supply crossing: about 234
        more whole-macro cycles at about 21 s each.
@@ -373,16 +454,18 @@ Fourth round: the split over the whole range
        their precharge waits for SAE to fall. The highest bitline is now 72 mV above VDD
        at ff_hot against 270 mV, and the read costs 2.721 pJ against 2.968 pJ at tt
        (design notes, 'The sense amplifiers lifted the bitlines above VDD'). The test
-       column still precharges from PRE_N and was not measured in test mode.
+       column precharges from a NAND2 of PRE_INT and TEST, and its bitlines were not
+       measured in test mode.
      - bitline_above_vdd, the project's row on the pattern bench at five corners
    * - U12
      - Sense enable races the bitline: the window from WL15 to SAE is 28 to 44 ps on CI's ff
        dies at ff_hot.
      - serious
      - Not mended. The trim bench prints the lead, the replica term, the fixed path and the
-       window at every corner. Shortening the lead widened the window (108 ps at tt) and
-       held 0.70 of the split at the crossing, but TRIM_OK's threshold, raised to match
-       through the offset device, does not follow the processes. The lead is to be
-       shortened with the test column that picks each die's code, and a weaker read
-       current waits for the replica core to be drawn again.
+       window at every corner. With the test column of eight cells the dies run one to three
+       codes higher, and the nominal die's window is 68.3 ps at tt, 118.7 at ss_cold, 40.1
+       at ff_hot, 95.4 at fs_cold and 43.4 ps at sf_hot, and at least 36.5 ps on the ff dies
+       with mismatch at ff_hot, still short of the plan's 100 ps. Shortening the lead with a higher step
+       was not tried on this test column. A weaker read current waits for the replica core
+       to be drawn again.
      - window_ps and least_window_ps of the trim bench, the design notes' table of terms

@@ -38,7 +38,7 @@ rtl/sram16x8_model.sv is a real-number model of the macro around the real sram_c
 
 The macro runs a 10 ns cycle with a 50% duty cycle. Inputs must be stable from 1.0 ns before to 0.5 ns after the rising edge of CLK. The benches drive CLK through 100 ohm and every other input through 1 kohm, with 100 ps edges, and change the inputs 0.5 ns after each rising edge.
 
-In test mode TRIM_OK is strobed 4.5 ns after the rising edge, while CLK is still high, and TRIM may change only after the strobe. A step of TRIM during precharge fires a short SAE pulse with the bitlines equal, which sets TRIM_OK low until the next read.
+In test mode TRIM_OK is strobed 4.5 ns after the rising edge, while CLK is still high, and TRIM may change only after the strobe. TRIM_OK is specified at 1.8 V and 27 C only, where the trim is set. In the trim_step bench at ff_hot (1.98 V, 105 C) it stayed low at every code. A step of TRIM during precharge may fire an SAE pulse with the bitlines equal. A step from code 0 to code 7, which switches all three trim plates at once, did so at tt, sf_hot and ff_hot and changed all eight DOUT bits, and TRIM_OK may change with it. After any TRIM change DOUT and TRIM_OK are therefore not defined until the next read, which restores both. In the trim_step bench every read after a step returned its word on DOUT, and TRIM_OK at each code agreed with every other read at that code (`signoff sim signoff/sram16x8.toml trim_step` at the five corners). The row trim_step_dout, which asks that a step change no DOUT bit, stands in signoff/pending (design notes, 'A TRIM step in precharge sets DOUT').
 
 ## Operation
 
@@ -66,7 +66,7 @@ The trim bench reads the die's data split, the test column and TRIM_OK at all ei
 
 The dies without mismatch pick code 4 at tt and fs, 3 at ss, 5 at ff and 2 at sf, which the row trim_code_processes holds between 1 and 5. The 25 dies with mismatch of the same run picked codes 2 to 6 (tt 3 to 4, ss 2 to 3, ff 4 to 6, fs 4 to 5, sf 2 to 3), and none failed. The code from TRIM_OK sits one to three codes above the code from the split, which leaves the weakest cell its margin at hot low supply. Each code adds one 7.9 fF unit, about 50 mV of split at tt.
 
-SECOND_SEED_PARAGRAPH
+On a second draw of dies, ten at each of ff_hot and fs_cold on seed 2 (`make second-seed`, recorded in the document 'Trim on a second seed'), every die met TRIM_OK, at codes 4 to 6 at ff and 4 to 5 at fs. The ff dies split 162.9 to 226.3 mV on all 16 rows at ff_hot and the fs dies 238.6 to 345.3 mV at fs_cold. The same fs runs at 1.62 V and 105 C, which the target also made, split 116.1 to 179.2 mV on rows 15 and 14, so one fs die of ten (sample 20007, code 4) misses 120 mV at that crossing. No CI row reads the fs dies with mismatch there, and the miss stands in that record.
 
 The repeat bench reads the die again at 1.8 V and 27 C at its code after the corner read, and checks that the split repeats within 1 mV, which shows that the search and the corner read are one die (`make repeat-read`, recorded in the document 'Repeated trim read'). The record below is of the design with 16 replica cells and was not run again.
 
@@ -86,8 +86,8 @@ The model follows a read through these equations, with every stage time measured
 | Sense enable | t_SAE(code) = t_CLK-RWL + t_RWL-SAE(code) |
 | Access | t_access(code) = t_SAE(code) + t_SAE-DOUT |
 | Split | V_split(code) = S x (t_SAE(code) - t_CLK-WL - t_WL-BL) |
-| Test split | V_test(code) = 0.94 x S x (t_SAE(code) - t_CLK-WL - t_WL-BL) |
-| TRIM_OK | high when V_test(code) is above the threshold |
+| Test split | V_test(code) = S x (t_SAE(code) + t_hold - t_CLK-WL - t_WL-BL), with t_hold the test amplifier's hold after SAE less the test wordline's lag on a row, 18.2 ps at tt |
+| TRIM_OK | high when V_test(code) is above the flip, 449.7 mV at tt (threshold bench) |
 
 The model bench runs the blocks of the read path at the corner through signoff's header and netlist, with replica_core extracted. It reads CLK to RWL and CLK to WL from the decoder and drivers, RWL to SAE at each code from the replica core, SAE to DOUT from a sense amplifier and output latch with 10 fF, and the bitline slope S and its start t_WL-BL from a line fitted to the split over the eight codes. It then runs the model in Icarus and one transistor read of the whole macro, and prints the model's access error against that read. At tt the parameters are below (the model bench in `make plots`, `signoff sim signoff/sram16x8.toml sweep model --corner tt -j 2`).
 
@@ -187,13 +187,13 @@ The read waveform below is the sweep's reads of rows 15 and 14 at code 4, the ty
 ## Not run
 
 - The crossings of the specification's ranges (doc/crossings.md) ran on this design with one die without mismatch each, at its TRIM_OK code. Dies with mismatch run at the hot low-supply crossing alone, in CI.
-- The test column still precharges from PRE_N, and its bitlines were not measured for overshoot in test mode.
-- The threshold bench (`make threshold`) was not run again after the column precharge, and its record is of the design before it.
+- The test column's bitlines were not measured for overshoot in test mode.
 - Read energy ran with TEST low only. Energy in test mode was not run.
+- The mend of the SAE pulse that a TRIM step fires in precharge was tried on the replica core's schematic only and is not drawn.
+- The fs dies with mismatch were read at 1.62 V and 105 C only by `make second-seed`, where one of ten split 116.1 mV on rows 15 and 14.
 - The threshold bench ran at 1.8 V and 27 C only, since the trim reads TRIM_OK there, and the test amplifier's offset ran 30 samples at tt only.
 - The repeat bench (`make repeat-read`) and the model sweep (`make model-sweep`) were not run again on the eight-cell replica, and their records are of the design with 16 replica cells.
-- No bench reads DOUT after the SAE pulse that a TRIM step fires in precharge.
 - The array, the test column and the periphery are not drawn, so they have no DRC, LVS or extraction, and their wire loads are estimates.
 - The top level's estimated wires across the columns (COLUMN_PRE_N, PRE_N and WDEN) still take 27 um for the columns, where the turned cell's pitch of 4.83 um gives 43 um. The 2 fF more on the precharge wires would add about 7 fJ to a read.
-- The model holds no offset, no mismatch of the test cell of its own and no weakest-of-16 gap, and its sweep runs at tt only.
+- The model holds no offset, no mismatch of the test cells of its own and no weakest-cell gap, and its sweep runs at tt only. The model sweep (`make model-sweep`) was not run again with the test column of eight cells.
 - The 16-bit word with its column mux is later work and is not built.

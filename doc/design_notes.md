@@ -20,6 +20,13 @@ The test column now has eight test cells on a wordline of their own, both test b
 The step was then set from the curves. With the load of 1.75 data columns on the reference the step was 374 to 388 mV, with 1.3 columns 323 to 335 mV, and with one column 285 to 293 mV. With the hold on the sharp edge, 1.3 columns gave codes 4 (tt and ss), 6 (ff and fs) and 3 (sf), and one column gives 4 (tt and fs), 3 (ss), 5 (ff) and 2 (sf), all inside codes 2 to 5. The test amplifier flips about 150 to 220 mV above the step in its held split, because the hold comes 18 ps later in the test column's discharge than SAE in a data column's and because the switches' charge differs between a held BL near 1 V and a held BLB near 1.5 V. In data split the flip lies between the splits of the codes either side of it, which run from 314 to 389 mV at tt, 311 to 370 (ss), 323 to 353 (ff), 243 to 310 (fs) and 288 to 364 mV (sf).
 
 
+## A TRIM step in precharge sets DOUT
+
+The trim_step bench reads row 15 in test mode and steps TRIM in each precharge, through each bit alone and all three at once, 1 ns and then 3 ns after CLK falls, and counts the DOUT bits that change before the next edge. A step from code 0 to code 7 switches all three trim plates at once, pulls RBL through the trip inverter's threshold, and fires a full SAE pulse with the bitlines equal, which resolves every sense amplifier and sets every DOUT bit that it lands on. On the design with the test column of eight cells that step changed all eight DOUT bits at tt and sf_hot when made 3 ns after CLK fell, and at ff_hot both 1 and 3 ns after (8, 8 and 16 changed bits), and none at ss_cold and fs_cold (`signoff sim signoff/sram16x8.toml trim_step --corner tt,ss_cold,ff_hot,fs_cold,sf_hot`). Every read after a step returned the checkerboard, and TRIM_OK at each code agreed with every other read at that code. The row trim_step_dout holds DOUT through the steps and stands in signoff/pending.
+
+The cause is in the drawn replica core, whose SAE buffer follows RBL in precharge. A NAND2 of the trip inverter's output and PRE_N as the buffer's first stage, with its pull-up widened from 4.3 to 4.6 um to give back the series device's delay and PRE_N's driver widened for the new gate, was tried on the core's schematic in a copy of the tree of the commit before this test column (`signoff sim ... --schematic`). No DOUT bit changed at tt and ff_hot, but the checkerboard then read back 248 of 256 bits at tt, so it was not kept. The mend must also be drawn in the core's layout and then run through every bench, since it moves sense enable, and that is the next work on the trim.
+
+
 ## Sense enable races the bitline
 
 The window from WL15 at 50% to SAE at 50% is the replica term (RWL to the trip inverter's output) plus the fixed path (that output to SAE) less the lead (RWL to WL15). The trim bench prints all four at every corner, for row 15, and the least window over the rows read. The lead nearly cancels the rest, so the window is 28 to 45 ps on the ff dies, and a few picoseconds of gate mismatch move the split by tens of millivolts. The lead is also the term that grows most from 1.8 V and 27 C to 1.62 V and 105 C (24% on the nominal ff die, against 19% for the replica term and 15% for the fixed path), so the window shrinks there while the bitline slows. Read on all 16 rows at that crossing, CI's five ff dies split 98.8, 162.8, 66.8, 79.7 and 100.5 mV and the nominal die 169.0 mV against 120 mV. ff_hot sample 3 splits 156.3 mV at 1.8 V and 27 C on rows 15 and 14, and 66.8 mV at the crossing on its weakest of 16 rows. On the design as it lands, whose dies are drawn anew, the nominal die splits 168.7 mV there and meets split_hot_low_supply, and three of the five dies with mismatch split 83.6 to 96.0 mV, so split_hot_low_supply_dies stands in signoff/pending (CI run of the commit that records all 16 rows of the ff_hot dies).
