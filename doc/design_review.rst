@@ -323,8 +323,14 @@ Third round: read energy by structure
      - A step of TRIM in precharge fires an SAE pulse with the bitlines equal, which may set
        DOUT and TRIM_OK. DOUT after a TRIM step was not run.
      - moderate
-     - T9_TEXT
-     - the trim_step bench
+     - Not mended. The trim_step bench steps TRIM in precharge through each bit and all three
+       at once and counts the DOUT bits that change. A step from code 0 to 7 changed all
+       eight at tt, sf_hot and ff_hot, and the next read restored DOUT and TRIM_OK. The
+       datasheet says that DOUT and TRIM_OK are not defined after a TRIM change until the
+       next read. Holding SAE low in precharge inside the replica core was tried on its
+       schematic only and broke the checkerboard at tt, and the mend must be drawn in the
+       core (design notes, 'A TRIM step in precharge sets DOUT').
+     - trim_step_dout (pending)
    * - T10
      - The trim range over process with mismatch: another draw of dies put every ff die at
        code 7 and failed three of twelve.

@@ -1,6 +1,6 @@
 # sram16x8
 
-sram16x8 is a 16-word by 8-bit synchronous SRAM macro in SKY130 for the scratchpad of a small control core. It has a 6T bitcell of our own, a static decoder, latch-type sense amplifiers and a replica bitline that times sense enable, with a 3-bit trim of the replica's load that is set once per die. Every block is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, except the input latches, which are SystemVerilog synthesised to sky130_fd_sc_hd cells and simulated as their transistor netlists. The replica wordline leads the row wordline by about the fixed delay of the replica path, so the split at sense enable is mostly the replica bitline's fall and follows the cell current. The replica core (replica column, trim loads, trip inverter and sense-enable buffer) is drawn in Magic from the kit's device generators, and every bench simulates it extracted while the rest stays schematic with estimated wire loads. A ninth bitline pair, the test column, has a sense amplifier with a built-in offset whose result reaches the pin TRIM_OK in test mode (pin TEST), so a tester sets the trim from the pins. rtl/sram16x8_model.sv is a real-number model of a read, whose parameters the model bench measures on the blocks at each corner, and sram_ctrl also runs through a self-checking Icarus bench and the kit's stock OpenROAD flow. A read costs 2.72 pJ at tt. The replica column has eight cells on an RBL that spans only them, the dummy wordline fires on writes only, and the data latches open only for a write.
+sram16x8 is a 16-word by 8-bit synchronous SRAM macro in SKY130 for the scratchpad of a small control core. It has a 6T bitcell of our own, a static decoder, latch-type sense amplifiers and a replica bitline that times sense enable, with a 3-bit trim of the replica's load that is set once per die. Every block is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, except the input latches, which are SystemVerilog synthesised to sky130_fd_sc_hd cells and simulated as their transistor netlists. The replica wordline leads the row wordline by about the fixed delay of the replica path, so the split at sense enable is mostly the replica bitline's fall and follows the cell current. The replica core (replica column, trim loads, trip inverter and sense-enable buffer) is drawn in Magic from the kit's device generators, and every bench simulates it extracted while the rest stays schematic with estimated wire loads. A ninth bitline pair, the test column, has eight test cells on a test wordline of their own and bitlines loaded like eight data columns, and compares their split with a reference step of like capacitance. Its result reaches the pin TRIM_OK in test mode (pin TEST), so a tester sets the trim from the pins, and the nominal die at every process picks a code from 2 to 5. rtl/sram16x8_model.sv is a real-number model of a read, whose parameters the model bench measures on the blocks at each corner, and sram_ctrl also runs through a self-checking Icarus bench and the kit's stock OpenROAD flow. A read costs 2.70 pJ at tt. The replica column has eight cells on an RBL that spans only them, the dummy wordline fires on writes only, and the data latches open only for a write.
 
 ## Block diagram
 
@@ -21,7 +21,7 @@ sram16x8 is a 16-word by 8-bit synchronous SRAM macro in SKY130 for the scratchp
                    ^    ^    | COLUMN_PRE_N, PRE_N, WDEN            |  | write_driver,      |
                    |    |    +--------------------------------------+->| sense_amp,         |
                    |    |  DWL          +-------------------+       |  | output_latch x8,   |
-                   |    +---------------| replica_core      |<-RWL--+  | test column  <-----+-- TEST
+                   |    +---------------| replica_core      |<-RWL--+  | test column, TWL <-+-- TEST
                    +------- SAE --------| (drawn): 8 cells, |  SAE -->+--------------------+
                  TRIM[2:0] ------------>| trim loads, SAE   |            | DOUT[7:0]   | TRIM_OK
                                         | inverter, buffer  |            v 10 fF each  v 10 fF

@@ -14,7 +14,7 @@ sram16x8 is signed off at five corners, which pair each process with one end of 
 | slow_low_passives | none | 410.17 | 111.6 |
 | fast_high_passives | none | 267.66 | 38.8 |
 
-Since the crossings were last run, the trim bench reads all 16 rows at fast_hot_low_supply, where the split is least, and prints the window from the row wordline to sense enable at every crossing. The data columns' precharge now waits for SAE to fall, which keeps their bitlines within 0.1 V of VDD, and the replica core, the sense timing and the test column did not change. Each crossing reads one die without mismatch. The five dies with mismatch at fast_hot_low_supply are read in CI by the row split_hot_low_supply_dies, which stands in signoff/pending, since sense enable still races the bitline there (design notes, 'Sense enable races the bitline').
+Since the crossings were last run, the test column was built again with eight test cells on a test wordline of their own, both test bitlines loaded like eight data columns, and a reference step on BLBT in place of the test amplifier's offset device. TRIM_OK now picks codes one to three above the code from the split. Its NAND3 on WLEN and its precharge gate on PRE_INT came with wider WLEN and PRE_INT drivers, so the row's timing moved by about 1 ps, and the replica core did not change. Each crossing reads one die without mismatch. The five dies with mismatch at fast_hot_low_supply are read in CI by the row split_hot_low_supply_dies.
 
 ## Conditions
 
@@ -32,7 +32,7 @@ The supply and temperature crossings run the project's configuration at the corn
 
 ## Figures
 
-The runs were made on commit 204f724 with uncommitted changes. The offset bench runs 5 mismatch samples, and the trim bench runs one die without mismatch, which searches its code at 1.8 V and 27 C and then reads at the crossing. A verdict is that of the specification's row for the figure, judged here at the crossing. The split row needs five dies, so on this one die split_mv is judged by the 150 mV stretch row and by the 120 mV row of the hot low-supply crossing's die without mismatch.
+The runs were made on commit dbf7ae1 with uncommitted changes. The offset bench runs 5 mismatch samples, and the trim bench runs one die without mismatch, which searches its code at 1.8 V and 27 C and then reads at the crossing. A verdict is that of the specification's row for the figure, judged here at the crossing. The split row needs five dies, so on this one die split_mv is judged by the 150 mV stretch row and by the 120 mV row of the hot low-supply crossing's die without mismatch.
 
 | Run | Crossing | Bench | Figure | Value | Verdict |
 |---|---|---|---|---|---|
