@@ -327,9 +327,10 @@ Third round: read energy by structure
        at once and counts the DOUT bits that change. A step from code 0 to 7 changed all
        eight at tt, sf_hot and ff_hot, and the next read restored DOUT and TRIM_OK. The
        datasheet says that DOUT and TRIM_OK are not defined after a TRIM change until the
-       next read. Holding SAE low in precharge inside the replica core was tried on its
-       schematic only and broke the checkerboard at tt, and the mend must be drawn in the
-       core (design notes, 'A TRIM step in precharge sets DOUT').
+       next read. Holding SAE low in precharge inside the replica core, added by hand to
+       the extracted core's netlist, removed every change of DOUT at the five corners and
+       moved the typical die from code 4 to 3. It must be drawn in the core's layout and
+       run through every bench (design notes, 'A TRIM step in precharge sets DOUT').
      - trim_step_dout (pending)
    * - T10
      - The trim range over process with mismatch: another draw of dies put every ff die at

@@ -32,39 +32,41 @@ The datasheet in doc/datasheet.md describes the ports, the operation and the res
 
 ## Results
 
-The figures come from one CI run of `.ci/run` on a clean clone of the commit that runs the crossings again on the design with the column precharge, with a copy of shared/ beside it, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml. The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the test column, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. The verdict for replica_core was SIGNOFF PASS (zero DRC errors, an LVS match, its row met at five corners and both of its faults caught). The verdict for sram16x8 was SIGNOFF OPEN: three of five ff dies with mismatch miss 120 mV at 1.62 V and 105 C, and their row split_hot_low_supply_dies stands in signoff/pending, while every other row is met, the lock matched, and all three planted faults were caught. The column precharge added four devices to timing_control, and a netlist change draws every die with mismatch anew, so the dies of this run are not those of the runs before, and all of them met their trim.
+The figures come from one CI run of `.ci/run` on a clean clone of the commit that runs the crossings again on the test column of eight cells, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml. The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the test column, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. The verdict for replica_core was SIGNOFF PASS (zero DRC errors, an LVS match, its row met at five corners and both of its faults caught). The verdict for sram16x8 was SIGNOFF OPEN. Every row of the specification is met, and the one open item is the project's row trim_step_dout, which stands in signoff/pending: a TRIM step from code 0 to 7 in precharge fires an SAE pulse that changes DOUT at tt, sf_hot and ff_hot, and its mend belongs in the drawn replica core. All three planted faults were caught. The run had no copy of shared/ beside it, so the lock check was not applicable, and `signoff lock` in the working tree beside shared/ gave LOCK PASS. The test column changed the netlist, and a netlist change draws every die with mismatch anew, so the dies of this run are not those of the runs before.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Checkerboard and inverse read back, typical corner | at least 256 bits | 256 bits | tt |
 | Checkerboard and inverse read back, every corner | at least 256 bits | 256 bits | all five corners |
-| Read access, clock to valid DOUT, per-die TRIM_OK code | at most 4 ns | 1.277 ns | ss_cold |
-| Bitline split at sense enable, every die, at its TRIM_OK code | at least 120 mV | 137.3 mV | ff_hot, sample 5 |
-| Split at one fixed code over its typical value | 0.6 to 1.8 | 0.665 to 1.444 | ff_hot, ss_cold |
+| Read access, clock to valid DOUT, per-die TRIM_OK code | at most 4 ns | 1.283 ns | ss_cold |
+| Bitline split at sense enable, every die, at its TRIM_OK code | at least 120 mV | 217.3 mV | ff_hot, sample 5 |
+| Split at one fixed code over its typical value | 0.6 to 1.8 | 0.657 to 1.439 | ff_hot, ss_cold |
 | Sense-amplifier offset sigma | at most 12 mV | 10.32 mV | ff_hot, 30 samples |
 | Read static noise margin at 1.98 V | at least 150 mV | 378 mV | ff_hot, 105 C |
-| Write time after the wordline's 50% point | at most 1 ns | 0.086 ns | ss_cold |
-| Energy per read cycle at 1.8 V, 27 C, TEST low, code 4 | at most 3 pJ | 2.721 pJ | tt |
-| Real-number model against transistors, access | at most 10% | 1.12% | ff_hot |
+| Write time after the wordline's 50% point | at most 1 ns | 0.082 ns | ss_cold |
+| Energy per read cycle at 1.8 V, 27 C, TEST low, code 4 | at most 3 pJ | 2.697 pJ | tt |
+| Real-number model against transistors, access | at most 10% | 1.50% | ss_cold |
 | Logic bench, failed checks | 0 | 0 | Icarus |
 | Reset test, unknown outputs | 0 | 0 | Icarus |
 | Flow, routed DRC, antenna and unrouted nets | 0 | 0 | slow and fast |
 | Flow, worst setup slack, 5% derate | at least 0 ns | 0 ns | slow and fast |
 | Flow, worst hold slack, 5% derate | at least 0 ns | 0.224 ns | slow and fast |
-| Read access at most 3 ns (stretch) | at most 3 ns | 1.277 ns | ss_cold |
-| Split at 1.62 V and -40 C (stretch) | at least 150 mV | 337 mV | fs_cold |
-| Split at ff, 1.62 V and 105 C, all 16 rows, die without mismatch (the project's own row) | at least 120 mV | 168.7 mV | ff_hot at 1.62 V, 105 C |
-| The same, five dies with mismatch (the project's own row, missed, pending) | at least 120 mV | 83.6 mV | ff_hot at 1.62 V, 105 C, sample 5 |
+| Read access at most 3 ns (stretch) | at most 3 ns | 1.283 ns | ss_cold |
+| Split at 1.62 V and -40 C (stretch) | at least 150 mV | 370 mV | fs_cold |
+| Split at ff, 1.62 V and 105 C, all 16 rows, die without mismatch (the project's own row) | at least 120 mV | 210.7 mV | ff_hot at 1.62 V, 105 C |
+| The same, five dies with mismatch (the project's own row) | at least 120 mV | 122.8 mV | ff_hot at 1.62 V, 105 C, sample 5 |
 | Highest data bitline above VDD, one write and one read (the project's own row) | at most 0.1 V | 0.072 V | ff_hot |
 | Words disturbed by a reset in mid-write (the project's own row) | 0 words | 0 words | tt |
-| Latches closed until the wordline and write enable fall (the project's own row) | at least 0 ns | 0.193 ns | ff_hot |
+| Latches closed until the wordline and write enable fall (the project's own row) | at least 0 ns | 0.185 ns | ff_hot |
 | New data through the write-only data latches before the edge (the project's own row) | at least 0 ns | 0.323 ns | ss_cold |
 | Trim code of the typical die (the project's own row) | 2 to 5 | 4 | tt |
-| Trim code of five dies with mismatch (the project's own row) | 1 to 6 | 2 to 4 | tt |
+| Trim code of five dies with mismatch (the project's own row) | 1 to 6 | 3 to 4 | tt |
+| Trim code of the die without mismatch at each process (the project's own row) | 1 to 5 | 2 to 5 | sf_hot, ff_hot |
 | Dies without mismatch that fail their trim (the project's own row) | 0 | 0 | every corner |
 | Dies with mismatch that fail their trim (the project's own row) | 0 | 0 | every corner |
-| Test amplifier offset sigma (the project's own row) | at most 10 mV | 9.37 mV | tt, 30 samples |
-| Model access at code 3 within the first cut's worst (the project's own row) | at most 1.39 ns | 1.265 ns | ss_cold |
+| Test amplifier offset sigma (the project's own row) | at most 10 mV | 8.82 mV | tt, 30 samples |
+| DOUT bits changed by TRIM steps in precharge (the project's own row, missed, pending) | 0 bits | 16 bits | ff_hot (8 at tt and sf_hot) |
+| Model access at code 3 within the first cut's worst (the project's own row) | at most 1.39 ns | 1.264 ns | ss_cold |
 | Code 7 minus code 0, RWL to SAE, replica_core alone | at least 20 ps | 23.5 ps | ff_hot |
 
 The benches read every figure on timepoints no more than 10 ps apart where it is decided (20 ps for the pattern bench's margins and 50 ps for DOUT's last 10%), and a read that falls past those grids is simulated again on wider ones, so no figure comes from the coarse steps between them. The design notes, 'What each cut did', compare each figure with the runs before. The benches also print the timing margins below, from the same run.
@@ -74,7 +76,7 @@ The benches read every figure on timepoints no more than 10 ps apart where it is
 | Address decoded before WLEN rises (pattern bench) | 3.00 ns | ss_cold |
 | Wordline off before precharge turns on (write bench) | 0.370 ns | ff_hot |
 
-The trim bench prints the window from WL15 to SAE with its terms at every corner. It is 35.5 ps at ff_hot on the die without mismatch and 65.2 ps at tt, so sense enable races the bitline, and the four attempts to widen it are in the design notes ('Sense enable races the bitline'). The crossings of the specification's ranges outside the five corners are in doc/crossings.md, where every row met on the die without mismatch, and `make all-rows` records all 16 rows of the five ff_hot dies in doc/all_rows.md.
+The trim bench prints the window from WL15 to SAE with its terms at every corner. On the die without mismatch it is 40.1 ps at ff_hot and 68.3 ps at tt, so sense enable still races the bitline, and the attempts to widen it are in the design notes ('Sense enable races the bitline'). TRIM_OK now picks codes one to three above the code from the split, which holds the split at the hot low-supply crossing on every die. The crossings of the specification's ranges outside the five corners are in doc/crossings.md, where every row met on the die without mismatch. The test column's threshold, the spread that sets it and the second seed are in the documents 'TRIM_OK threshold', 'Split spread at sense enable' and 'Trim on a second seed'.
 
 ## Commands
 
@@ -111,19 +113,20 @@ The project needs the `signoff` command installed on the machine. It has two con
 
 ## Cost
 
-The CI run above took 16 min 30 s on 8 cores, of which sram16x8's spec check took 835 s and its faults 137 s, and replica_core's whole run under a minute. Its simulation took 103.0 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). Of that, the six runs of the hot low-supply crossing, which read all 16 rows, added about 12 to 15 CPU-minutes, and they take the search of their die from the ff_hot run that already made it. Before those rows the CI run of the deck reuse took 90.0 CPU-minutes, against the 100 that the plan set before the crossing was added, and CI runs of one tree moved by about a tenth. The read-energy design's CI run took 31.5 minutes alone on 8 cores and 227 CPU-minutes of simulation, from its run folders' times.
+The CI run above took 26 min 20 s with its processes held to 6 of the machine's 8 cores (`taskset -c 0-5`, since other simulations held the other two), of which sram16x8's spec check took 1422 s and its faults 137 s, and replica_core's whole run under a minute. Its simulation took 135.7 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). Of that, the new trim_step bench took 33.5 CPU-minutes for its five 20-cycle runs, and the trim bench 72.3 against 73.5 before. The test column of eight cells adds few nodes, and its decks cost about what the single test cell's did. The runs before this test column took 103.0 to 116.5 CPU-minutes for the same decks.
 
-| Bench | Read-energy design (CPU-minutes) | Steps and grids cut | Identical decks once, shorter read grids | With the crossing rows and the peak bitline |
-|---|---|---|---|---|
-| trim | 151 | 67.0 | 59.0 | 73.5 |
-| pattern | 41 | 17.0 | 15.3 | 16.3 |
-| model | 9 | 5.2 | 4.6 | 3.7 |
-| ratio | 8 | 5.1 | 2.9 | 2.4 |
-| write | 11 | 4.1 | 3.6 | 3.4 |
-| offset, test_offset, snm, energy, latch_setup and reset | 7 | 4.9 | 4.6 | 3.6 |
-| Total | 227 | 103.2 | 90.0 | 103.0 |
+| Bench | Read-energy design (CPU-minutes) | Steps and grids cut | Identical decks once, shorter read grids | With the crossing rows and the peak bitline | With the eight-cell test column and the TRIM step deck |
+|---|---|---|---|---|---|
+| trim | 151 | 67.0 | 59.0 | 73.5 | 72.3 |
+| pattern | 41 | 17.0 | 15.3 | 16.3 | 17.0 |
+| model | 9 | 5.2 | 4.6 | 3.7 | 3.4 |
+| ratio | 8 | 5.1 | 2.9 | 2.4 | 2.6 |
+| write | 11 | 4.1 | 3.6 | 3.4 | 2.9 |
+| offset, test_offset, snm, energy, latch_setup and reset | 7 | 4.9 | 4.6 | 3.6 | 4.1 |
+| trim_step | | | | | 33.5 |
+| Total | 227 | 103.2 | 90.0 | 103.0 | 135.7 |
 
-Of the 41 trim runs, 39 simulated a deck of their own: a deck that another run of the bench has simulated in the same sign-off run is copied from it (design notes, 'What each cut did'). On 2 cores the simulation alone would take about 52 minutes. The CI run before it, of the same tree but for signoff/pending and the documents, gave every figure the same and 101.2 CPU-minutes, and the later ones, which add only tests and the crossings record, every figure the same in 18 min 1 s and 116.5 CPU-minutes, and in 16 min 54 s and 111.2 CPU-minutes in a clone with nothing beside it (no lock to compare). The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
+Of the 41 trim runs, 39 simulated a deck of their own: a deck that another run of the bench has simulated in the same sign-off run is copied from it (design notes, 'What each cut did'). The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
 
 A whole-macro cycle at tt, with both trees run side by side on the same machine (`signoff sim signoff/sram16x8.toml pattern trim --corner tt --samples 0` on each), cost these times of one thread. The tree before prints no accounting, so its times come from when each deck was written and its log closed.
 

@@ -107,41 +107,42 @@ The logic bench runs sram_ctrl inside the real-number model in Icarus. It writes
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` on a clean clone of the commit that runs the crossings again on the design with the column precharge, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml (the README names it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
+The figures below come from one CI run, `.ci/run` on a clean clone of the commit that runs the crossings again on the test column of eight cells, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml (the README names it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
 
 | Parameter | tt | ss_cold | ff_hot | fs_cold | sf_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to valid DOUT (ns) | 0.856 | 1.277 | 0.658 | 1.041 | 0.755 | at most 4 | transistors, trim bench |
-| Split at SAE, least of five dies with mismatch (mV) | 194 | 253 | 137 | 204 | 210 | at least 120 | transistors, trim bench |
-| Split at SAE, die without mismatch (mV) | 348 | 398 | 230 | 337 | 284 |
-| Window from WL15 to SAE, die without mismatch (ps) | 65.2 | 112.9 | 35.5 | 92.2 | 45.1 | | transistors, trim bench | | transistors, trim bench |
-| TRIM_OK code, die without mismatch | 4 | 3 | 4 | 4 | 3 | | transistors, trim bench |
-| TRIM_OK codes, five dies with mismatch | 2 to 4 | 2 to 4 | 2 to 6 | 3 to 5 | 2 to 4 | | transistors, trim bench |
+| Read access, CLK to valid DOUT (ns) | 0.859 | 1.283 | 0.662 | 1.045 | 0.752 | at most 4 | transistors, trim bench |
+| Split at SAE, least of five dies with mismatch (mV) | 264 | 317 | 217 | 298 | 238 | at least 120 | transistors, trim bench |
+| Split at SAE, die without mismatch (mV) | 385 | 447 | 278 | 370 | 277 |
+| Window from WL15 to SAE, die without mismatch (ps) | 68.3 | 118.7 | 40.1 | 95.4 | 43.4 | | transistors, trim bench |
+| TRIM_OK code, die without mismatch | 4 | 3 | 5 | 4 | 2 | 1 to 5 (the project's) | transistors, trim bench |
+| TRIM_OK codes, five dies with mismatch | 3 to 4 | 2 to 3 | 4 to 6 | 4 to 5 | 2 to 3 | | transistors, trim bench |
 | Code from the split, die without mismatch | 1 | 1 | 2 | 2 | 0 | | transistors, trim bench |
-| Split at code 3 over its tt value | 1 | 1.444 | 0.665 | 0.966 | 1.032 | 0.6 to 1.8 | transistors, ratio bench |
-| Write, storage nodes cross after the wordline's 50% point (ns) | 0.059 | 0.086 | 0.047 | 0.082 | 0.047 | at most 1 | transistors, write bench |
+| Split at code 3 over its tt value | 1 | 1.439 | 0.657 | 0.958 | 1.015 | 0.6 to 1.8 | transistors, ratio bench |
+| Write, storage nodes cross after the wordline's 50% point (ns) | 0.057 | 0.082 | 0.046 | 0.079 | 0.046 | at most 1 | transistors, write bench |
 | Sense-amplifier offset sigma, 30 samples (mV) | | | 10.32 (worst) | | | at most 12 | schematic, offset bench |
 | Checkerboard and inverse read back (bits) | 256 | 256 | 256 | 256 | 256 | 256 | transistors, pattern bench |
-| Latch hold margin (ns) | 0.276 | 0.479 | 0.193 | 0.345 | 0.240 | at least 0 | transistors, pattern bench |
+| Latch hold margin (ns) | 0.264 | 0.457 | 0.185 | 0.332 | 0.228 | at least 0 | transistors, pattern bench |
 | Highest data bitline above VDD, one write and one read (V) | 0.060 | 0.043 | 0.072 | 0.051 | 0.069 | at most 0.1 (the project's) | transistors, pattern bench |
 | New data at DIN_Q before the edge, write after a read (ns) | 0.592 | 0.323 | 0.691 | 0.477 | 0.655 | at least 0 | transistors, latch_setup bench |
-| Model access at code 3 (ns) | 0.839 | 1.265 | 0.646 | 1.018 | 0.748 | | model, model bench |
-| Transistor access at code 3 (ns) | 0.847 | 1.277 | 0.653 | 1.027 | 0.755 | | transistors, model bench |
-| Model access error (%) | 0.97 | 0.94 | 1.12 | 0.92 | 0.86 | at most 10 | model bench |
-| Model split error (%) | 6.80 | 4.39 | 12.10 | 5.62 | 10.03 | | model bench |
+| Model access at code 3 (ns) | 0.838 | 1.264 | 0.645 | 1.017 | 0.748 | | model, model bench |
+| Transistor access at code 3 (ns) | 0.850 | 1.283 | 0.655 | 1.031 | 0.757 | | transistors, model bench |
+| Model access error (%) | 1.39 | 1.50 | 1.43 | 1.35 | 1.18 | at most 10 | model bench |
+| Model split error (%) | 4.88 | 4.25 | 6.22 | 4.41 | 6.90 | | model bench |
+| DOUT bits changed by TRIM steps in precharge | 8 | 0 | 16 | 0 | 8 | 0 (the project's, pending) | transistors, trim_step bench |
 
-Every die met TRIM_OK at some code. The column precharge added four devices to timing_control, and a netlist change draws every die with mismatch anew, so these dies are not those of the runs before it.
+Every die met TRIM_OK at some code. The test column changed the netlist, and a netlist change draws every die with mismatch anew, so these dies are not those of the runs before it.
 
-At ff with 1.62 V and 105 C, the crossing where the split is least, the trim bench reads all 16 rows. The die without mismatch split 168.7 mV there at code 4, and the five dies with mismatch 93.6, 154.5, 173.3, 96.0 and 83.6 mV at codes 4, 4, 6, 3 and 2, so three of them miss 120 mV. The row split_hot_low_supply_dies stands in signoff/pending, because sense enable races the bitline (the window above, and the design notes).
+At ff with 1.62 V and 105 C, the crossing where the split is least, the trim bench reads all 16 rows. The die without mismatch split 210.7 mV there at code 5, and the five dies with mismatch 125.5, 153.2, 140.1, 128.4 and 122.8 mV at codes 4, 6, 5, 5 and 4, so all meet 120 mV, the least by 2.8 mV.
 
 The other rows of the same run are single figures.
 
 | Parameter | Figure | Where | Limit | Source |
 |---|---|---|---|---|
-| Energy per read cycle, TEST low, code 4 | 2.721 pJ | tt | at most 3 pJ | transistors, energy bench |
+| Energy per read cycle, TEST low, code 4 | 2.697 pJ | tt | at most 3 pJ | transistors, energy bench |
 | Read static noise margin at 1.98 V | 378 mV | ff_hot, 105 C | at least 150 mV | schematic, snm bench |
-| Test amplifier offset sigma, 30 samples | 9.37 mV | tt | at most 10 mV (the project's) | schematic, test_offset bench |
-| Split at 1.62 V and -40 C (stretch) | 337 mV | fs_cold | at least 150 mV | transistors, trim bench |
+| Test amplifier offset sigma, 30 samples | 8.82 mV | tt | at most 10 mV (the project's) | schematic, test_offset bench |
+| Split at 1.62 V and -40 C (stretch) | 370 mV | fs_cold | at least 150 mV | transistors, trim bench |
 | Words disturbed by a reset in mid-write | 0 | tt | 0 (the project's) | transistors, reset bench |
 | Logic bench, failed checks | 0 | Icarus | 0 | model with sram_ctrl, logic bench |
 | Reset test, unknown outputs | 0 | Icarus | 0 | model with sram_ctrl, logic bench |
@@ -153,13 +154,13 @@ The other rows of the same run are single figures.
 
 The worst setup slack of 0 ns sits at a latch's D pin, where the flow lets the latch borrow the time. The specification's sense-amplifier offset row runs 30 samples at every corner, from 8.95 mV to 10.32 mV. The read energy by block is in the document 'Read energy by block'.
 
-At 1.62 V and 105 C, a crossing of the specification's ranges that no corner holds, two of ten dies with mismatch read less than 120 mV at their TRIM_OK codes, 73.3 mV (ff sample 3, code 3) and 108.0 mV (ff sample 4, code 4), reading rows 15 and 14 (`signoff sim signoff/sram16x8.toml trim --corner ff_hot,ss_cold --at vdd=1.62 --at temp=105 --samples 5` on this design). It stands in signoff/pending. The planted faults were all caught in the same CI run.
+The planted faults were all caught in the same CI run.
 
 | Fault | Caught by | Figure |
 |---|---|---|
 | access_wider_than_pulldown, cell access wider than its pull-down | read_snm | 102 mV at ff_hot, 105 C |
 | replica_storage_wrong_rail, replica cells tied to the wrong rail in schematic and layout | trim_span of replica_core | no delay at any corner |
-| sense_tail_long_channel, sense tail 1.5 um long | model_access_budget | 1.803 ns at ss_cold, read again on the wide grids |
+| sense_tail_long_channel, sense tail 1.5 um long | model_access_budget | 1.790 ns at ss_cold |
 | write_enable_wrong_phase, write-enable latch open on the wrong phase | logic_bench | 471 failed checks |
 | replica_rbl_label_dropped, RBL label missing in the layout | LVS of replica_core | no port RBL |
 
@@ -189,11 +190,12 @@ The read waveform below is the sweep's reads of rows 15 and 14 at code 4, the ty
 - The crossings of the specification's ranges (doc/crossings.md) ran on this design with one die without mismatch each, at its TRIM_OK code. Dies with mismatch run at the hot low-supply crossing alone, in CI.
 - The test column's bitlines were not measured for overshoot in test mode.
 - Read energy ran with TEST low only. Energy in test mode was not run.
-- The mend of the SAE pulse that a TRIM step fires in precharge was tried on the replica core's schematic only and is not drawn.
+- The mend of the SAE pulse that a TRIM step fires in precharge was tried only with its devices added by hand to the extracted core's netlist, and is not drawn.
 - The fs dies with mismatch were read at 1.62 V and 105 C only by `make second-seed`, where one of ten split 116.1 mV on rows 15 and 14.
 - The threshold bench ran at 1.8 V and 27 C only, since the trim reads TRIM_OK there, and the test amplifier's offset ran 30 samples at tt only.
 - The repeat bench (`make repeat-read`) and the model sweep (`make model-sweep`) were not run again on the eight-cell replica, and their records are of the design with 16 replica cells.
 - The array, the test column and the periphery are not drawn, so they have no DRC, LVS or extraction, and their wire loads are estimates.
 - The top level's estimated wires across the columns (COLUMN_PRE_N, PRE_N and WDEN) still take 27 um for the columns, where the turned cell's pitch of 4.83 um gives 43 um. The 2 fF more on the precharge wires would add about 7 fJ to a read.
 - The model holds no offset, no mismatch of the test cells of its own and no weakest-cell gap, and its sweep runs at tt only. The model sweep (`make model-sweep`) was not run again with the test column of eight cells.
+- `make plots` was not run again with the test column of eight cells, so the curves and the model's parameters above are of the design before it. The search's data split at tt moved by at most 2 mV at any code (the trim bench's search in the sign-off runs of both).
 - The 16-bit word with its column mux is later work and is not built.

@@ -24,7 +24,7 @@ The step was then set from the curves. With the load of 1.75 data columns on the
 
 The trim_step bench reads row 15 in test mode and steps TRIM in each precharge, through each bit alone and all three at once, 1 ns and then 3 ns after CLK falls, and counts the DOUT bits that change before the next edge. A step from code 0 to code 7 switches all three trim plates at once, pulls RBL through the trip inverter's threshold, and fires a full SAE pulse with the bitlines equal, which resolves every sense amplifier and sets every DOUT bit that it lands on. On the design with the test column of eight cells that step changed all eight DOUT bits at tt and sf_hot when made 3 ns after CLK fell, and at ff_hot both 1 and 3 ns after (8, 8 and 16 changed bits), and none at ss_cold and fs_cold (`signoff sim signoff/sram16x8.toml trim_step --corner tt,ss_cold,ff_hot,fs_cold,sf_hot`). Every read after a step returned the checkerboard, and TRIM_OK at each code agreed with every other read at that code. The row trim_step_dout holds DOUT through the steps and stands in signoff/pending.
 
-The cause is in the drawn replica core, whose SAE buffer follows RBL in precharge. A NAND2 of the trip inverter's output and PRE_N as the buffer's first stage, with its pull-up widened from 4.3 to 4.6 um to give back the series device's delay and PRE_N's driver widened for the new gate, was tried on the core's schematic in a copy of the tree of the commit before this test column (`signoff sim ... --schematic`). No DOUT bit changed at tt and ff_hot, but the checkerboard then read back 248 of 256 bits at tt, so it was not kept. The mend must also be drawn in the core's layout and then run through every bench, since it moves sense enable, and that is the next work on the trim.
+The cause is in the drawn replica core, whose SAE buffer follows RBL in precharge. A switched-on trim load's plate falls from VDD to VSS in about 0.1 ns and pulls RBL down, to 0.49 V for the step from 0 to 7 and to 0.86 V for 0 to 4, which fires nothing. One attempt made the buffer's first stage a NAND2 of the trip inverter's output and PRE_N, widened the buffer's pull-up from 4.3 to 4.6 um to give back the series device's delay, and widened PRE_N's driver. It was tried in a copy of the tree of the commit before this test column, with the two devices added by hand to the extracted core's netlist and without their wiring. No DOUT bit changed at any of the five corners, the checkerboard read back in full at tt and ff_hot, and the typical die's code at tt moved from 4 to 3 (split 348.0 to 294.7 mV, window 65.2 to 58.1 ps). On the core's schematic, where SAE already leads the row wordline by 23 to 46 ps, the same change lost one read of the checkerboard at tt. It was not kept, because the core's layout must be drawn with it and every bench run again on the new timing, and that is the next work on the trim.
 
 
 ## Sense enable races the bitline
