@@ -113,7 +113,7 @@ The project needs the `signoff` command installed on the machine. It has two con
 
 ## Cost
 
-The CI run above took 26 min 20 s with its processes held to 6 of the machine's 8 cores (`taskset -c 0-5`, since other simulations held the other two), of which sram16x8's spec check took 1422 s and its faults 137 s, and replica_core's whole run under a minute. Its simulation took 135.7 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). Of that, the new trim_step bench took 33.5 CPU-minutes for its five 20-cycle runs, and the trim bench 72.3 against 73.5 before. The test column of eight cells adds few nodes, and its decks cost about what the single test cell's did. The runs before this test column took 103.0 to 116.5 CPU-minutes for the same decks.
+The CI run above took 26 min 20 s with its processes held to 6 of the machine's 8 cores (`taskset -c 0-5`, since other simulations held the other two), of which sram16x8's spec check took 1422 s and its faults 137 s, and replica_core's whole run under a minute. Its simulation took 135.7 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). Of that, the new trim_step bench took 33.5 CPU-minutes for its five 20-cycle runs, and the trim bench 72.3 against 73.5 before. The test column of eight cells adds few nodes, and its decks cost about what the single test cell's did. The runs before this test column took 103.0 to 116.5 CPU-minutes for the same decks. The CI run of the next commit, which changes only documents, on all 8 cores in a clone with nothing beside it, exited 0 in 21 min 22 s (spec 1135 s, faults 130 s) with every figure the same and 145.8 CPU-minutes, since eight whole-macro runs at once slow each run.
 
 | Bench | Read-energy design (CPU-minutes) | Steps and grids cut | Identical decks once, shorter read grids | With the crossing rows and the peak bitline | With the eight-cell test column and the TRIM step deck |
 |---|---|---|---|---|---|

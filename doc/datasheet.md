@@ -193,7 +193,7 @@ The read waveform below is the sweep's reads of rows 15 and 14 at code 4, the ty
 - The mend of the SAE pulse that a TRIM step fires in precharge was tried only with its devices added by hand to the extracted core's netlist, and is not drawn.
 - The fs dies with mismatch were read at 1.62 V and 105 C only by `make second-seed`, where one of ten split 116.1 mV on rows 15 and 14.
 - The threshold bench ran at 1.8 V and 27 C only, since the trim reads TRIM_OK there, and the test amplifier's offset ran 30 samples at tt only.
-- The repeat bench (`make repeat-read`) and the model sweep (`make model-sweep`) were not run again on the eight-cell replica, and their records are of the design with 16 replica cells.
+- The repeat bench (`make repeat-read`) and the model sweep (`make model-sweep`) were not run again on the eight-cell replica, and their records are of the design with 16 replica cells. `make all-rows` was not run again with the test column of eight cells, and its record is of the dies before it. CI reads all 16 rows of the ff dies at 1.62 V and 105 C, and `make second-seed` those of ten more at ff_hot.
 - The array, the test column and the periphery are not drawn, so they have no DRC, LVS or extraction, and their wire loads are estimates.
 - The top level's estimated wires across the columns (COLUMN_PRE_N, PRE_N and WDEN) still take 27 um for the columns, where the turned cell's pitch of 4.83 um gives 43 um. The 2 fF more on the precharge wires would add about 7 fJ to a read.
 - The model holds no offset, no mismatch of the test cells of its own and no weakest-cell gap, and its sweep runs at tt only. The model sweep (`make model-sweep`) was not run again with the test column of eight cells.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each note records a design failure met while bringing up the design, with its cause and the fix, or the attempts that did not fix it. The notes on the sense timing over the whole range come first, then those on the cost of a run, the read-energy work, the retimed sense path and the drawn replica core. Reads named 'in a scratch folder' were one read of row 15 at the corner, on the tree of that moment. The energy figures of each step are in the document 'Read energy by block'.
+Each note records a design failure met while bringing up the design, with its cause and the fix, or the attempts that did not fix it. The notes on the test column of eight cells and the TRIM step come first, then those on the sense timing over the whole range, the cost of a run, the read-energy work, the retimed sense path and the drawn replica core. Reads named 'in a scratch folder' were one read of row 15 at the corner, on the tree of that moment. The energy figures of each step are in the document 'Read energy by block'.
 
 
 ## Bringing up the test column of eight cells
@@ -29,7 +29,7 @@ The cause is in the drawn replica core, whose SAE buffer follows RBL in precharg
 
 ## Sense enable races the bitline
 
-The window from WL15 at 50% to SAE at 50% is the replica term (RWL to the trip inverter's output) plus the fixed path (that output to SAE) less the lead (RWL to WL15). The trim bench prints all four at every corner, for row 15, and the least window over the rows read. The lead nearly cancels the rest, so the window is 28 to 45 ps on the ff dies, and a few picoseconds of gate mismatch move the split by tens of millivolts. The lead is also the term that grows most from 1.8 V and 27 C to 1.62 V and 105 C (24% on the nominal ff die, against 19% for the replica term and 15% for the fixed path), so the window shrinks there while the bitline slows. Read on all 16 rows at that crossing, CI's five ff dies split 98.8, 162.8, 66.8, 79.7 and 100.5 mV and the nominal die 169.0 mV against 120 mV. ff_hot sample 3 splits 156.3 mV at 1.8 V and 27 C on rows 15 and 14, and 66.8 mV at the crossing on its weakest of 16 rows. On the design as it lands, whose dies are drawn anew, the nominal die splits 168.7 mV there and meets split_hot_low_supply, and three of the five dies with mismatch split 83.6 to 96.0 mV, so split_hot_low_supply_dies stands in signoff/pending (CI run of the commit that records all 16 rows of the ff_hot dies).
+The window from WL15 at 50% to SAE at 50% is the replica term (RWL to the trip inverter's output) plus the fixed path (that output to SAE) less the lead (RWL to WL15). The trim bench prints all four at every corner, for row 15, and the least window over the rows read. The lead nearly cancels the rest, so the window is 28 to 45 ps on the ff dies, and a few picoseconds of gate mismatch move the split by tens of millivolts. The lead is also the term that grows most from 1.8 V and 27 C to 1.62 V and 105 C (24% on the nominal ff die, against 19% for the replica term and 15% for the fixed path), so the window shrinks there while the bitline slows. Read on all 16 rows at that crossing, CI's five ff dies split 98.8, 162.8, 66.8, 79.7 and 100.5 mV and the nominal die 169.0 mV against 120 mV. ff_hot sample 3 splits 156.3 mV at 1.8 V and 27 C on rows 15 and 14, and 66.8 mV at the crossing on its weakest of 16 rows. On the design as it lands, whose dies are drawn anew, the nominal die splits 168.7 mV there and meets split_hot_low_supply, and three of the five dies with mismatch split 83.6 to 96.0 mV, so split_hot_low_supply_dies stands in signoff/pending (CI run of the commit that records all 16 rows of the ff_hot dies). With the test column of eight cells (above) TRIM_OK picks codes one to three above the code from the split, and all five ff dies of the CI run of that test column meet the row, the least at 122.8 mV, so it left signoff/pending. The window itself did not widen (36.5 to 44.4 ps on those dies at ff_hot).
 
 The terms on the nominal ff die and on ff_hot sample 3, each at its TRIM_OK code with TEST low, from `signoff sim signoff/sram16x8.toml trim --corner ff_hot --samples 5 --at vdd=1.62,1.8,1.98 --at temp=27,105` (rows 15 and 14, and all 16 rows at 1.62 V and 105 C, where the window is row 15's), and the same with `--samples 3` on the tree of the fourth attempt below:
 
@@ -60,7 +60,7 @@ Four attempts shortened the lead by narrowing the replica wordline enable's pull
 
 The typical-die figures come from `signoff sim signoff/sram16x8.toml trim --corner tt --samples 0`, the 0.84 um row's crossing figures from `signoff sim signoff/sram16x8.toml trim --corner ff_hot --samples 3 --at vdd=1.8,1.62 --at temp=27,105`, and the fourth row's from `signoff sim` of every bench of sram16x8 at its rows' corners and samples (the access at ss_cold there came to 1.344 ns, the model's access at code 3 to 1.343 ns against 1.39, split_tracking to 0.683 to 1.311, read_energy to 2.969 pJ), each on the tree of that attempt.
 
-The fourth attempt shows that the sense timing can carry the crossing: with the lead shortened the window holds most of the replica term, and at tt the split at 1.62 V and 105 C kept 0.70 of its 1.8 V, 27 C value against 0.64. What failed is the threshold. The offset device's coupling does not scale with the process as the curves do, so raising it spread the codes, and its own mismatch grew. The test column that picks each die's code against a reference step is the next work, and the lead can be shortened with it. A weaker read current would widen the window at constant split, but the replica cells are drawn, and their access devices must change with the array's, so that waits for the replica core to be drawn again. The window at ff_hot stays 28 to 44 ps on CI's dies, short of the plan's 100 ps.
+The fourth attempt shows that the sense timing can carry the crossing: with the lead shortened the window holds most of the replica term, and at tt the split at 1.62 V and 105 C kept 0.70 of its 1.8 V, 27 C value against 0.64. What failed is the threshold. The offset device's coupling does not scale with the process as the curves do, so raising it spread the codes, and its own mismatch grew. The test column that picks each die's code against a reference step has since been built, and shortening the lead with it was not tried. A weaker read current would widen the window at constant split, but the replica cells are drawn, and their access devices must change with the array's, so that waits for the replica core to be drawn again. The window at ff_hot stays 28 to 44 ps on CI's dies, short of the plan's 100 ps.
 
 ## The sense amplifiers lifted the bitlines above VDD
 
