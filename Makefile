@@ -171,6 +171,16 @@ second-seed: deps all
 	python3 benches/second_seed.py --samples 10 --all-rows ff_hot --command "$(SECOND_SEED_FF)" --command "$(SECOND_SEED_FS)" \
 	  doc/second_seed.md build/second_seed/ff_hot/spec/trim_all_rows build/second_seed/fs_cold/spec/trim
 
+# The same record for ten dies of seed 2 at tt and ten at ff, each read on all 16 rows at
+# 1.62 V and 105 C, where the trim bench reads every row of both processes.
+SECOND_SEED_CROSSING = signoff sim signoff/sram16x8.toml trim --corner tt,ff_hot --at vdd=1.62 --at temp=105 --samples 10 --seed 2 -j $(SECOND_SEED_JOBS) --out build/second_seed/crossing
+
+.PHONY: second-seed-crossing
+second-seed-crossing: deps all
+	-$(SECOND_SEED_CROSSING)
+	python3 benches/second_seed.py --samples 10 --corner tt,ff_hot --all-rows tt,ff_hot --at vdd=1.62 --at temp=105 \
+	  --command "$(SECOND_SEED_CROSSING)" doc/second_seed_crossing.md build/second_seed/crossing/spec/trim
+
 # Read energy by block at tt, at the typical die's code, written to doc/
 .PHONY: energy-split
 energy-split: deps all

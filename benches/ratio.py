@@ -4,10 +4,12 @@ import os
 import pathlib
 import sys
 
-from readcycle import deck, grid_window_ns, header_at, measure, simulate
+from readcycle import READ_ROWS, grid_reads, header_at
 
 FIXED_CODE = 3
 SEARCH_VDD, SEARCH_TEMP = 1.8, 27
+# row 15 alone, the slowest address
+ROWS = READ_ROWS[:1]
 TYPICAL_HEADER = """.lib "{root}/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .option seed=1
 .temp 27
@@ -23,13 +25,9 @@ def main():
 
     # The reference loads the kit's typical section itself, since the header is the corner's.
     typical = TYPICAL_HEADER.format(root=os.environ["PDK_ROOT"])
-    simulate(folder, "typical", deck(typical, netlist, FIXED_CODE, 1, folder / "typical.txt",
-                                     window_ns=grid_window_ns("tt", SEARCH_VDD)))
-    reference, _ = measure(folder / "typical.txt", 1.8, 1)
+    _, reference, _ = grid_reads(folder, "typical", typical, netlist, SEARCH_VDD, FIXED_CODE, "tt", ROWS)
     process = os.environ["SIGNOFF_PROCESS"]
-    simulate(folder, "corner", deck(header, netlist, FIXED_CODE, 1, folder / "corner.txt",
-                                    window_ns=grid_window_ns(process, vdd)))
-    split, _ = measure(folder / "corner.txt", vdd, 1)
+    _, split, _ = grid_reads(folder, "corner", header, netlist, vdd, FIXED_CODE, process, ROWS)
     print(f"split_typical_mv = {reference:.2f}")
     print(f"split_fixed_code_mv = {split:.2f}")
     print(f"split_ratio = {split / reference:.4f}")
@@ -41,9 +39,7 @@ def main():
         search = split
     else:
         search_header = header_at(header, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
-        simulate(folder, "search", deck(search_header, netlist, FIXED_CODE, 1, folder / "search.txt",
-                                        window_ns=grid_window_ns(process, SEARCH_VDD)))
-        search, _ = measure(folder / "search.txt", SEARCH_VDD, 1)
+        _, search, _ = grid_reads(folder, "search", search_header, netlist, SEARCH_VDD, FIXED_CODE, process, ROWS)
     print(f"split_search_mv = {search:.2f}")
     print(f"split_ratio_supply_temp = {split / search:.4f}")
 

@@ -65,10 +65,11 @@ KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 # Row 15 is the slowest address. Row 14 holds the other value in every column, so
 # the two reads together take every DOUT bit to both rails.
 READ_ROWS = (15, 14)
-# The split is least at ff with 1.62 V and 105 C, so a read there covers every cell.
-# Neighbouring rows hold opposite values, so each read flips every DOUT bit.
+# The split is least at ff with 1.62 V and 105 C, and a trimmed tt die is held to the
+# split there too, so a read at either covers every cell. Neighbouring rows hold opposite
+# values, so each read flips every DOUT bit.
 ALL_ROWS = tuple(range(ROWS - 1, -1, -1))
-ALL_ROWS_AT = ("ff", 1.62, 105)
+ALL_ROWS_AT = (("ff", 1.62, 105), ("tt", 1.62, 105))
 PROBES = ["v(clk)", "v(xmem.sae)"] + [f"v(xmem.{side}{c})" for c in range(BITS) for side in ("bl", "blb")]
 PROBES += [f"v(dout{c})" for c in range(BITS)]
 TEST_PROBES = ["v(xmem.blt)", "v(xmem.blbt)", "v(trim_ok)", "v(xmem.xtest_column.xsense.hold)"]
@@ -103,9 +104,9 @@ class CornerRead(NamedTuple):
 
 def rows_read(process, vdd, temp):
     """Rows that the corner read covers at the process, supply and temperature given."""
-    crossing_process, crossing_vdd, crossing_temp = ALL_ROWS_AT
-    if process == crossing_process and abs(vdd - crossing_vdd) < 1e-6 and abs(temp - crossing_temp) < 1e-6:
-        return ALL_ROWS
+    for crossing_process, crossing_vdd, crossing_temp in ALL_ROWS_AT:
+        if process == crossing_process and abs(vdd - crossing_vdd) < 1e-6 and abs(temp - crossing_temp) < 1e-6:
+            return ALL_ROWS
     return READ_ROWS
 
 
@@ -440,8 +441,9 @@ def measure_timing(waveforms, vdd, cycles, rows=READ_ROWS):
     return tuple(cycle_timing(waves, vdd, n, rows[n]) for n in range(cycles))
 
 
-def corner_reads(folder, name, header_text, netlist, vdd, code, process, rows=READ_ROWS):
-    """Least split in mV, greatest access in ns and the timing of each read, of rows read at code with TEST low."""
+def grid_reads(folder, name, header_text, netlist, vdd, code, process, rows=READ_ROWS):
+    """(waveforms, least split in mV, greatest access in ns or nan for one row) of rows read at code with
+    TEST low, read again on the wide grids if a figure fell past the corner's."""
     waves = pathlib.Path(folder) / f"{name}.txt"
     simulate(folder, name, deck(header_text, netlist, code, len(rows), waves, window_ns=grid_window_ns(process, vdd),
                                 rows=rows))
@@ -453,4 +455,10 @@ def corner_reads(folder, name, header_text, netlist, vdd, code, process, rows=RE
         simulate(folder, f"{name}_wide", deck(header_text, netlist, code, len(rows), waves,
                                               window_ns=WIDE_GRID_WINDOW_NS, access_ns=WIDE_ACCESS_GRID_NS, rows=rows))
         split, access = measure(waves, vdd, len(rows), rows)
+    return waves, split, access
+
+
+def corner_reads(folder, name, header_text, netlist, vdd, code, process, rows=READ_ROWS):
+    """Least split in mV, greatest access in ns and the timing of each read, of rows read at code with TEST low."""
+    waves, split, access = grid_reads(folder, name, header_text, netlist, vdd, code, process, rows)
     return CornerRead(split, access, measure_timing(waves, vdd, len(rows), rows), tuple(rows))

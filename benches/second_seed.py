@@ -9,12 +9,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from trimlog import (CORNER_FAILED, PIN_REJECTED, SPLIT_REJECTED, LogError, check_samples, corner_processes,  # noqa: E402
-                     read_dies)
+                     is_at, read_dies)
 
 from sram.trim import CODES, SPLIT_MIN_MV  # noqa: E402
 
 ROWS = 16
 FALLS = re.compile(r"TRIM_OK falls again: high at code (\d+), low at code (\d+)")
+UNITS = {"vdd": "V", "temp": "C"}
 
 
 def against(die, code):
@@ -75,8 +76,30 @@ def corner_split(die, all_rows):
     return f"{die.figures['split_mv']:.2f}", str(rows)
 
 
-def document(commands, dies, all_rows):
-    samples = [die for die in dies if die.run.sample is not None and not die.run.at]
+def conditions_text(at):
+    """Supply and temperature in words, as in '1.62 V and 105 C'."""
+    names = [name for name in UNITS if name in at] + sorted(set(at) - set(UNITS))
+    words = [f"{at[name]:g} {UNITS[name]}" if name in UNITS and isinstance(at[name], float) else f"{name} = {at[name]}"
+             for name in names]
+    return " and ".join(words)
+
+
+def parse_conditions(settings):
+    """{name: value} from NAME=VALUE settings, one value each."""
+    at = {}
+    for setting in settings:
+        name, _, value = setting.partition("=")
+        if not name or not value or "," in value or name in at:
+            raise LogError(f"--at {setting}: one NAME=VALUE a condition")
+        try:
+            at[name] = float(value)
+        except ValueError:
+            at[name] = value
+    return at
+
+
+def document(commands, dies, all_rows, at=None):
+    samples = [die for die in dies if die.run.sample is not None and is_at(die.run, at)]
     if not samples:
         raise LogError("no dies with mismatch")
     others = len(dies) - len(samples)
@@ -85,11 +108,13 @@ def document(commands, dies, all_rows):
     counts = " and ".join(f"{sum(die.run.corner == corner for die in samples)} at {corner}" for corner in corners)
     opening = (f"These runs are dies with mismatch from a draw of samples other than CI's, {counts}. "
                f"Their seeds run from {seeds[0]} to {seeds[-1]}, and a sample's number is its seed. "
-               "Each die is searched at 1.8 V and 27 C and read at its corner"
+               "Each die is searched at 1.8 V and 27 C and read at "
+               + (f"{conditions_text(at)} with its corner's process and passives" if at else "its corner")
                + (f", where {' and '.join(all_rows)} reads all {ROWS} rows" if all_rows else "") + ".")
     if len(seeds) < len(samples):
         opening += " A sample's seed is the same at every corner, so the corners see the same draws."
-    text = ["# Trim on a second seed", "", opening, "",
+    title = "Trim on a second seed" + (f" at {conditions_text(at)}" if at else "")
+    text = [f"# {title}", "", opening, "",
             f"This record was written by benches/second_seed.py from the runs of "
             f"{'these commands' if len(commands) > 1 else 'this command'}:", "", *(f"    {command}" for command in commands), ""]
     if others:
@@ -132,18 +157,23 @@ def main():
     parser.add_argument("--command", action="append", required=True, help="a command that made the runs, for the record")
     parser.add_argument("--samples", type=int, required=True, help="the samples that each folder's corner must have")
     parser.add_argument("--all-rows", default="", help="corners whose runs must read every row, with commas between them")
+    parser.add_argument("--corner", default="", help="corners that must have runs, with commas between them")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                        help="the supply or temperature at which the dies were read, as given to signoff sim")
     parser.add_argument("--config", type=pathlib.Path, default=ROOT / "signoff/sram16x8.toml")
     parser.add_argument("output", type=pathlib.Path)
     parser.add_argument("runs", type=pathlib.Path, nargs="+", help="signoff sim's folder of a trim bench, one subfolder a run")
     args = parser.parse_args()
     try:
+        at = parse_conditions(args.at)
         corners = corner_processes(args.config)
         dies = []
         for folder in args.runs:
             found = read_dies(folder, corners)
-            check_samples(found, {die.run.corner for die in found}, args.samples)
+            check_samples(found, {die.run.corner for die in found}, args.samples, at=at)
             dies += found
-        text = document(args.command, dies, [corner for corner in args.all_rows.split(",") if corner])
+        check_samples(dies, [corner for corner in args.corner.split(",") if corner], args.samples, at=at)
+        text = document(args.command, dies, [corner for corner in args.all_rows.split(",") if corner], at)
     except LogError as error:
         sys.exit(f"second_seed: {error}")
     args.output.write_text(text)

@@ -13,6 +13,7 @@ FIGURE = re.compile(r"(\w+) = (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
 # Anything else that starts like a figure is a line the bench garbled or a traceback's assignment.
 LIKE_FIGURE = re.compile(r"\s*\w+\s*=")
 AT = re.compile(r"(?:_[a-z]\w*?_-?[0-9.]+[a-z]*)*")
+CONDITION = re.compile(r"_([a-z]\w*?)_(-?[0-9.]+[a-z]*)(?=_[a-z]|$)")
 SAMPLE = re.compile(r"_sample_(\d+)")
 SEED = re.compile(r"(?m)^\.option\b.*\bseed=(\d+)")
 MISMATCH_ON = re.compile(r"(?mi)^\.param\s+mc_mm_switch\s*=\s*1\b")
@@ -110,6 +111,22 @@ def parse_run(name, corners):
     raise LogError(f"run {name}: not a corner of the configuration, with or without sample and supply")
 
 
+def conditions(at):
+    """{name: value} of a run's supply and temperature suffix, numbers as floats."""
+    found = {}
+    for name, value in CONDITION.findall("_" + at if at else ""):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            found[name] = value
+    return found
+
+
+def is_at(run, at=None):
+    """Whether the run is at the conditions given, or at its corner's own without them."""
+    return conditions(run.at) == (at or {})
+
+
 def figure(log, path, name):
     if name not in log.figures:
         raise LogError(f"{path}: no {name}")
@@ -189,15 +206,16 @@ def read_dies(runs, corners):
     return sorted(dies, key=lambda die: (order.index(die.run.corner), die.run.sample or 0, die.run.at))
 
 
-def check_samples(dies, corners, samples, nominal=False):
+def check_samples(dies, corners, samples, nominal=False, at=None):
     """Raises LogError unless every corner named has runs of as many samples, and of the die
-    without mismatch if asked, at its own supply and temperature.
+    without mismatch if asked, at its own supply and temperature or at those given.
 
     A run's sample number is its seed, which is not 1 to samples on another draw.
     """
     for corner in corners:
-        if nominal and not any(die.run.corner == corner and die.run.sample is None and not die.run.at for die in dies):
+        if nominal and not any(die.run.corner == corner and die.run.sample is None and is_at(die.run, at) for die in dies):
             raise LogError(f"{corner}: no run of the die without mismatch")
-        found = {die.run.sample for die in dies if die.run.corner == corner and die.run.sample is not None and not die.run.at}
+        found = {die.run.sample for die in dies
+                 if die.run.corner == corner and die.run.sample is not None and is_at(die.run, at)}
         if len(found) != samples:
             raise LogError(f"{corner}: {len(found)} runs with mismatch, {samples} expected")

@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -117,3 +118,78 @@ def test_missing_run_fails(monkeypatch, tmp_path):
         run_main(monkeypatch, tmp_path, folders)
     with pytest.raises(SystemExit, match="ff_hot: 3 runs with mismatch, 4 expected"):
         run_main(monkeypatch, tmp_path, folders[:1], samples=4)
+
+
+# Dies read at the hot low-supply crossing
+
+CROSSING = "temp_105.0_vdd_1.62"
+
+
+def write_crossing_set(folder):
+    """Two dies at each of tt and ff_hot read on all rows at 1.62 V and 105 C, one of them below 120 mV,
+    beside runs at the corners' own supply and temperature, which are left out."""
+    runs = folder / "crossing" / "trim"
+    write_run(runs, f"tt_{CROSSING}", die_log([0, 0, 0, 1, 1, 1, 1, 1], rows=16))
+    write_run(runs, f"tt_{CROSSING}_sample_20001", die_log([0, 0, 0, 1, 1, 1, 1, 1], rows=16, split_mv=131.40), seed=20001)
+    write_run(runs, f"tt_{CROSSING}_sample_20002", die_log([0, 0, 0, 0, 1, 1, 1, 1], rows=16, split_mv=108.73), seed=20002)
+    write_run(runs, f"ff_hot_{CROSSING}_sample_20001", die_log([0, 0, 0, 0, 0, 1, 1, 1], rows=16, split_mv=152.10), seed=20001)
+    write_run(runs, f"ff_hot_{CROSSING}_sample_20002", die_log([0, 0, 0, 0, 1, 1, 1, 1], rows=16, split_mv=127.55), seed=20002)
+    write_run(runs, "tt_sample_20001", die_log([0, 0, 0, 1, 1, 1, 1, 1]), seed=20001)
+    return runs
+
+
+def run_crossing(monkeypatch, tmp_path, runs, *options):
+    output = tmp_path / "second_seed_crossing.md"
+    monkeypatch.setattr(sys, "argv", ["second_seed.py", "--samples", "2", "--corner", "tt,ff_hot", "--all-rows", "tt,ff_hot",
+                                      "--at", "vdd=1.62", "--at", "temp=105", *options, "--command", "signoff sim crossing",
+                                      "--config", str(config(tmp_path)), str(output), str(runs)])
+    assert second_seed.main() == 0
+    return output.read_text()
+
+
+def test_crossing_dies_and_the_one_below_the_minimum(monkeypatch, tmp_path):
+    text = run_crossing(monkeypatch, tmp_path, write_crossing_set(tmp_path))
+    assert text.startswith("# Trim on a second seed at 1.62 V and 105 C\n\n")
+    assert "read at 1.62 V and 105 C with its corner's process and passives, where tt and ff_hot reads all 16 rows." in text
+    assert "    signoff sim crossing\n" in text
+    assert "The 2 runs without mismatch or at another supply and temperature are left out." in text
+    assert rows_of(text, "Dies") == [
+        ["tt", "20001", "3", "3", "131.40", "16", "0", "trimmed"],
+        ["tt", "20002", "4", "4", "108.73", "16", "0", "trimmed"],
+        ["ff_hot", "20001", "5", "5", "152.10", "16", "0", "trimmed"],
+        ["ff_hot", "20002", "4", "4", "127.55", "16", "0", "trimmed"],
+    ]
+    failures = text.split("## Failures\n\n", 1)[1].split("\n\n")[1].splitlines()
+    assert failures == ["- tt sample 20002: the split at the corner is 108.73 mV, below the 120 mV minimum."]
+    assert [row[7] for row in rows_of(text, "Counts")] == ["1", "0"]
+
+
+def at_other_temperature(runs):
+    for path in runs.glob(f"ff_hot_{CROSSING}_sample_*"):
+        path.rename(path.with_name(path.name.replace(CROSSING, "temp_-40.0_vdd_1.62")))
+
+
+def without_corner(runs):
+    for path in runs.glob("ff_hot_*"):
+        shutil.rmtree(path)
+
+
+def rewrite(name, text):
+    return lambda runs: (runs / name / "command.log").write_text(text)
+
+
+@pytest.mark.parametrize("change, options, message", [
+    (lambda runs: (runs / f"ff_hot_{CROSSING}_sample_20002/command.log").unlink(), (), "command.log: missing"),
+    (at_other_temperature, (), "ff_hot: 0 runs with mismatch, 2 expected"),
+    (without_corner, (), "ff_hot: 0 runs with mismatch, 2 expected"),
+    (rewrite(f"tt_{CROSSING}_sample_20001", die_log([0, 0, 0, 1, 1, 1, 1, 1], rows=2)), (), "2 rows read, all 16 needed at tt"),
+    (rewrite(f"tt_{CROSSING}_sample_20002", die_log([0, 0, 0, 0, 1, 1, 1, 1], rows=16, split_mv=108.73).replace("108.73", "1O8.73")),
+     (), "not a figure"),
+    (lambda runs: None, ("--at", "vdd=1.62,1.98"), "one NAME=VALUE"),
+])
+def test_crossing_missing_or_garbled_fails(monkeypatch, tmp_path, change, options, message):
+    runs = write_crossing_set(tmp_path)
+    change(runs)
+    with pytest.raises(SystemExit, match=message):
+        run_crossing(monkeypatch, tmp_path, runs, *options)
+    assert not (tmp_path / "second_seed_crossing.md").exists()

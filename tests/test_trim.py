@@ -578,6 +578,28 @@ def test_corner_read_off_the_grid_is_read_again_on_the_wide_grids(monkeypatch, t
     assert last == pytest.approx(readcycle.edge_ns(1) + readcycle.WIDE_ACCESS_GRID_NS)
 
 
+def test_one_row_off_the_grid_is_read_again_on_the_wide_grid(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(readcycle, "simulate", lambda folder, name, text: decks.append((name, text)))
+    results = iter([readcycle.OffGrid("cycle 1: sense enable fired 0.702 ns after the edge, outside the 10 ps timepoint grid"),
+                    (231.5, float("nan"))])
+
+    def measure(waves, vdd, cycles, rows):
+        assert (cycles, rows) == (1, (15,))
+        result = next(results)
+        if isinstance(result, Exception):
+            raise result
+        return result
+
+    monkeypatch.setattr(readcycle, "measure", measure)
+    waves, split, _ = readcycle.grid_reads(tmp_path, "corner", ".param vdd=1.98\n", "cells.spice", 1.98, 3, "ss",
+                                           readcycle.READ_ROWS[:1])
+    assert (waves.name, split) == ("corner_wide.txt", 231.5)
+    assert [name for name, _ in decks] == ["corner", "corner_wide"]
+    last = max(time for time, _ in pwl_corners(decks[1][1], "Vgrid"))
+    assert last == pytest.approx(readcycle.edge_ns(0) + readcycle.WIDE_GRID_WINDOW_NS)
+
+
 def test_a_read_off_the_wide_grids_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(readcycle, "simulate", lambda folder, name, text: None)
 
@@ -725,9 +747,10 @@ def test_a_replica_that_never_trips_fails_the_read():
 
 
 @pytest.mark.parametrize("process, vdd, temp, rows", [
-    ("ff", 1.62, 105, readcycle.ALL_ROWS), ("ff", 1.98, 105, readcycle.READ_ROWS), ("ff", 1.62, -40, readcycle.READ_ROWS),
-    ("tt", 1.62, 105, readcycle.READ_ROWS), ("ss", 1.62, -40, readcycle.READ_ROWS)])
-def test_every_row_is_read_at_the_hot_low_supply_crossing_alone(process, vdd, temp, rows):
+    ("ff", 1.62, 105, readcycle.ALL_ROWS), ("tt", 1.62, 105, readcycle.ALL_ROWS), ("ff", 1.98, 105, readcycle.READ_ROWS),
+    ("ff", 1.62, -40, readcycle.READ_ROWS), ("tt", 1.8, 27, readcycle.READ_ROWS), ("tt", 1.62, -40, readcycle.READ_ROWS),
+    ("ss", 1.62, 105, readcycle.READ_ROWS), ("sf", 1.62, 105, readcycle.READ_ROWS), ("ss", 1.62, -40, readcycle.READ_ROWS)])
+def test_every_row_is_read_at_ff_and_tt_at_the_hot_low_supply_crossing_alone(process, vdd, temp, rows):
     assert readcycle.rows_read(process, vdd, temp) == rows
 
 

@@ -105,6 +105,7 @@ The other targets draw the core, or run what is too long for CI and write its re
 | `make all-rows` | the trim bench on the five ff_hot dies with all 16 rows read at ff_hot | doc/all_rows.md |
 | `make spread` | the trim bench on CI's dies at the five corners, five with mismatch at each, or `SPREAD_RUNS=` the trim runs of a signoff run | doc/spread.md |
 | `make second-seed` | the trim bench on ten dies of seed 2 at ff_hot, all 16 rows read, and ten at fs_cold | doc/second_seed.md |
+| `make second-seed-crossing` | the trim bench on ten dies of seed 2 at each of tt and ff, all 16 rows read at 1.62 V and 105 C | doc/second_seed_crossing.md |
 | `make cost` | ngspice's accounting in the logs of the last `signoff run` of sram16x8, summed by bench | a table on the terminal |
 
 ## Sign-off
