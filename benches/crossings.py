@@ -14,18 +14,19 @@ CONFIG = "signoff/sram16x8.toml"
 LIMITS = "signoff/sram16x8.limits.toml"
 # Each whole-macro run holds about 1.8 GB.
 MOST_JOBS = 4
-PARTS = ("trim", "write", "snm", "offset")
+PARTS = ("trim", "ratio", "write", "snm", "offset")
 OFFSET_SAMPLES = 5
 
 
 # What changed in the design since the crossings were last run, written into the document as it stands
 MENDED = (
-    "Since the crossings were last run, the test column was built again with eight test cells on a test wordline of their "
-    "own, both test bitlines loaded like eight data columns, and a reference step on BLBT in place of the test "
-    "amplifier's offset device. TRIM_OK now picks codes one to three above the code from the split. Its NAND3 on WLEN "
-    "and its precharge gate on PRE_INT came with wider WLEN and PRE_INT drivers, so the row's timing moved by about 1 ps, "
-    "and the replica core did not change. Each crossing reads one die without mismatch. The five dies with mismatch at "
-    "fast_hot_low_supply are read in CI by the row split_hot_low_supply_dies."
+    "Since the crossings were last run, the replica wordline enable's pull-down stack was narrowed from 1.68 to 0.7 um, "
+    "so RWL leads the row wordline by less and the window from the row wordline to SAE holds most of the replica term, "
+    "and the test column's reference node took the load of two and a half data columns in place of one, so that TRIM_OK "
+    "asks for the larger split. The ratio bench now runs at every crossing too. Each crossing reads one die without "
+    "mismatch. The dies with mismatch at fast_hot_low_supply, and at tt with the same supply and temperature, are read in "
+    "CI by the rows split_hot_low_supply_dies and split_hot_low_supply_dies_tt, and CI runs split_tracking at every "
+    "crossing of the supply and temperature ranges on tt, ss and ff (split_tracking_crossings)."
 )
 
 

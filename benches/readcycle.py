@@ -28,19 +28,20 @@ STEP_NS = 0.05
 MAX_STEP_NS = 0.5
 GRID_PS = 10
 # Start the grid at the edge, because one that started 0.25 ns later read 22 to 27 mV
-# more split at tt. The grid ends about 50 ps past the latest sense enable of each process
-# on CI's dies, which fired at most 0.42 (ff), 0.50 (tt, sf, fs) and 0.61 ns (ss) after the
-# edge at 1.8 V and 27 C, sooner at 1.98 V, and up to 0.48 (ff), 0.58 (tt), 0.59 (sf),
-# 0.60 (fs) and 0.72 ns (ss) below 1.8 V.
+# more split at tt. The grid ends at least 70 ps past the latest sense enable of each process
+# on CI's dies, which fired at most 0.39 (ff), 0.44 (sf), 0.50 (tt) and 0.53 ns (ss) after
+# the edge at 1.8 V and above, and up to 0.51 (ff), 0.60 (tt), 0.61 (sf), 0.62 (fs) and
+# 0.74 ns (ss) below 1.8 V.
 GRID_WINDOW_NS = 0.9
 FULL_SUPPLY = 1.8
-FULL_SUPPLY_GRID_WINDOW_NS = {"ff": 0.47, "tt": 0.55, "sf": 0.55, "fs": 0.56, "ss": 0.66}
-LOW_SUPPLY_GRID_WINDOW_NS = {"ff": 0.53, "tt": 0.63, "sf": 0.64, "fs": 0.65, "ss": 0.77}
+FULL_SUPPLY_GRID_WINDOW_NS = {"ff": 0.51, "tt": 0.6, "sf": 0.6, "fs": 0.61, "ss": 0.72}
+LOW_SUPPLY_GRID_WINDOW_NS = {"ff": 0.58, "tt": 0.69, "sf": 0.7, "fs": 0.71, "ss": 0.85}
 # In test mode the grid runs about 0.1 ns past sense enable, since the test amplifier
-# resolves after it. At a code whose test split sits on the threshold TRIM_OK followed the
-# step there: with the grid 50 ps past sense enable the nominal ss die's TRIM_OK at code 3
-# came out low, and the die's code moved from 3 to 4.
-TEST_GRID_WINDOW_NS = {"ff": 0.55, "tt": 0.6, "sf": 0.6, "fs": 0.6, "ss": 0.7}
+# resolves after it. Its hold rose at most 0.49 (ff), 0.58 (sf), 0.59 (tt), 0.60 (fs) and
+# 0.72 ns (ss) after the edge on CI's dies. At a code whose test split sits on the threshold
+# TRIM_OK followed the step there: with the grid 50 ps past sense enable the nominal ss die's
+# TRIM_OK at code 3 came out low, and the die's code moved from 3 to 4.
+TEST_GRID_WINDOW_NS = {"ff": 0.6, "tt": 0.65, "sf": 0.65, "fs": 0.66, "ss": 0.78}
 # A coarser grid carries DOUT to its 10% point. With the largest step alone the access at
 # ss_cold read 18 ps late against a 5 ps step, and 1.8 ps late with this grid.
 ACCESS_GRID_PS = 50

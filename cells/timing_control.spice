@@ -34,10 +34,13 @@ XM21 WLEN WLEN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 
 XM22 WLEN WLEN_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * replica wordline enable, same depth as the wordline enable
-XM23 RWLEN_N CLKD RWLEN_S1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97
-XM24 RWLEN_S1 READ RWLEN_S2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.2436 pd=1.97 ps=1.97
-XM25 RWLEN_S2 RST_N RWLEN_S3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.2436 pd=1.97 ps=1.97
-XM26 RWLEN_S3 SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.97 ps=3.94
+* Narrow the stack, so RWLEN falls behind WLEN by a stacked pull-down's delay. That delay grows
+* with low supply and heat as the gated predecoder stage that RWL skips does, and the lead
+* then keeps its size over the range.
+XM23 RWLEN_N CLKD RWLEN_S1 VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.1015 pd=1.98 ps=0.99
+XM24 RWLEN_S1 READ RWLEN_S2 VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+XM25 RWLEN_S2 RST_N RWLEN_S3 VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+XM26 RWLEN_S3 SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.1015 as=0.203 pd=0.99 ps=1.98
 XM27 RWLEN_N CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM28 RWLEN_N READ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM29 RWLEN_N RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

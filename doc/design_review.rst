@@ -468,11 +468,15 @@ Fourth round: the split over the whole range
      - Sense enable races the bitline: the window from WL15 to SAE is 28 to 44 ps on CI's ff
        dies at ff_hot.
      - serious
-     - Not mended. The trim bench prints the lead, the replica term, the fixed path and the
-       window at every corner. With the test column of eight cells the dies run one to three
-       codes higher, and the nominal die's window is 68.3 ps at tt, 118.7 at ss_cold, 40.1
-       at ff_hot, 95.4 at fs_cold and 43.4 ps at sf_hot, and at least 36.5 ps on the ff dies
-       with mismatch at ff_hot, still short of the plan's 100 ps. Shortening the lead with a higher step
-       was not tried on this test column. A weaker read current waits for the replica core
-       to be drawn again.
+     - Partly mended. The trim bench prints the lead, the replica term, the fixed path and the
+       window at every corner. With RWLEN's stack narrowed (U13) the nominal die's window is
+       93.3 ps at tt, 158.1 at ss_cold, 63.1 at ff_hot, 140.7 at fs_cold and 73.4 ps at sf_hot,
+       and at least 62.1 ps on the ff dies with mismatch at ff_hot, still short of the plan's
+       100 ps there.
      - window_ps and least_window_ps of the trim bench, the design notes' table of terms
+   * - U13
+     - At 1.62 V and 105 C, code 3 kept 0.46 (ff) and 0.58 (tt) of the typical split, and a
+       trimmed tt die split 118.5 mV.
+     - serious
+     - Narrower RWLEN stack, 2.5-column reference: now 0.639 and 290.7 mV.
+     - split_tracking_crossings, split_hot_low_supply_dies_tt

@@ -8,32 +8,32 @@
 // sets them at each corner. No block run gives the write delays, which are estimates.
 module sram16x8_model #(
   // stage delays from CLK at 50%
-  parameter real CLK_TO_HOLD_NS = 0.1509,
-  parameter real CLK_TO_WL_NS = 0.4056,
-  parameter real CLK_TO_RWL_NS = 0.2749,
+  parameter real CLK_TO_HOLD_NS = 0.1374,
+  parameter real CLK_TO_WL_NS = 0.3948,
+  parameter real CLK_TO_RWL_NS = 0.2757,
   // bitline, from the wordline's 50% point to the start of the fitted split line
-  parameter real WL_TO_BITLINE_NS = 0.0149,
-  parameter real BITLINE_SLOPE_MV_PER_NS = 5877.9,
+  parameter real WL_TO_BITLINE_NS = 0.0195,
+  parameter real BITLINE_SLOPE_MV_PER_NS = 8030.6,
   // replica bitline fall and sense-enable buffer, per trim code
-  parameter real RWL_TO_SAE_CODE0_NS = 0.1589,
-  parameter real RWL_TO_SAE_CODE1_NS = 0.1647,
-  parameter real RWL_TO_SAE_CODE2_NS = 0.1726,
-  parameter real RWL_TO_SAE_CODE3_NS = 0.1781,
-  parameter real RWL_TO_SAE_CODE4_NS = 0.1870,
-  parameter real RWL_TO_SAE_CODE5_NS = 0.1925,
-  parameter real RWL_TO_SAE_CODE6_NS = 0.1992,
-  parameter real RWL_TO_SAE_CODE7_NS = 0.2043,
+  parameter real RWL_TO_SAE_CODE0_NS = 0.1884,
+  parameter real RWL_TO_SAE_CODE1_NS = 0.1944,
+  parameter real RWL_TO_SAE_CODE2_NS = 0.2030,
+  parameter real RWL_TO_SAE_CODE3_NS = 0.2087,
+  parameter real RWL_TO_SAE_CODE4_NS = 0.2180,
+  parameter real RWL_TO_SAE_CODE5_NS = 0.2234,
+  parameter real RWL_TO_SAE_CODE6_NS = 0.2301,
+  parameter real RWL_TO_SAE_CODE7_NS = 0.2349,
   // sense amplifier, output latch and 10 fF, to DOUT within 10% of its rail
-  parameter real SAE_TO_DOUT_NS = 0.3526,
+  parameter real SAE_TO_DOUT_NS = 0.3814,
   // write, from the wordline's 50% point to the cell flipping (estimate)
   parameter real WRITE_NS = 0.053,
   // CLK falling to the dummy wordline off after a write (estimate)
   parameter real WRITE_RELEASE_NS = 0.300,
-  // test column: its amplifier holds 62.7 ps after SAE and its wordline rises 44.5 ps after
+  // test column: its amplifier holds 61.7 ps after SAE and its wordline rises 44.5 ps after
   // the row's (a read of row 15 at tt), and its split at the hold against TRIM_OK's flip
   // from the threshold bench at tt
-  parameter real TEST_HOLD_LAG_NS = 0.0182,
-  parameter real TRIM_OK_THRESHOLD_MV = 449.7
+  parameter real TEST_HOLD_LAG_NS = 0.0172,
+  parameter real TRIM_OK_THRESHOLD_MV = 654.6
 ) (
   input  logic       CLK,
   input  logic       RST_N,

@@ -7,15 +7,17 @@ CODES = tuple(range(8))
 SPLIT_MIN_MV = 120.0
 
 # Worst split at a corner's supply and temperature against the same process at 1.8 V
-# and 27 C, at code 3, from split_ratio_supply_temp of
-# "signoff sim signoff/sram16x8.toml ratio" at the five corners (sf_hot)
-SPLIT_RATIO_WORST = 0.785
+# and 27 C, at code 3, from split_ratio_supply_temp of the ratio bench at the five corners
+# and at the twelve crossings of split_tracking_crossings, in
+# "signoff run signoff/sram16x8.toml --only spec" (ff at 1.62 V and 105 C)
+SPLIT_RATIO_WORST = 0.710
 # Worst offset sigma of 30 samples, from
 # "signoff sim signoff/sram16x8.toml offset --samples 30" at the five corners (ff_hot)
 OFFSET_SIGMA_MV = 10.32
 
-# The split at the chosen code must still reach SPLIT_MIN_MV at the worst supply and
-# temperature, less four sigma of sense-amplifier offset.
+# The split at the chosen code must still reach SPLIT_MIN_MV, less four sigma of
+# sense-amplifier offset, at the supply and temperature of the five corners and of every
+# crossing on tt, ss and ff. No ratio of fs or sf at the crossings enters it.
 TARGET_MV = SPLIT_MIN_MV / SPLIT_RATIO_WORST + 4 * OFFSET_SIGMA_MV
 
 

@@ -24,7 +24,7 @@ def test_summary_lists_missed_rows_and_the_trim_read():
     lines = crossings.summary(runs, FIGURES)
     first = next(line for line in lines if line.startswith("| fast_hot_low_supply "))
     assert first == "| fast_hot_low_supply | split_stretch missed on the schematic, split_hot_low_supply missed on the schematic, " \
-                    "snm not run, offset not run | 99.5 | 42.4 |"
+                    "ratio not run, snm not run, offset not run | 99.5 | 42.4 |"
 
 
 def test_summary_says_when_a_run_failed():

@@ -36,7 +36,7 @@ def read_codes(result):
 
 def test_target_formula():
     assert TARGET_MV == pytest.approx(SPLIT_MIN_MV / SPLIT_RATIO_WORST + 4 * OFFSET_SIGMA_MV)
-    assert TARGET_MV == pytest.approx(120 / 0.785 + 4 * 10.32)
+    assert TARGET_MV == pytest.approx(120 / 0.710 + 4 * 10.32)
 
 
 @pytest.mark.parametrize("smallest", range(7))

@@ -6,9 +6,9 @@ sram16x8 stores 16 words of 8 bits. The array is 16 rows by 8 columns of a 6T ce
 
 The address is decoded by two 2-to-4 predecoders into 16 NAND2 row drivers. Predecoder A decodes A[1:0] with NAND2 gates and is static. Predecoder B decodes A[3:2] and is gated by the wordline enable WLEN, so exactly one wordline opens per access.
 
-Sense enable comes from a replica column of eight cells, all of them active, whose bitline RBL falls when the replica wordline RWL rises. Each replica cell is an array cell with QB tied to VDD, so it discharges RBL through the same access and pull-down stack as a cell being read. A skewed inverter trips on the falling RBL and a two-stage buffer drives SAE. The trim code TRIM[2:0] switches 1, 2 and 4 MIM units of 1.8 by 1.8 um (about 7.9 fF each) onto RBL, which delays SAE and widens the split. RWL is driven from RWLEN by one row driver without the gated predecoder stage that a row wordline passes, so RWL leads the row by about the fixed delay of the replica path after RWL. The split at sense enable is then mostly RBL's fall, which follows the cell current over process, supply and temperature. On a write a dummy wordline, enabled by WDEN, passes its own copy of the gated predecoder stage and a row driver with the load of a row, so it falls with the selected row and tells timing_control when the wordlines are off. On a read SAE has closed the row long before CLK falls, so the dummy wordline stays low.
+Sense enable comes from a replica column of eight cells, all of them active, whose bitline RBL falls when the replica wordline RWL rises. Each replica cell is an array cell with QB tied to VDD, so it discharges RBL through the same access and pull-down stack as a cell being read. A skewed inverter trips on the falling RBL and a two-stage buffer drives SAE. The trim code TRIM[2:0] switches 1, 2 and 4 MIM units of 1.8 by 1.8 um (about 7.9 fF each) onto RBL, which delays SAE and widens the split. RWL is driven from RWLEN by one row driver without the gated predecoder stage that a row wordline passes, so RWL leads the row by about the fixed delay of the replica path after RWL. RWLEN's NAND4 has a stack of 0.7 um devices against WLEN's 1.68 um, so RWLEN rises later by a stacked pull-down's delay, which grows with low supply and heat as the predecoder's NAND3 does, and the lead keeps its size over the whole range. The window from the row wordline to SAE is then mostly RBL's fall, which follows the cell current over process, supply and temperature. On a write a dummy wordline, enabled by WDEN, passes its own copy of the gated predecoder stage and a row driver with the load of a row, so it falls with the selected row and tells timing_control when the wordlines are off. On a read SAE has closed the row long before CLK falls, so the dummy wordline stays low.
 
-A ninth bitline pair, the test column, lets a tester see the split. Its eight cells store 0, each an array cell with only QB tied to VDD, so Q sits on its own pull-down, and they sit on a test wordline TWL of their own. TWL is driven from a NAND3 of WLEN, TEST and READ through an inverter loaded like a predecoder B output and a row driver loaded like a row, so it fires only on a read with TEST high. Each test bitline carries the load of eight data columns (the access drains of 128 cells, the precharge, the write drivers' devices, the amplifier inputs and the estimated wire), built from the eight test cells, two precharge cells and a few devices with the same junction area, perimeter and gate area as the rest. The eight cells discharge BLT together, so BLT falls at the mean cell's rate on one column's load. BLBT gets the reference step. A reference node with the load of one data column, of the same kinds of capacitance, is held at VSS while the test column precharges and is shared with BLBT through an 8 um PMOS one gate after precharge ends, which lowers BLBT by about 290 mV at 1.8 V before TWL rises. The test amplifier is the data amplifier's latch with two PMOS switches that hold its inputs on a sharp edge about 60 ps after SAE, and it fires two gates later. TWL rises two gates later than a row, so the test cells run about as long before the hold as a data cell runs before SAE. TRIM_OK is high when the held BLT is below the held BLBT, that is, when the mean cell's split beat the step. With TEST low nothing in the test column switches on a read. The NAND3's input on WLEN, the gate load that the test amplifier keeps on SAE, and the test precharge gate on PRE_INT are the only loads that it puts on the read path.
+A ninth bitline pair, the test column, lets a tester see the split. Its eight cells store 0, each an array cell with only QB tied to VDD, so Q sits on its own pull-down, and they sit on a test wordline TWL of their own. TWL is driven from a NAND3 of WLEN, TEST and READ through an inverter loaded like a predecoder B output and a row driver loaded like a row, so it fires only on a read with TEST high. Each test bitline carries the load of eight data columns (the access drains of 128 cells, the precharge, the write drivers' devices, the amplifier inputs and the estimated wire), built from the eight test cells, two precharge cells and a few devices with the same junction area, perimeter and gate area as the rest. The eight cells discharge BLT together, so BLT falls at the mean cell's rate on one column's load. BLBT gets the reference step. A reference node with the load of two and a half data columns, of the same kinds of capacitance, is held at VSS while the test column precharges and is shared with BLBT through an 8 um PMOS one gate after precharge ends, which lowers BLBT by about 460 mV at 1.8 V before TWL rises. The test amplifier is the data amplifier's latch with two PMOS switches that hold its inputs on a sharp edge about 60 ps after SAE, and it fires two gates later. TWL rises two gates later than a row, so the test cells run about as long before the hold as a data cell runs before SAE. TRIM_OK is high when the held BLT is below the held BLBT, that is, when the mean cell's split beat the step. With TEST low nothing in the test column switches on a read. The NAND3's input on WLEN, the gate load that the test amplifier keeps on SAE, and the test precharge gate on PRE_INT are the only loads that it puts on the read path.
 
 The replica core (the replica column, trim loads and switches, trip inverter and SAE buffer) is drawn in Magic from the kit's device generators (layout/replica_core.tcl). Its replica cell is 4.83 um along the wordline by 2.32 um along the bitline, and the block is 15.3 um by 42.2 um. The array, the test column and the periphery are still schematic, and their estimated wire loads follow the drawn cell's pitch. Every bench simulates the core as extracted by Magic (capacitance only).
 
@@ -50,21 +50,21 @@ With TEST high a read also fires TWL, and TRIM_OK reports whether the eight test
 
 The trim is set once per die on a tester at 1.8 V and 27 C. With TEST high, the tester reads any word at each of the eight codes in turn, after one read that it leaves out, and strobes TRIM_OK in each cycle. The code is the lowest at which TRIM_OK is high. TRIM_OK must then stay high at every higher code, and a die whose result falls again is rejected. A die on which TRIM_OK is high at no code is flagged as failed (trim_failed) and runs at code 7. sram/trim.py holds this search (search_pin).
 
-TRIM_OK compares the mean of eight test cells with a reference step of like capacitance (Design above). The step is 285 to 293 mV over the five processes. The threshold's terms are in the document 'TRIM_OK threshold'. In short, a die's weakest of 128 cells sits about 32% below its mean, the split at ff, 1.62 V and 105 C keeps about 0.6 of its 1.8 V, 27 C value, and the test column's own errors add 8.5% by root sum of squares, so the flip belongs at a mean data split of about 310 mV plus one or two sigma of those errors. The test column's split follows its die's mean data split with a sigma of 8.0% at code 4, against 20% with the single test cell of the design before.
+TRIM_OK compares the mean of eight test cells with a reference step of like capacitance (Design above). The step is 452 to 472 mV over the five processes. The threshold's terms are in the document 'TRIM_OK threshold'. In short, a die's weakest of 128 cells sits about 32% below its mean, the split at 1.62 V and 105 C keeps about 0.71 of its 1.8 V, 27 C value on the tt and ff dies without mismatch, and the test column's own errors add 8.5% by root sum of squares, so the flip needs a mean data split of about 260 mV plus one or two sigma of those errors. It sits near 560 mV at tt, well above that. The test column's split follows its die's mean data split with a sigma of 8.0% at code 4, against 20% with the single test cell of the design before.
 
-The trim bench reads the die's data split, the test column and TRIM_OK at all eight codes in one deck, then reads the die at the corner's supply and temperature at its TRIM_OK code. It prints, for each die, the code from the split (the lowest code whose least data split meets the 194 mV target of sram/trim.py) and the code from TRIM_OK side by side. The split, access and stretch rows are judged at the TRIM_OK code. The dies without mismatch read the curves below (the trim bench's search in `signoff run signoff/sram16x8.toml --only spec` on the tree of the commit that lands this test column, extracted core). The test split is read when the test amplifier holds its inputs, which is later in the test column's fall than SAE is in a data column's, so it runs above the data split.
+The trim bench reads the die's data split, the test column and TRIM_OK at all eight codes in one deck, then reads the die at the corner's supply and temperature at its TRIM_OK code. It prints, for each die, the code from the split (the lowest code whose least data split meets the 210 mV target of sram/trim.py) and the code from TRIM_OK side by side. The split, access and stretch rows are judged at the TRIM_OK code. The dies without mismatch read the curves below (the trim bench's search in `signoff run signoff/sram16x8.toml --only spec` on the tree of the commit that narrows the replica wordline enable's stack, extracted core). The test split is read when the test amplifier holds its inputs, which is later in the test column's fall than SAE is in a data column's, so it runs above the data split.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Data split at SAE, tt (mV) | 160 | 205 | 271 | 314 | 389 | 433 | 486 | 526 |
-| Test split at the hold, tt (mV) | 284 | 332 | 398 | 440 | 511 | 551 | 601 | 637 |
-| TRIM_OK, tt | low | low | low | low | high | high | high | high |
-| Data split at SAE, ss (mV) | 166 | 226 | 311 | 370 | 463 | 520 | 588 | 639 |
-| Data split at SAE, ff (mV) | 153 | 188 | 233 | 264 | 323 | 353 | 394 | 423 |
-| Data split at SAE, fs (mV) | 110 | 148 | 205 | 243 | 310 | 348 | 397 | 432 |
-| Data split at SAE, sf (mV) | 234 | 288 | 364 | 414 | 498 | 549 | 610 | 654 |
+| Data split at SAE, tt (mV) | 423 | 474 | 543 | 588 | 662 | 703 | 754 | 790 |
+| Test split at the hold, tt (mV) | 534 | 580 | 644 | 686 | 754 | 793 | 840 | 874 |
+| TRIM_OK, tt | low | low | low | high | high | high | high | high |
+| Data split at SAE, ss (mV) | 428 | 493 | 578 | 636 | 726 | 778 | 841 | 887 |
+| Data split at SAE, ff (mV) | 407 | 449 | 507 | 532 | 593 | 624 | 664 | 692 |
+| Data split at SAE, fs (mV) | 345 | 389 | 450 | 489 | 556 | 593 | 638 | 670 |
+| Data split at SAE, sf (mV) | 527 | 588 | 667 | 718 | 800 | 847 | 904 | 944 |
 
-The dies without mismatch pick code 4 at tt and fs, 3 at ss, 5 at ff and 2 at sf, which the row trim_code_processes holds between 1 and 5. The 25 dies with mismatch of the same run picked codes 2 to 6 (tt 3 to 4, ss 2 to 3, ff 4 to 6, fs 4 to 5, sf 2 to 3), and none failed. The code from TRIM_OK sits one to three codes above the code from the split, which leaves the weakest cell its margin at hot low supply. Each code adds one 7.9 fF unit, about 50 mV of split at tt.
+The dies without mismatch pick code 3 at tt, 2 at ss and sf, and 4 at ff and fs, which the row trim_code_processes holds between 1 and 5. The 25 dies with mismatch of the same run picked codes 1 to 5 (tt 2 to 4, ss 2 to 3, ff 4 to 5, fs 4 to 5, sf 1 to 2), and none failed. On the dies without mismatch the code from TRIM_OK sits two to four codes above the code from the split. Each code adds one 7.9 fF unit, about 40 to 75 mV of split at tt.
 
 On a second draw of dies, ten at each of ff_hot and fs_cold on seed 2 (`make second-seed`, recorded in the document 'Trim on a second seed'), every die met TRIM_OK, at codes 4 to 6 at ff and 4 to 5 at fs. The ff dies split 162.9 to 226.3 mV on all 16 rows at ff_hot and the fs dies 238.6 to 345.3 mV at fs_cold. The same fs runs at 1.62 V and 105 C, which the target also made, split 116.1 to 179.2 mV on rows 15 and 14, so one fs die of ten (sample 20007, code 4) misses 120 mV at that crossing. No CI row reads the fs dies with mismatch there, and the miss stands in that record.
 
@@ -86,16 +86,16 @@ The model follows a read through these equations, with every stage time measured
 | Sense enable | t_SAE(code) = t_CLK-RWL + t_RWL-SAE(code) |
 | Access | t_access(code) = t_SAE(code) + t_SAE-DOUT |
 | Split | V_split(code) = S x (t_SAE(code) - t_CLK-WL - t_WL-BL) |
-| Test split | V_test(code) = S x (t_SAE(code) + t_hold - t_CLK-WL - t_WL-BL), with t_hold the test amplifier's hold after SAE less the test wordline's lag on a row, 18.2 ps at tt |
-| TRIM_OK | high when V_test(code) is above the flip, 449.7 mV at tt (threshold bench) |
+| Test split | V_test(code) = S x (t_SAE(code) + t_hold - t_CLK-WL - t_WL-BL), with t_hold the test amplifier's hold after SAE less the test wordline's lag on a row, 17.2 ps at tt |
+| TRIM_OK | high when V_test(code) is above the flip, 654.6 mV at tt (threshold bench) |
 
-The model bench runs the blocks of the read path at the corner through signoff's header and netlist, with replica_core extracted. It reads CLK to RWL and CLK to WL from the decoder and drivers, RWL to SAE at each code from the replica core, SAE to DOUT from a sense amplifier and output latch with 10 fF, and the bitline slope S and its start t_WL-BL from a line fitted to the split over the eight codes. It then runs the model in Icarus and one transistor read of the whole macro, and prints the model's access error against that read. At tt the parameters are below (the model bench in `make plots`, `signoff sim signoff/sram16x8.toml sweep model --corner tt -j 2`).
+The model bench runs the blocks of the read path at the corner through signoff's header and netlist, with replica_core extracted. It reads CLK to RWL and CLK to WL from the decoder and drivers, RWL to SAE at each code from the replica core, SAE to DOUT from a sense amplifier and output latch with 10 fF, and the bitline slope S and its start t_WL-BL from a line fitted to the split over the eight codes. It then runs the model in Icarus and one transistor read of the whole macro, and prints the model's access error against that read. At tt the parameters are below (the model bench at tt in `signoff run signoff/sram16x8.toml --only spec` on the tree of the commit that narrows the replica wordline enable's stack). They are the defaults of rtl/sram16x8_model.sv.
 
 | Parameter | Value at tt |
 |---|---|
-| t_CLK-RWL | 0.247 ns |
-| t_CLK-WL | 0.405 ns |
-| Bitline slope S | 7560 mV/ns |
+| t_CLK-RWL | 0.276 ns |
+| t_CLK-WL | 0.395 ns |
+| Bitline slope S | 8031 mV/ns |
 | t_RWL-SAE, code 0 to 7 | 0.188, 0.194, 0.203, 0.209, 0.218, 0.223, 0.230, 0.235 ns |
 | t_SAE-DOUT | 0.381 ns |
 
@@ -107,49 +107,57 @@ The logic bench runs sram_ctrl inside the real-number model in Icarus. It writes
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` on a clean clone of the commit that runs the crossings again on the test column of eight cells, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml (the README names it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
+The figures below come from `signoff run signoff/sram16x8.toml --only spec` on the tree of the commit that narrows the replica wordline enable's stack (the README names it and the CI run beside it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
 
 | Parameter | tt | ss_cold | ff_hot | fs_cold | sf_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to valid DOUT (ns) | 0.859 | 1.283 | 0.662 | 1.045 | 0.752 | at most 4 | transistors, trim bench |
-| Split at SAE, least of five dies with mismatch (mV) | 264 | 317 | 217 | 298 | 238 | at least 120 | transistors, trim bench |
-| Split at SAE, die without mismatch (mV) | 385 | 447 | 278 | 370 | 277 |
-| Window from WL15 to SAE, die without mismatch (ps) | 68.3 | 118.7 | 40.1 | 95.4 | 43.4 | | transistors, trim bench |
-| TRIM_OK code, die without mismatch | 4 | 3 | 5 | 4 | 2 | 1 to 5 (the project's) | transistors, trim bench |
-| TRIM_OK codes, five dies with mismatch | 3 to 4 | 2 to 3 | 4 to 6 | 4 to 5 | 2 to 3 | | transistors, trim bench |
-| Code from the split, die without mismatch | 1 | 1 | 2 | 2 | 0 | | transistors, trim bench |
-| Split at code 3 over its tt value | 1 | 1.439 | 0.657 | 0.958 | 1.015 | 0.6 to 1.8 | transistors, ratio bench |
-| Write, storage nodes cross after the wordline's 50% point (ns) | 0.057 | 0.082 | 0.046 | 0.079 | 0.046 | at most 1 | transistors, write bench |
-| Sense-amplifier offset sigma, 30 samples (mV) | | | 10.32 (worst) | | | at most 12 | schematic, offset bench |
+| Read access, CLK to valid DOUT (ns) | 0.878 | 1.309 | 0.678 | 1.082 | 0.777 | at most 4 | transistors, trim bench |
+| Split at SAE, least of five dies with mismatch (mV) | 477 | 506 | 432 | 485 | 436 | at least 120 | transistors, trim bench |
+| Split at SAE, die without mismatch (mV) | 583 | 651 | 504 | 611 | 553 |
+| Window from WL15 to SAE, die without mismatch (ps) | 93.3 | 158.1 | 63.1 | 140.7 | 73.4 | | transistors, trim bench |
+| TRIM_OK code, die without mismatch | 3 | 2 | 4 | 4 | 2 | 1 to 5 (the project's) | transistors, trim bench |
+| TRIM_OK codes, five dies with mismatch | 2 to 4 | 2 to 3 | 4 to 5 | 4 to 5 | 1 to 2 | | transistors, trim bench |
+| Code from the split, die without mismatch | 0 | 0 | 0 | 0 | 0 | | transistors, trim bench |
+| Split at code 3 over its tt value | 1 | 1.225 | 0.772 | 0.932 | 1.023 | 0.6 to 1.8 | transistors, ratio bench |
+| Write, storage nodes cross after the wordline's 50% point (ns) | 0.057 | 0.082 | 0.045 | 0.079 | 0.046 | at most 1 | transistors, write bench |
+| Sense-amplifier offset sigma, 30 samples (mV) | | | 10.33 (worst) | | | at most 12 | schematic, offset bench |
 | Checkerboard and inverse read back (bits) | 256 | 256 | 256 | 256 | 256 | 256 | transistors, pattern bench |
-| Latch hold margin (ns) | 0.264 | 0.457 | 0.185 | 0.332 | 0.228 | at least 0 | transistors, pattern bench |
-| Highest data bitline above VDD, one write and one read (V) | 0.060 | 0.043 | 0.072 | 0.051 | 0.069 | at most 0.1 (the project's) | transistors, pattern bench |
+| Latch hold margin (ns) | 0.264 | 0.456 | 0.185 | 0.332 | 0.228 | at least 0 | transistors, pattern bench |
+| Highest data bitline above VDD, one write and one read (V) | 0.056 | 0.040 | 0.071 | 0.047 | 0.066 | at most 0.1 (the project's) | transistors, pattern bench |
 | New data at DIN_Q before the edge, write after a read (ns) | 0.592 | 0.323 | 0.691 | 0.477 | 0.655 | at least 0 | transistors, latch_setup bench |
-| Model access at code 3 (ns) | 0.838 | 1.264 | 0.645 | 1.017 | 0.748 | | model, model bench |
-| Transistor access at code 3 (ns) | 0.850 | 1.283 | 0.655 | 1.031 | 0.757 | | transistors, model bench |
-| Model access error (%) | 1.39 | 1.50 | 1.43 | 1.35 | 1.18 | at most 10 | model bench |
-| Model split error (%) | 4.88 | 4.25 | 6.22 | 4.41 | 6.90 | | model bench |
+| Model access at code 3 (ns) | 0.866 | 1.305 | 0.664 | 1.055 | 0.771 | | model, model bench |
+| Transistor access at code 3 (ns) | 0.878 | 1.324 | 0.672 | 1.068 | 0.782 | | transistors, model bench |
+| Model access error (%) | 1.36 | 1.41 | 1.24 | 1.22 | 1.32 | at most 10 | model bench |
+| Model split error (%) | 3.46 | 3.12 | 3.31 | 2.96 | 4.33 | | model bench |
 | DOUT bits changed by TRIM steps in precharge | 8 | 0 | 16 | 0 | 8 | 0 (the project's, pending) | transistors, trim_step bench |
 
-Every die met TRIM_OK at some code. The test column changed the netlist, and a netlist change draws every die with mismatch anew, so these dies are not those of the runs before it.
+Every die met TRIM_OK at some code. The narrower stack changed the netlist, and a netlist change draws every die with mismatch anew, so these dies are not those of the runs before it.
 
-At ff with 1.62 V and 105 C, the crossing where the split is least, the trim bench reads all 16 rows. The die without mismatch split 210.7 mV there at code 5, and the five dies with mismatch 125.5, 153.2, 140.1, 128.4 and 122.8 mV at codes 4, 6, 5, 5 and 4, so all meet 120 mV, the least by 2.8 mV.
+The split at one fixed code holds over the whole range of tt, ss and ff. The ratio bench at every crossing of 1.62 and 1.98 V with -40 and 105 C reads the split at code 3 below.
+
+| Process | 1.62 V, -40 C | 1.98 V, -40 C | 1.62 V, 105 C | 1.98 V, 105 C |
+|---|---|---|---|---|
+| tt | 1.144 | 1.274 | 0.720 | 0.853 |
+| ss | 1.225 | 1.358 | 0.807 | 0.932 |
+| ff | 1.036 | 1.161 | 0.639 | 0.772 |
+
+At 1.62 V and 105 C, where the split is least, the trim bench reads all 16 rows at tt and at ff. The dies without mismatch split 419.8 mV (tt, code 3) and 422.2 mV (ff, code 4) there, the five tt dies with mismatch 311.7, 355.6, 302.0, 298.5 and 290.7 mV, and the five ff dies 315.4, 326.9, 303.8, 309.1 and 327.5 mV, so every die keeps more than twice the specification's 120 mV on its weakest of 128 cells.
 
 The other rows of the same run are single figures.
 
 | Parameter | Figure | Where | Limit | Source |
 |---|---|---|---|---|
-| Energy per read cycle, TEST low, code 4 | 2.697 pJ | tt | at most 3 pJ | transistors, energy bench |
+| Energy per read cycle, TEST low, code 3 | 2.646 pJ | tt | at most 3 pJ | transistors, energy bench |
 | Read static noise margin at 1.98 V | 378 mV | ff_hot, 105 C | at least 150 mV | schematic, snm bench |
 | Test amplifier offset sigma, 30 samples | 8.82 mV | tt | at most 10 mV (the project's) | schematic, test_offset bench |
-| Split at 1.62 V and -40 C (stretch) | 370 mV | fs_cold | at least 150 mV | transistors, trim bench |
+| Split at 1.62 V and -40 C (stretch) | 611 mV | fs_cold | at least 150 mV | transistors, trim bench |
 | Words disturbed by a reset in mid-write | 0 | tt | 0 (the project's) | transistors, reset bench |
 | Logic bench, failed checks | 0 | Icarus | 0 | model with sram_ctrl, logic bench |
 | Reset test, unknown outputs | 0 | Icarus | 0 | model with sram_ctrl, logic bench |
 | Flow, routed DRC, antenna and unrouted nets | 0 | slow and fast | 0 | OpenROAD, flow bench |
 | Flow, worst setup slack with 5% derate | 0.000 ns | slow and fast | at least 0 | OpenROAD, flow bench |
 | Flow, worst hold slack with 5% derate | 0.224 ns | slow and fast | at least 0 | OpenROAD, flow bench |
-| Model access at code 3 with the first cut's budget | 1.264 ns | ss_cold | at most 1.39 ns (the project's) | model bench |
+| Model access at code 3 with the first cut's budget | 1.305 ns | ss_cold | at most 1.39 ns (the project's) | model bench |
 | Code 7 minus code 0, RWL to SAE, replica_core alone | 23.5 ps | ff_hot | at least 20 ps (the project's) | extracted core |
 
 The worst setup slack of 0 ns sits at a latch's D pin, where the flow lets the latch borrow the time. The specification's sense-amplifier offset row runs 30 samples at every corner, from 8.95 mV to 10.32 mV. The read energy by block is in the document 'Read energy by block'.
@@ -187,15 +195,13 @@ The read waveform below is the sweep's reads of rows 15 and 14 at code 4, the ty
 
 ## Not run
 
-- The crossings of the specification's ranges (doc/crossings.md) ran on this design with one die without mismatch each, at its TRIM_OK code. Dies with mismatch run at the hot low-supply crossing alone, in CI.
+- The crossings of the specification's ranges (doc/crossings.md) ran on this design with one die without mismatch each, at its TRIM_OK code. Dies with mismatch run at 1.62 V and 105 C on tt and ff only, in CI and in the record 'Trim on a second seed at 1.62 V and 105 C', and at no other crossing.
 - The test column's bitlines were not measured for overshoot in test mode.
 - Read energy ran with TEST low only. Energy in test mode was not run.
 - The mend of the SAE pulse that a TRIM step fires in precharge was tried only with its devices added by hand to the extracted core's netlist, and is not drawn.
-- The fs dies with mismatch were read at 1.62 V and 105 C only by `make second-seed`, where one of ten split 116.1 mV on rows 15 and 14.
 - The threshold bench ran at 1.8 V and 27 C only, since the trim reads TRIM_OK there, and the test amplifier's offset ran 30 samples at tt only.
-- The repeat bench (`make repeat-read`) and the model sweep (`make model-sweep`) were not run again on the eight-cell replica, and their records are of the design with 16 replica cells. `make all-rows` was not run again with the test column of eight cells, and its record is of the dies before it. CI reads all 16 rows of the ff dies at 1.62 V and 105 C, and `make second-seed` those of ten more at ff_hot.
+- The repeat bench (`make repeat-read`) and the model sweep (`make model-sweep`) were not run again on the eight-cell replica, and their records are of the design with 16 replica cells.
 - The array, the test column and the periphery are not drawn, so they have no DRC, LVS or extraction, and their wire loads are estimates.
 - The top level's estimated wires across the columns (COLUMN_PRE_N, PRE_N and WDEN) still take 27 um for the columns, where the turned cell's pitch of 4.83 um gives 43 um. The 2 fF more on the precharge wires would add about 7 fJ to a read.
-- The model holds no offset, no mismatch of the test cells of its own and no weakest-cell gap, and its sweep runs at tt only. The model sweep (`make model-sweep`) was not run again with the test column of eight cells.
-- `make plots` was not run again with the test column of eight cells, so the curves and the model's parameters above are of the design before it. The search's data split at tt moved by at most 2 mV at any code (the trim bench's search in the sign-off runs of both).
+- The model holds no offset, no mismatch of the test cells of its own and no weakest-cell gap, and its sweep runs at tt only.
 - The 16-bit word with its column mux is later work and is not built.

@@ -1,6 +1,34 @@
 # Design notes
 
-Each note records a design failure met while bringing up the design, with its cause and the fix, or the attempts that did not fix it. The notes on the test column of eight cells and the TRIM step come first, then those on the sense timing over the whole range, the cost of a run, the read-energy work, the retimed sense path and the drawn replica core. Reads named 'in a scratch folder' were one read of row 15 at the corner, on the tree of that moment. The energy figures of each step are in the document 'Read energy by block'.
+Each note records a design failure met while bringing up the design, with its cause and the fix, or the attempts that did not fix it. The note on the split over the whole range of supply and temperature comes first, then those on the test column of eight cells and the TRIM step, then those on the sense timing over the whole range, the cost of a run, the read-energy work, the retimed sense path and the drawn replica core. Reads named 'in a scratch folder' were one read of row 15 at the corner, on the tree of that moment. The energy figures of each step are in the document 'Read energy by block'.
+
+
+## The split at hot low supply over the whole range
+
+Two rows were added to show how the split held between the five corners. The ratio bench at every crossing of 1.62 and 1.98 V with -40 and 105 C on tt, ss and ff (split_tracking_crossings) read the split at code 3 at 0.460 of its typical 310.9 mV at ff, 1.62 V and 105 C, and at 0.584 at tt there, against at least 0.6. The trim bench on all 16 rows of five trimmed tt dies at 1.62 V and 105 C (split_hot_low_supply_dies_tt) read 121.5, 150.9, 166.5, 151.7 and 118.5 mV, so one die missed 120 mV (`signoff sim signoff/sram16x8.toml ratio --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-40,105` and `signoff sim signoff/sram16x8.toml trim --corner tt --at vdd=1.62 --at temp=105 --samples 5`, on the tree before the change below).
+
+The replica bitline itself followed the cell. From tt at 1.8 V and 27 C to tt at 1.62 V and 105 C, RBL took 29 and 40 ps after RWL to fall 0.3 V, and the low data bitline 56 and 78 ps after WL15, both 1.38 times longer. The window did not follow, because it is the replica term plus the fixed path less the lead, and the lead grew by 42 ps while the fixed path grew by 17 ps and the replica term by 22 ps. The lead is the gated predecoder stage that RWL skips, a NAND3 stack with its driver, and it slows more at low supply and heat than the two inverters of the SAE buffer. The split therefore followed a difference of gate chains.
+
+The attempts below are single reads of row 15 at code 3, as the ratio bench reads, through a scratch bench that also printed the terms, in copies of the tree. The ratio is against the same tree's read at tt, 1.8 V and 27 C, and the processes are read at 1.8 V and 27 C.
+
+| Design | Split at tt (mV) | ff, 1.62 V, 105 C | tt, 1.62 V, 105 C | Lead at tt (ps) | Window at tt (ps) |
+|---|---|---|---|---|---|
+| Before the change | 310.9 | 0.460 | 0.584 | 158.7 | 58.8 |
+| RWLEN pull-up (XM32) 0.42/0.15 um | 650.6 | 0.563 | 0.674 | 116.0 | 102.0 |
+| 16 replica cells, drawn, XM32 as before | 394.3 | 0.579 | 0.593 | 134.9 | 69.5 |
+| 16 replica cells, XM32 0.42/0.15 um | 731.1 | 0.629 | 0.674 | 92.0 | 112.6 |
+| SAE buffer twice as wide, XM32 0.42/0.15 um | 493.6 | 0.495 | 0.658 | 116.0 | 80.7 |
+| XM32 0.42/0.2 um | 854.4 | 0.672 | 0.720 | 88.3 | 129.8 |
+| Two inverters of 0.42/0.84 um before the RWLEN driver | 747.2 | 0.665 | 0.716 | 103.1 | 114.8 |
+| Array and test cells with 0.25 um access devices, with those inverters | 617.6 | 0.584 | 0.689 | 106.7 | 111.1 |
+| RWLEN stack (XM23 to XM26) 0.84 um | 507.6 | 0.612 | 0.698 | 134.1 | 83.7 |
+| RWLEN stack 0.7 um (kept) | 589.2 | 0.641 | 0.722 | 123.7 | 94.1 |
+
+A lead that shrinks the gap between the chains lifts the split at every code, so TRIM_OK's step had to rise with it, and the step then had to place every process's code between 1 and 5. The PMOS-limited leads failed there. With XM32 at 0.42/0.2 um and the reference node at 5.5 data columns' load, the dies without mismatch picked code 4 at tt, 3 at ss, 6 at ff and 0 at sf, and fs met TRIM_OK at no code, since its data split ran from 501 to 810 mV against 1020 to 1331 mV at sf. With the two inverters and 6 columns' load, ff and fs met TRIM_OK at no code. Doubling the test bitlines' load, so that the test split fell to about 0.6 of the data split, gave code 1 at tt and ff, 2 at fs and 0 at ss and sf with 2 columns' load on the reference, and 2 at tt, 3 at ff and 4 at fs with 2.5, so no one step placed both sf and fs. A weaker access device in the data and test cells alone made the data cell slow more at the crossing than the drawn replica cell, and lost tracking.
+
+The kept change narrows the replica wordline enable's NAND4 stack from 1.68 to 0.7 um. RWLEN then falls behind WLEN by a stacked pull-down's delay, which grows at low supply and heat as the predecoder's NAND3 does, so the lead keeps its size over the range and shrinks by about 35 ps at tt. The test column's reference node takes the load of two and a half data columns, which puts the step at about 0.26 of VDD, and the dies without mismatch pick code 3 at tt, 2 at ss and sf, and 4 at ff and fs (with 2.0 and 2.2 columns' load on the 0.84 um stack, codes 3, 2, 4, 4, 2 and 4, 3, 5, 5, 2 at tt, ss, ff, fs and sf). Each trim was `signoff sim signoff/sram16x8.toml trim --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 --at vdd=1.8 --at temp=27` on the tree of that attempt.
+
+`signoff run signoff/sram16x8.toml --only spec` on the tree of this change met every row but trim_step_dout, which is as before. split_tracking_crossings reads 0.639 at ff, 1.62 V and 105 C and at most 1.358, and split_tracking 0.772 to 1.225 at the five corners. At 1.62 V and 105 C the five tt dies split 290.7 to 355.6 mV and the five ff dies 303.8 to 327.5 mV on their weakest of 128 cells, and the dies without mismatch 419.8 (tt) and 422.2 mV (ff). The window from WL15 to SAE on the dies without mismatch is 93.3 ps at tt and 63.1 ps at ff_hot, against 68.3 and 40.1 ps. The cost is later sense enable, so access at ss_cold is 1.309 ns against 1.283 ns, and the model's access at code 3 there 1.305 ns against the 1.39 ns budget. Read energy at tt fell from 2.697 to 2.674 pJ at code 4, and to 2.646 pJ at the typical die's new code 3 (document 'Read energy by block'). The sign-off run took 31 min on eight cores, since the new rows read 16 rows of six tt dies and run the ratio bench at 12 more points.
 
 
 ## Bringing up the test column of eight cells
@@ -60,7 +88,7 @@ Four attempts shortened the lead by narrowing the replica wordline enable's pull
 
 The typical-die figures come from `signoff sim signoff/sram16x8.toml trim --corner tt --samples 0`, the 0.84 um row's crossing figures from `signoff sim signoff/sram16x8.toml trim --corner ff_hot --samples 3 --at vdd=1.8,1.62 --at temp=27,105`, and the fourth row's from `signoff sim` of every bench of sram16x8 at its rows' corners and samples (the access at ss_cold there came to 1.344 ns, the model's access at code 3 to 1.343 ns against 1.39, split_tracking to 0.683 to 1.311, read_energy to 2.969 pJ), each on the tree of that attempt.
 
-The fourth attempt shows that the sense timing can carry the crossing: with the lead shortened the window holds most of the replica term, and at tt the split at 1.62 V and 105 C kept 0.70 of its 1.8 V, 27 C value against 0.64. What failed is the threshold. The offset device's coupling does not scale with the process as the curves do, so raising it spread the codes, and its own mismatch grew. The test column that picks each die's code against a reference step has since been built, and shortening the lead with it was not tried. A weaker read current would widen the window at constant split, but the replica cells are drawn, and their access devices must change with the array's, so that waits for the replica core to be drawn again. The window at ff_hot stays 28 to 44 ps on CI's dies, short of the plan's 100 ps.
+The fourth attempt shows that the sense timing can carry the crossing: with the lead shortened the window holds most of the replica term, and at tt the split at 1.62 V and 105 C kept 0.70 of its 1.8 V, 27 C value against 0.64. What failed is the threshold. The offset device's coupling does not scale with the process as the curves do, so raising it spread the codes, and its own mismatch grew. The test column that picks each die's code against a reference step has since been built, and the lead was then shortened with it (the note 'The split at hot low supply over the whole range'). The window at ff_hot is now 62 to 66 ps on CI's dies, still short of the plan's 100 ps.
 
 ## The sense amplifiers lifted the bitlines above VDD
 
@@ -254,11 +282,11 @@ The first lead took RWLEN straight from CLK and fed the replica wordline driver 
 
 ## The split at hot low supply misses for weak dies
 
-The crossings run found the nominal ff and ss dies at 1.62 V and 105 C reading only 126 and 128 mV (`make crossings`). Five dies with mismatch at each of those crossings then gave 82 mV (ff, sample 4) and 108 mV (ss, sample 4), below the specification's 120 mV (`signoff sim signoff/sram16x8.toml trim --corner ff_hot,ss_cold --at vdd=1.62 --at temp=105 --samples 5`). At 1.62 V and 105 C the nominal ff die keeps 0.62 of its split at 1.8 V and 27 C, against 0.81 at the worst corner, because the gate delays of the lead grow faster with low supply and heat than the cell's bitline time. The target takes its ratio from the five corners only, so it does not cover these dies, and a target that did (about 235 mV) would leave the weakest ff die with no code. The case is listed in signoff/pending. Closing it needs a lead that tracks the cell at low supply, or a wider trim range with a target over the whole range.
+The crossings run found the nominal ff and ss dies at 1.62 V and 105 C reading only 126 and 128 mV (`make crossings`). Five dies with mismatch at each of those crossings then gave 82 mV (ff, sample 4) and 108 mV (ss, sample 4), below the specification's 120 mV (`signoff sim signoff/sram16x8.toml trim --corner ff_hot,ss_cold --at vdd=1.62 --at temp=105 --samples 5`). At 1.62 V and 105 C the nominal ff die keeps 0.62 of its split at 1.8 V and 27 C, against 0.81 at the worst corner, because the gate delays of the lead grow faster with low supply and heat than the cell's bitline time. The target takes its ratio from the five corners only, so it does not cover these dies, and a target that did (about 235 mV) would leave the weakest ff die with no code. The narrower replica enable stack and its larger reference step now hold every die of CI at this crossing, at tt and at ff (the note 'The split at hot low supply over the whole range').
 
 With the code now taken from TRIM_OK, whose threshold sits above the target, the same ten dies read from 117.8 to 169.8 mV at 1.62 V and 105 C, and two ff dies stay below 120 mV (117.8 mV on sample 4 at code 5 and 119.4 mV on sample 2 at code 4, `signoff sim signoff/sram16x8.toml trim --corner ff_hot,ss_cold --at vdd=1.62 --at temp=105 --samples 5 -j 4`). The nominal dies read 169.5 mV (ff, code 6) and 207.1 mV (ss, code 4).
 
-A third attempt raised the test amplifier's threshold by widening its offset device from 0.7 to 0.75 um, which gave 258 mV at tt (threshold bench at tt in a copy of the tree). At 1.62 V and 105 C on the ff process sample 4 moved to code 6 and 139.7 mV, but sample 2 kept code 4 and read 119.4 mV, because its test cell is strong against its weakest data column, and the nominal ff die moved to code 7 (`signoff sim signoff/sram16x8.toml trim --corner ff_hot --at vdd=1.62 --at temp=105 --samples 5 -j 6`). With that device the typical die picked code 6 (trim bench at tt in a copy of the tree), outside the project's trim window of 2 to 5, and read energy rises with the code, so the 0.7 um device stays. The three attempts leave the row short by 2.2 mV at best, and it stays in signoff/pending.
+A third attempt raised the test amplifier's threshold by widening its offset device from 0.7 to 0.75 um, which gave 258 mV at tt (threshold bench at tt in a copy of the tree). At 1.62 V and 105 C on the ff process sample 4 moved to code 6 and 139.7 mV, but sample 2 kept code 4 and read 119.4 mV, because its test cell is strong against its weakest data column, and the nominal ff die moved to code 7 (`signoff sim signoff/sram16x8.toml trim --corner ff_hot --at vdd=1.62 --at temp=105 --samples 5 -j 6`). With that device the typical die picked code 6 (trim bench at tt in a copy of the tree), outside the project's trim window of 2 to 5, and read energy rises with the code, so the 0.7 um device stays. The three attempts left the row short by 2.2 mV at best, and the test column of eight cells later met it.
 
 ## The trim target counted the process twice
 

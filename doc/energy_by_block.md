@@ -6,34 +6,34 @@ The budget is the plan's, 1.60 pC (2.88 pJ) in all. The section 'Current design'
 
 ## Current design
 
-Written by benches/energy_table.py from the run of `make energy-split`, 2.697 pJ in all at 1.8 V.
+Written by benches/energy_table.py from the run of `make energy-split`, 2.646 pJ in all at 1.8 V.
 
 | Block | Charge (pC) | Energy (pJ) | Budget (pC) |
 |---|---|---|---|
 | Bitlines and precharge | 0.245 | 0.441 | 0.17 |
-| Replica core with RWL and the SAE buffer | 0.322 | 0.579 | 0.36 |
-| Sense amplifiers | 0.266 | 0.479 | 0.38 |
-| Timing control | 0.232 | 0.418 | 0.20 |
-| Output latches and DOUT | 0.153 | 0.276 | 0.17 |
-| Input latches | 0.102 | 0.184 | 0.08 |
+| Replica core with RWL and the SAE buffer | 0.307 | 0.552 | 0.36 |
+| Sense amplifiers | 0.266 | 0.478 | 0.38 |
+| Timing control | 0.219 | 0.394 | 0.20 |
+| Output latches and DOUT | 0.154 | 0.276 | 0.17 |
+| Input latches | 0.103 | 0.185 | 0.08 |
 | Dummy wordline | 0.000 | 0.000 | 0.02 |
 | Decoders, row wordlines, test column, write drivers and array | 0.178 | 0.320 | 0.22 |
-| Total | 1.499 | 2.697 | 1.60 |
+| Total | 1.470 | 2.646 | 1.60 |
 
 | Supply | Charge (pC) |
 |---|---|
 | latches | 0.1025 |
-| timing | 0.2322 |
-| predecoders | 0.1274 |
-| rows | 0.0500 |
+| timing | 0.2188 |
+| predecoders | 0.1273 |
+| rows | 0.0501 |
 | array | 0.0000 |
-| precharge | 0.2449 |
-| write | -0.0001 |
-| sense | 0.2661 |
+| precharge | 0.2453 |
+| write | -0.0000 |
+| sense | 0.2658 |
 | output | 0.1535 |
-| test | 0.0001 |
+| test | 0.0002 |
 | replica_row | 0.0529 |
-| replica | 0.2690 |
+| replica | 0.2537 |
 | dummy | 0.0001 |
 
 ## Before the bench change
@@ -121,8 +121,10 @@ Each step below was measured with the energy split at tt (`signoff sim signoff/s
 | A wider offset device in the test amplifier, so the typical die picks code 4 | 4 | 2.968 | replica core 0.243 to 0.267, sense amplifiers 0.416 to 0.422 |
 | The data columns precharged only once SAE has fallen | 4 | 2.721 | sense amplifiers 0.422 to 0.267, timing control 0.200 to 0.218 |
 | The test column of eight cells on its own wordline against a reference step, TEST low | 4 | 2.697 | test column 0.0255 to 0.0001, timing control 0.218 to 0.232, row wordline drivers 0.053 to 0.050, replica core 0.267 to 0.269 |
+| The replica wordline enable's NAND4 stack at 0.7 um and the reference node at two and a half columns' load | 4 | 2.674 | timing control 0.232 to 0.219 |
+| The same at the typical die's new code | 3 | 2.646 | replica core 0.269 to 0.254 |
 
-The last line is the design as built, and its table is the section "Current design". Each code of the trim adds about 13 fC, the charge of one 7.9 fF unit at 1.8 V.
+The last line is the design as built, and its table is the section "Current design". Each code of the trim adds about 13 fC, the charge of one 7.9 fF unit at 1.8 V. The line at code 4 for the narrower stack ran the energy split on a copy of the tree whose energy deck reads at code 4 (`signoff sim signoff/sram16x8.toml energy_split --corner tt`). The stack's gates on CLKD and SAEB, which switch on every read, shrank from 1.68 to 0.7 um, and the test column's larger reference node switches only in test mode.
 
 With TEST low the test column now switches nothing on a read. Its amplifier's SAE input is a NAND2 with TEST, so the two inverter pairs behind it, which toggled on every read before, stay still, and the test column's own supply fell from 25.5 to 0.1 fC. What it still costs a read is drawn through other blocks' supplies. The NAND3 of the test wordline puts 1.7 um of gate on WLEN, and WLEN's driver was widened from 1 and 2 um to 1.3 and 2.6 um to keep the row's timing. The test precharge's NAND2 and the reference's clear put 2.9 um of gate on PRE_INT, whose driver was widened from 0.42 and 0.84 um to 0.63 and 1.26 um. These moved timing control from 218 to 232 fC. The test amplifier keeps 6.3 um of gate on SAE, as before, and the replica core's supply, which drives SAE, moved from 267.2 to 269.0 fC. The row wordlines lost the 16 test cells' access gates and 0.7 fF of wire each, and their drivers drew 50.0 fC against 52.9 fC.
 
@@ -135,4 +137,4 @@ With TEST low the test column now switches nothing on a read. Its amplifier's SA
 
 ## Where the design misses its budget
 
-Read energy is 2.697 pJ against the specification's 3.0 pJ, which it meets by 10%, and against the plan's aim of 2.88 pJ, which it now meets. Against the plan's budget the bitlines are 0.075 pC over (0.245 against 0.17 pC), timing control 0.032 pC and the input latches 0.02 pC, while the sense amplifiers are 0.11 pC under theirs. The amplifiers drew most of their old charge in the nanosecond around SAE's fall, when their released internal nodes pulled against bitlines that precharge was already holding, and the data columns' precharge now waits for SAE to fall (design notes, 'The sense amplifiers lifted the bitlines above VDD'). The bitlines still swing fully, because the row closes seven gates after SAE, and no static closing path reached the bitline before it had fallen. The top level's estimated precharge wires still take 27 um for the nine columns, where the turned pitch gives 43 um, and the 2 fF more would add about 7 fJ a read.
+Read energy is 2.646 pJ against the specification's 3.0 pJ, which it meets by 12%, and against the plan's aim of 2.88 pJ, which it now meets. Against the plan's budget the bitlines are 0.075 pC over (0.245 against 0.17 pC), timing control 0.019 pC and the input latches 0.02 pC, while the sense amplifiers are 0.11 pC under theirs. The amplifiers drew most of their old charge in the nanosecond around SAE's fall, when their released internal nodes pulled against bitlines that precharge was already holding, and the data columns' precharge now waits for SAE to fall (design notes, 'The sense amplifiers lifted the bitlines above VDD'). The bitlines still swing fully, because the row closes seven gates after SAE, and no static closing path reached the bitline before it had fallen. The top level's estimated precharge wires still take 27 um for the nine columns, where the turned pitch gives 43 um, and the 2 fF more would add about 7 fJ a read.
