@@ -110,7 +110,8 @@ def document(commands, dies, all_rows, at=None):
                f"Their seeds run from {seeds[0]} to {seeds[-1]}, and a sample's number is its seed. "
                "Each die is searched at 1.8 V and 27 C and read at "
                + (f"{conditions_text(at)} with its corner's process and passives" if at else "its corner")
-               + (f", where {' and '.join(all_rows)} reads all {ROWS} rows" if all_rows else "") + ".")
+               + (f", where {' and '.join(all_rows)} {'reads' if len(all_rows) == 1 else 'read'} all {ROWS} rows"
+                  if all_rows else "") + ".")
     if len(seeds) < len(samples):
         opening += " A sample's seed is the same at every corner, so the corners see the same draws."
     title = "Trim on a second seed" + (f" at {conditions_text(at)}" if at else "")

@@ -471,8 +471,8 @@ Fourth round: the split over the whole range
      - Partly mended. The trim bench prints the lead, the replica term, the fixed path and the
        window at every corner. With RWLEN's stack narrowed (U13) the nominal die's window is
        93.3 ps at tt, 158.1 at ss_cold, 63.1 at ff_hot, 140.7 at fs_cold and 73.4 ps at sf_hot,
-       and at least 62.1 ps on the ff dies with mismatch at ff_hot, still short of the plan's
-       100 ps there.
+       and at least 58.0 ps on all 16 rows of the ff dies with mismatch at ff_hot (make
+       all-rows), still short of the plan's 100 ps there.
      - window_ps and least_window_ps of the trim bench, the design notes' table of terms
    * - U13
      - At 1.62 V and 105 C, code 3 kept 0.46 (ff) and 0.58 (tt) of the typical split, and a

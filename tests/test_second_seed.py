@@ -150,7 +150,7 @@ def run_crossing(monkeypatch, tmp_path, runs, *options):
 def test_crossing_dies_and_the_one_below_the_minimum(monkeypatch, tmp_path):
     text = run_crossing(monkeypatch, tmp_path, write_crossing_set(tmp_path))
     assert text.startswith("# Trim on a second seed at 1.62 V and 105 C\n\n")
-    assert "read at 1.62 V and 105 C with its corner's process and passives, where tt and ff_hot reads all 16 rows." in text
+    assert "read at 1.62 V and 105 C with its corner's process and passives, where tt and ff_hot read all 16 rows." in text
     assert "    signoff sim crossing\n" in text
     assert "The 2 runs without mismatch or at another supply and temperature are left out." in text
     assert rows_of(text, "Dies") == [

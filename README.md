@@ -117,20 +117,20 @@ The project needs the `signoff` command installed on the machine. It has two con
 
 ## Cost
 
-The CI run above took 26 min 20 s with its processes held to 6 of the machine's 8 cores (`taskset -c 0-5`, since other simulations held the other two), of which sram16x8's spec check took 1422 s and its faults 137 s, and replica_core's whole run under a minute. Its simulation took 135.7 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). Of that, the new trim_step bench took 33.5 CPU-minutes for its five 20-cycle runs, and the trim bench 72.3 against 73.5 before. The test column of eight cells adds few nodes, and its decks cost about what the single test cell's did. The runs before this test column took 103.0 to 116.5 CPU-minutes for the same decks. The CI run of the next commit, which changes only documents, on all 8 cores in a clone with nothing beside it, exited 0 in 21 min 22 s (spec 1135 s, faults 130 s) with every figure the same and 145.8 CPU-minutes, since eight whole-macro runs at once slow each run.
+`signoff run signoff/sram16x8.toml --only spec -j 8` on the tree of the commit that narrows the replica enable's stack took 31 min 9 s on all 8 cores with nothing else running, of which the spec check took 1868 s. Its simulation took 238.9 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). The new rows add six trim runs at tt with all 16 rows read at 1.62 V and 105 C and twelve ratio runs, and the trim bench took 140.8 CPU-minutes against 72.3 before. CI_RUN_SENTENCE
 
-| Bench | Read-energy design (CPU-minutes) | Steps and grids cut | Identical decks once, shorter read grids | With the crossing rows and the peak bitline | With the eight-cell test column and the TRIM step deck |
-|---|---|---|---|---|---|
-| trim | 151 | 67.0 | 59.0 | 73.5 | 72.3 |
-| pattern | 41 | 17.0 | 15.3 | 16.3 | 17.0 |
-| model | 9 | 5.2 | 4.6 | 3.7 | 3.4 |
-| ratio | 8 | 5.1 | 2.9 | 2.4 | 2.6 |
-| write | 11 | 4.1 | 3.6 | 3.4 | 2.9 |
-| offset, test_offset, snm, energy, latch_setup and reset | 7 | 4.9 | 4.6 | 3.6 | 4.1 |
-| trim_step | | | | | 33.5 |
-| Total | 227 | 103.2 | 90.0 | 103.0 | 135.7 |
+| Bench | Read-energy design (CPU-minutes) | Steps and grids cut | Identical decks once, shorter read grids | With the crossing rows and the peak bitline | With the eight-cell test column and the TRIM step deck | With the rows at every crossing, on all 8 cores |
+|---|---|---|---|---|---|---|
+| trim | 151 | 67.0 | 59.0 | 73.5 | 72.3 | 140.8 |
+| pattern | 41 | 17.0 | 15.3 | 16.3 | 17.0 | 21.7 |
+| model | 9 | 5.2 | 4.6 | 3.7 | 3.4 | 6.8 |
+| ratio | 8 | 5.1 | 2.9 | 2.4 | 2.6 | 8.4 |
+| write | 11 | 4.1 | 3.6 | 3.4 | 2.9 | 4.4 |
+| offset, test_offset, snm, energy, latch_setup and reset | 7 | 4.9 | 4.6 | 3.6 | 4.1 | 7.6 |
+| trim_step | | | | | 33.5 | 49.1 |
+| Total | 227 | 103.2 | 90.0 | 103.0 | 135.7 | 238.9 |
 
-Of the 41 trim runs, 39 simulated a deck of their own: a deck that another run of the bench has simulated in the same sign-off run is copied from it (design notes, 'What each cut did'). The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
+The CI run of the commit before the crossing rows took 26 min 20 s with its processes held to 6 cores, and the same decks cost more CPU time when eight whole-macro runs share the machine, as in the last column, since each run then runs slower. A deck that another run of the bench has simulated in the same sign-off run is copied from it, and 17 of the 47 trim runs took their search at 1.8 V and 27 C from another run of the same die (design notes, 'What each cut did'). The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
 
 A whole-macro cycle at tt, with both trees run side by side on the same machine (`signoff sim signoff/sram16x8.toml pattern trim --corner tt --samples 0` on each), cost these times of one thread. The tree before prints no accounting, so its times come from when each deck was written and its log closed.
 

@@ -88,7 +88,7 @@ Four attempts shortened the lead by narrowing the replica wordline enable's pull
 
 The typical-die figures come from `signoff sim signoff/sram16x8.toml trim --corner tt --samples 0`, the 0.84 um row's crossing figures from `signoff sim signoff/sram16x8.toml trim --corner ff_hot --samples 3 --at vdd=1.8,1.62 --at temp=27,105`, and the fourth row's from `signoff sim` of every bench of sram16x8 at its rows' corners and samples (the access at ss_cold there came to 1.344 ns, the model's access at code 3 to 1.343 ns against 1.39, split_tracking to 0.683 to 1.311, read_energy to 2.969 pJ), each on the tree of that attempt.
 
-The fourth attempt shows that the sense timing can carry the crossing: with the lead shortened the window holds most of the replica term, and at tt the split at 1.62 V and 105 C kept 0.70 of its 1.8 V, 27 C value against 0.64. What failed is the threshold. The offset device's coupling does not scale with the process as the curves do, so raising it spread the codes, and its own mismatch grew. The test column that picks each die's code against a reference step has since been built, and the lead was then shortened with it (the note 'The split at hot low supply over the whole range'). The window at ff_hot is now 62 to 66 ps on CI's dies, still short of the plan's 100 ps.
+The fourth attempt shows that the sense timing can carry the crossing: with the lead shortened the window holds most of the replica term, and at tt the split at 1.62 V and 105 C kept 0.70 of its 1.8 V, 27 C value against 0.64. What failed is the threshold. The offset device's coupling does not scale with the process as the curves do, so raising it spread the codes, and its own mismatch grew. The test column that picks each die's code against a reference step has since been built, and the lead was then shortened with it (the note 'The split at hot low supply over the whole range'). The window at ff_hot is now 58 to 66 ps on CI's dies over all 16 rows (the document 'All 16 rows of the ff_hot dies'), still short of the plan's 100 ps.
 
 ## The sense amplifiers lifted the bitlines above VDD
 
