@@ -32,7 +32,7 @@ The datasheet in doc/datasheet.md describes the ports, the operation and the res
 
 ## Results
 
-The figures come from `signoff run signoff/sram16x8.toml --only spec` on the tree of the commit that narrows the replica wordline enable's stack, which ran every [[spec]] row of the configuration with its corners and samples. The CI run of `.ci/run` on a clean clone, which also runs the faults, replica_core's configuration, the rebuilt files and the lock, is in the section Cost. The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the test column, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. Every row of the specification is met, at the five corners and at every crossing of the supply and temperature ranges on tt, ss and ff that the project's rows add. The one open item of the design is the project's row trim_step_dout, which stands in signoff/pending: a TRIM step from code 0 to 7 in precharge fires an SAE pulse that changes DOUT at tt, sf_hot and ff_hot, and its mend belongs in the drawn replica core. The narrower stack changed the netlist, and a netlist change draws every die with mismatch anew, so the dies of this run are not those of the runs before.
+The figures come from one CI run of `.ci/run` on a clean clone of the commit that records the second seeds on the narrower replica enable stack, with an empty HOME and nothing beside the clone, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml. `signoff run signoff/sram16x8.toml --only spec` on the commit before it, which changed the design, gave the same figures but the read energy, since the energy deck then still read at code 4 (2.674 pJ). The replica core is drawn and every bench simulates it extracted (capacitance only), while the array, the test column, the periphery and the input latches are schematic with estimated wire loads. signoff reports such rows as met or missed "on the schematic", since most blocks have no layout. The verdict for replica_core was SIGNOFF PASS (zero DRC errors, an LVS match, its row met at five corners and both of its faults caught). The verdict for sram16x8 was SIGNOFF OPEN. Every row of the specification is met, at the five corners and at every crossing of the supply and temperature ranges on tt, ss and ff that the project's rows add. The one open item of the design is the project's row trim_step_dout, which stands in signoff/pending: a TRIM step from code 0 to 7 in precharge fires an SAE pulse that changes DOUT at tt, sf_hot and ff_hot, and its mend belongs in the drawn replica core. All three planted faults were caught (read_snm 102.2 mV, model_access_budget 1.832 ns, logic_bench 471 checks). The run had no copy of shared/ beside it, so the lock check was not applicable, and `signoff lock` in the working tree beside shared/ gave LOCK PASS. The narrower stack changed the netlist, and a netlist change draws every die with mismatch anew, so the dies of this run are not those of the runs before.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -117,18 +117,18 @@ The project needs the `signoff` command installed on the machine. It has two con
 
 ## Cost
 
-`signoff run signoff/sram16x8.toml --only spec -j 8` on the tree of the commit that narrows the replica enable's stack took 31 min 9 s on all 8 cores with nothing else running, of which the spec check took 1868 s. Its simulation took 238.9 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). The new rows add six trim runs at tt with all 16 rows read at 1.62 V and 105 C and twelve ratio runs, and the trim bench took 140.8 CPU-minutes against 72.3 before. CI_RUN_SENTENCE
+The CI run above exited 0 in 33 min 51 s on all 8 cores with nothing else running, of which sram16x8's spec check took 1822 s and its faults 182 s, and replica_core's whole run under a minute. Its simulation took 234.0 CPU-minutes by the accounting at the end of every ngspice log (the elapsed time of each run, which `make cost` sums by bench from the last run's folder). The new rows add six trim runs at tt with all 16 rows read at 1.62 V and 105 C and twelve ratio runs, and the trim bench took 136.6 CPU-minutes against 72.3 before. The same decks also cost more CPU time when eight whole-macro runs share the machine, since each run then runs slower: the CI run before the crossing rows, held to 6 cores, took 135.7 CPU-minutes in 26 min 20 s. `signoff run signoff/sram16x8.toml --only spec -j 8` on the commit that changed the design took 31 min 9 s and 238.9 CPU-minutes.
 
-| Bench | Read-energy design (CPU-minutes) | Steps and grids cut | Identical decks once, shorter read grids | With the crossing rows and the peak bitline | With the eight-cell test column and the TRIM step deck | With the rows at every crossing, on all 8 cores |
+| Bench | Read-energy design (CPU-minutes) | Steps and grids cut | Identical decks once, shorter read grids | With the crossing rows and the peak bitline | With the eight-cell test column and the TRIM step deck | With the rows at every crossing, CI on all 8 cores |
 |---|---|---|---|---|---|---|
-| trim | 151 | 67.0 | 59.0 | 73.5 | 72.3 | 140.8 |
-| pattern | 41 | 17.0 | 15.3 | 16.3 | 17.0 | 21.7 |
-| model | 9 | 5.2 | 4.6 | 3.7 | 3.4 | 6.8 |
+| trim | 151 | 67.0 | 59.0 | 73.5 | 72.3 | 136.6 |
+| pattern | 41 | 17.0 | 15.3 | 16.3 | 17.0 | 23.7 |
+| model | 9 | 5.2 | 4.6 | 3.7 | 3.4 | 6.3 |
 | ratio | 8 | 5.1 | 2.9 | 2.4 | 2.6 | 8.4 |
 | write | 11 | 4.1 | 3.6 | 3.4 | 2.9 | 4.4 |
-| offset, test_offset, snm, energy, latch_setup and reset | 7 | 4.9 | 4.6 | 3.6 | 4.1 | 7.6 |
-| trim_step | | | | | 33.5 | 49.1 |
-| Total | 227 | 103.2 | 90.0 | 103.0 | 135.7 | 238.9 |
+| offset, test_offset, snm, energy, latch_setup and reset | 7 | 4.9 | 4.6 | 3.6 | 4.1 | 7.7 |
+| trim_step | | | | | 33.5 | 47.0 |
+| Total | 227 | 103.2 | 90.0 | 103.0 | 135.7 | 234.0 |
 
 The CI run of the commit before the crossing rows took 26 min 20 s with its processes held to 6 cores, and the same decks cost more CPU time when eight whole-macro runs share the machine, as in the last column, since each run then runs slower. A deck that another run of the bench has simulated in the same sign-off run is copied from it, and 17 of the 47 trim runs took their search at 1.8 V and 27 C from another run of the same die (design notes, 'What each cut did'). The profile of the runs before the cuts, each cut with its figures before and after, and the cuts that did not hold the split are in the design notes ('Where a run's time went', 'What each cut did' and 'Cuts that did not hold the split').
 

@@ -109,7 +109,7 @@ The logic bench runs sram_ctrl inside the real-number model in Icarus. It writes
 
 ## Results
 
-The figures below come from `signoff run signoff/sram16x8.toml --only spec` on the tree of the commit that narrows the replica wordline enable's stack (the README names it and the CI run beside it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
+The figures below come from one CI run, `.ci/run` on a clean clone of the commit that records the second seeds on the narrower replica enable stack, which ran `signoff run` on signoff/replica_core.toml and signoff/sram16x8.toml (the README names it). The replica core is extracted (capacitance only), and the array, the test column, the periphery and the input latches are schematic with estimated wire loads. Every transistor figure is from that mix, which signoff calls "on the schematic". Typical is tt at 1.8 V and 27 C. Each die reads at the code that its own TRIM_OK search picked.
 
 | Parameter | tt | ss_cold | ff_hot | fs_cold | sf_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
@@ -170,7 +170,7 @@ The planted faults were all caught in the same CI run.
 |---|---|---|
 | access_wider_than_pulldown, cell access wider than its pull-down | read_snm | 102 mV at ff_hot, 105 C |
 | replica_storage_wrong_rail, replica cells tied to the wrong rail in schematic and layout | trim_span of replica_core | no delay at any corner |
-| sense_tail_long_channel, sense tail 1.5 um long | model_access_budget | 1.790 ns at ss_cold |
+| sense_tail_long_channel, sense tail 1.5 um long | model_access_budget | 1.832 ns at ss_cold |
 | write_enable_wrong_phase, write-enable latch open on the wrong phase | logic_bench | 471 failed checks |
 | replica_rbl_label_dropped, RBL label missing in the layout | LVS of replica_core | no port RBL |
 
